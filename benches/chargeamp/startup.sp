@@ -1,0 +1,36 @@
+chargeamp_ota start-up after a supply ramp and a rotor-bias step
+
+* Supplies ramp up together in 10 us
+vdd vdd 0 pwl 0 0 10u {vdd}
+vss vss 0 0
+vcm vcm 0 pwl 0 0 10u 1.3
+iib vss ibias 0.5u
+
+* Amplifier with the plan's feedback and sensor
+xdut vdd vss inp inn outp outn vcm ibias chargeamp_ota
+cfp inp outn 25f
+cfn inn outp 25f
+cmp inp rotor 600f
+cmn inn rotor 600f
+clp outp vss 2p
+cln outn vss 2p
+
+* Pseudo-resistors with their gate from a bench source until chargeamp_tune is drawn
+xprp inp gate outn outn sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+xprn inn gate outp outp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+vgate gate 0 pwl 0 0 10u 0.8
+
+* Rotor bias steps from vcm to vcm + 1.5 V once the supply is up
+vrot rotor 0 pwl 0 0 10u 1.3 200u 1.3 201u 2.8
+
+.control
+tran 1u 3m
+meas tran outp_end find v(outp) at=3m
+meas tran outn_end find v(outn) at=3m
+meas tran inp_peak max v(inp) from=200u to=3m
+let vout_error_mv = 1000*(outp_end-1.3)
+print vout_error_mv
+let vout_error_mv = 1000*(outn_end-1.3)
+print vout_error_mv
+.endc
+.end

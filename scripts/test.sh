@@ -1,0 +1,53 @@
+#!/usr/bin/env bash
+# Project checks run by make test
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+started=$(date +%s)
+stage() {
+  local name=$1
+  shift
+  local begin=$(date +%s)
+  echo "== $name"
+  "$@"
+  echo "== $name took $(( $(date +%s) - begin )) s"
+}
+
+# Install the test tools into a virtual environment
+setup_python() {
+  if [ ! -x build/venv/bin/pytest ]; then
+    python3 -m venv build/venv
+    build/venv/bin/pip install --quiet --disable-pip-version-check pytest
+  fi
+}
+
+# Check the committed netlist against a fresh render
+check_netlist() {
+  cp designs/chargeamp/chargeamp_ota.spice build/committed_ota.spice
+  python3 scripts/render_netlist.py
+  if ! cmp -s build/committed_ota.spice designs/chargeamp/chargeamp_ota.spice; then
+    diff build/committed_ota.spice designs/chargeamp/chargeamp_ota.spice || true
+    echo "designs/chargeamp/chargeamp_ota.spice is not the render of sizes.json; run make netlist and commit it"
+    return 1
+  fi
+}
+
+# Run the sign-off and accept only OPEN or PASS
+run_signoff() {
+  signoff run signoff/chargeamp.toml -v 2>&1 | tee build/signoff_run.txt
+  local verdict
+  verdict=$(tail -n 1 build/signoff_run.txt)
+  case "$verdict" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "verdict: $verdict" ;;
+    *) echo "verdict: $verdict"; return 1 ;;
+  esac
+}
+
+echo "cores: $(nproc)"
+mkdir -p build
+stage "python environment" setup_python
+stage "netlist" check_netlist
+stage "layout" make layout
+stage "signoff" run_signoff
+stage "pytest" build/venv/bin/pytest -v tests
+echo "== all stages took $(( $(date +%s) - started )) s"

@@ -1,0 +1,33 @@
+# skilta
+
+skilta takes a noise budget down to transistor widths on SKY130. It is written for designers of readout chains for capacitive MEMS sensors, and it is proven on the first stage of an off-resonance Lorentz-force magnetometer readout: a fully differential charge amplifier with tunable PMOS pseudo-resistor feedback and common-mode feedback, on the 3.3 V devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5).
+
+The charge amplifier is drawn as four cells. The first, the OTA `chargeamp_ota`, is drawn and signed off now; the feedback network, the tune path and the top cell follow. The PGA, the mixer, the gm-C low-pass and a three-channel tile come after the charge amplifier.
+
+## Set-up
+
+You need a machine with the SKY130 kit under `$PDK_ROOT` (sky130A), Magic, Netgen, ngspice 45, KLayout, Python 3.11 and the sign-off command `signoff`. The project does not ship `signoff`: it is a tool the project needs, and it alone judges DRC, LVS, extraction and the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make chargeamp` | Renders the netlists from `designs/chargeamp/sizes.json`, draws the layout in Magic and runs `signoff run signoff/chargeamp.toml` |
+| `make test` | Installs the test tools into `build/venv`, checks the committed netlist against its sizes, builds the layout, runs the sign-off and the project's own tests |
+
+Everything generated goes to `build/`, which is never committed.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `designs/chargeamp/` | `sizes.json` and the schematic netlists rendered from it by `scripts/render_netlist.py` |
+| `benches/chargeamp/` | ngspice testbenches that `signoff` runs on the extracted netlists |
+| `layout/` | Magic Tcl scripts that draw each cell from `sizes.json` |
+| `signoff/` | The sign-off configuration, the copy of the locked limits, and `pending`, the list of what is not met yet |
+| `doc/` | Reports, the design review and the crossing study |
+| `tests/` | pytest suites, with inputs written here in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
+
+## Specification
+
+The limits are locked in `signoff/chargeamp.limits.toml`, a copy of the project's locked specification, and `signoff run` checks that the copy is unchanged. A row that is not met yet stands in `signoff/pending` with its reason, and CI prints that list on every run.
