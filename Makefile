@@ -21,7 +21,7 @@ $(OTA_SPICE): $(SIZES) scripts/render_netlist.py
 # Draw the layout in Magic from the sizes
 layout: $(OTA_GDS)
 
-$(OTA_GDS): $(SIZES) layout/chargeamp_ota.tcl
+$(OTA_GDS): $(SIZES) $(wildcard layout/*.tcl)
 	mkdir -p build/gds build/magic
 	cd build/magic && SIZES=$(CURDIR)/$(SIZES) GDS_OUT=$(CURDIR)/$(OTA_GDS) \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/chargeamp_ota.tcl < /dev/null > $(CURDIR)/build/magic/chargeamp_ota.log 2>&1 \

@@ -1,4 +1,4 @@
-chargeamp_ota start-up after a supply ramp and a rotor-bias step
+chargeamp_ota start-up after a supply ramp and rotor-bias steps
 
 * Supplies ramp up together in 10 us
 vdd vdd 0 pwl 0 0 10u {vdd}
@@ -20,17 +20,26 @@ xprp inp gate outn outn sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
 xprn inn gate outp outp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
 vgate gate 0 pwl 0 0 10u 0.8
 
-* Rotor bias steps from vcm to vcm + 1.5 V once the supply is up
-vrot rotor 0 pwl 0 0 10u 1.3 200u 1.3 201u 2.8
+* Rotor bias steps up by 1.5 V once the supply is up, and back down 2.8 ms later
+vrot rotor 0 pwl 0 0 10u 1.3 200u 1.3 201u 2.8 3m 2.8 3.001m 1.3
 
 .control
-tran 1u 3m
-meas tran outp_end find v(outp) at=3m
-meas tran outn_end find v(outn) at=3m
-meas tran inp_peak max v(inp) from=200u to=3m
-let vout_error_mv = 1000*(outp_end-1.3)
+tran 1u 5.8m
+
+* Outputs 2.8 ms after the step up
+meas tran outp_up find v(outp) at=3m
+meas tran outn_up find v(outn) at=3m
+let vout_error_mv = 1000*(outp_up-1.3)
 print vout_error_mv
-let vout_error_mv = 1000*(outn_end-1.3)
+let vout_error_mv = 1000*(outn_up-1.3)
 print vout_error_mv
+
+* Outputs 2.8 ms after the step down
+meas tran outp_down find v(outp) at=5.8m
+meas tran outn_down find v(outn) at=5.8m
+let down_error_mv = 1000*(outp_down-1.3)
+print down_error_mv
+let down_error_mv = 1000*(outn_down-1.3)
+print down_error_mv
 .endc
 .end

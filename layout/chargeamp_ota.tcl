@@ -1,0 +1,91 @@
+# chargeamp_ota layout
+
+package require json
+source [file join [file dirname [info script]] ota_draw.tcl]
+
+# Read the sizes
+set file [open $env(SIZES) r]
+set sizes [dict get [json::json2dict [read $file]] chargeamp_ota]
+close $file
+
+# Set up an empty build cell
+snap internal
+set buildcell ota_build
+cellname create $buildcell
+load $buildcell
+set buses {}
+set left 0
+set right 0
+set row_width 45.0
+set block_gap [u 4.0]
+
+# Stack the transistor blocks upward on the left
+set y 0
+puts "chargeamp_ota: drawing nmos block"
+set nmos [concat \
+    [rows_of mc3 cmc vss cmc] \
+    [rows_of mc3 cmr vss cmr] \
+    [rows_of m5 d1p vss outp] \
+    [rows_of m5 d1n vss outn] \
+    [interleave [rows_of m4 cmc vss d1p] [rows_of m4 cmc vss d1n]] \
+    [interleave [rows_of m3 ibias s3p d1p] [rows_of m3 ibias s3n d1n]] \
+    [rows_of mb1 ibias sb1 ibias] \
+    [rows_of mb2 ibias sb2 pb] \
+    [rows_of msk ibias vss sg]]
+set y [expr {[block nfet vss $nmos $y] + $block_gap}]
+
+puts "chargeamp_ota: drawing common-mode wells"
+set y [expr {[block pfet cms [concat [rows_of msen sg cms outp] [rows_of msen sg cms outn]] $y] + $block_gap}]
+set y [expr {[block pfet vcm [rows_of msg sg vcm sg] $y] + $block_gap}]
+set y [expr {[block pfet ctail [concat [rows_of mc1 cms ctail cmc] [rows_of mc1 vcm ctail cmr]] $y] + $block_gap}]
+
+puts "chargeamp_ota: drawing input pair"
+set pair [concat [rows_of m7 vcm tail d1p] [rows_of m7 vcm tail d1n]]
+set y [expr {[block pfet tail $pair $y pair_array] + $block_gap}]
+
+puts "chargeamp_ota: drawing current sources"
+set pmos [concat \
+    [rows_of mt pb vdd tail] \
+    [rows_of mb3 pb vdd pb] \
+    [rows_of m6 pb vdd outp] \
+    [rows_of m6 pb vdd outn] \
+    [rows_of mc5 pb vdd ctail]]
+set y [block pfet vdd $pmos $y]
+
+# Leave a channel of spines, one per net
+set nets {vdd pb tail inp inn vcm d1p d1n outp outn cms cmc cmr ctail sg ibias sb1 sb2 s3p s3n zp zn vss}
+set channel [expr {$right + [u 3.0]}]
+set passives [expr {$channel + ([llength $nets] - 1) * [u 1.0] + [u 3.0]}]
+
+# Stack the passives upward on the right
+puts "chargeamp_ota: drawing capacitors"
+set y 0
+foreach {key top bottom} {cc zp outp cs cms outp cs cms outn cc zn outn} {
+    set y [expr {[mim $key $passives $y $top $bottom] + $block_gap}]
+}
+
+puts "chargeamp_ota: drawing resistors"
+set y [expr {[zero_block [expr {$passives + [u 1.5]}] $y] + $block_gap}]
+set y [res_block $passives $y]
+
+puts "chargeamp_ota: routing"
+route $nets $channel
+
+# Flatten into the final cell
+flatten chargeamp_ota
+load chargeamp_ota
+
+# Label the ports on their spines
+set index 1
+foreach port {vdd vss inp inn outp outn vcm ibias} {
+    set ys $levels($port)
+    set top [tcl::mathfunc::max {*}$ys]
+    box values [expr {$spine($port) - 20}] [expr {$top - 20}] [expr {$spine($port) + 20}] [expr {$top + 20}]
+    label $port c metal3
+    port make $index
+    incr index
+}
+
+puts "chargeamp_ota: writing $env(GDS_OUT)"
+gds write $env(GDS_OUT)
+quit -noprompt

@@ -1,0 +1,554 @@
+# Drawing helpers for the chargeamp_ota layout
+
+# Convert microns to internal units
+# Coordinates are Magic internal units of 5 nm.
+proc u {microns} {
+    return [expr {int(round($microns * 200.0))}]
+}
+
+# Paint a rectangle given two corners
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Paint a square centred on a point
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Drop a via with its metal pads
+proc via1_at {x y} {
+    square m1 $x $y 32
+    square m2 $x $y 32
+    square via1 $x $y 26
+}
+
+proc via2_at {x y} {
+    square m2 $x $y 40
+    square m3 $x $y 40
+    square via2 $x $y 28
+}
+
+proc via3_at {x y} {
+    square m3 $x $y 50
+    square m4 $x $y 50
+    square via3 $x $y 32
+}
+
+# Generate a device cell and read its shapes
+proc device {generator params} {
+    set full sky130::$generator
+    set values [dict merge [${full}_defaults] $params]
+    set name [magic::gencell_makecell $full {*}$values]
+    if {![info exists ::shapes($name)]} {
+        # Saving in the working folder keeps the cell name unchanged.
+        load $name
+        save $name
+        set ::shapes($name) [read_shapes $name.mag]
+        load $::buildcell
+    }
+    return $name
+}
+
+# Read the rectangles of a saved cell by layer
+proc read_shapes {path} {
+    set file [open $path r]
+    set layers [dict create]
+    set layer ""
+    set bbox {}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            if {$layer eq "checkpaint"} {
+                continue
+            }
+            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+            if {$bbox eq {}} {
+                set bbox [list $x1 $y1 $x2 $y2]
+            } else {
+                lassign $bbox bx1 by1 bx2 by2
+                set bbox [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] \
+                    [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
+            }
+        }
+    }
+    close $file
+    dict set layers bbox [list $bbox]
+    return $layers
+}
+
+# Place a cell with its origin at a point; return its shapes moved there
+proc place {name x y} {
+    box values $x $y $x $y
+    getcell $name child 0 0
+    set moved [dict create]
+    dict for {layer rects} $::shapes($name) {
+        set list {}
+        foreach r $rects {
+            lassign $r x1 y1 x2 y2
+            lappend list [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+        }
+        dict set moved $layer [lsort -integer -index 0 $list]
+    }
+    return $moved
+}
+
+# Place a cell so that a point of it lands on a given point
+proc place_at {name point x y} {
+    return [place $name [expr {$x - [lindex $point 0]}] [expr {$y - [lindex $point 1]}]]
+}
+
+# Find the centre of a rectangle
+proc centre {r} {
+    lassign $r x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+
+# Look up a cell's bounding box
+proc shape_bbox {name} {
+    return [lindex [dict get $::shapes($name) bbox] 0]
+}
+
+# Record a horizontal run to a net's spine
+proc bus {net layer y x {half 30}} {
+    lappend ::buses [list $net $layer $y $x $half]
+}
+
+# Widen the left column's extent
+proc extent {x2} {
+    if {$x2 > $::right} {
+        set ::right $x2
+    }
+}
+
+# Draw a tap band along a centre line, its contact kept 0.08 um inside the local interconnect
+proc tap_band {kind x1 y1 x2 y2} {
+    if {$kind eq "pfet"} {
+        set tap mvnsd
+        set contact mvnsc
+    } else {
+        set tap mvpsd
+        set contact mvpsc
+    }
+    rect $tap [expr {$x1 - 41}] [expr {$y1 - 41}] [expr {$x2 + 41}] [expr {$y2 + 41}]
+    rect locali [expr {$x1 - 33}] [expr {$y1 - 33}] [expr {$x2 + 33}] [expr {$y2 + 33}]
+    rect $contact [expr {$x1 - 17}] [expr {$y1 - 17}] [expr {$x2 + 17}] [expr {$y2 + 17}]
+}
+
+# Draw a closed tap ring on a centre line with rungs; the right side stays on local interconnect
+proc ring {kind net x1 y1 x2 y2 rungs} {
+    tap_band $kind $x1 $y1 $x2 $y1
+    tap_band $kind $x1 $y2 $x2 $y2
+    tap_band $kind $x1 $y1 $x1 $y2
+    tap_band $kind $x2 $y1 $x2 $y2
+    foreach y $rungs {
+        tap_band $kind $x1 $y $x2 $y
+    }
+    # Strap three sides in metal 1
+    rect mcon [expr {$x1 - 17}] [expr {$y1 - 17}] [expr {$x2 - 60}] [expr {$y1 + 17}]
+    rect mcon [expr {$x1 - 17}] [expr {$y2 - 17}] [expr {$x2 - 60}] [expr {$y2 + 17}]
+    rect mcon [expr {$x1 - 17}] [expr {$y1 + 60}] [expr {$x1 + 17}] [expr {$y2 - 60}]
+    rect m1 [expr {$x1 - 30}] [expr {$y1 - 30}] [expr {$x1 + 30}] [expr {$y2 + 30}]
+    bus $net m1 $y1 [expr {$x1 - 30}]
+    bus $net m1 $y2 [expr {$x1 - 30}]
+    if {$kind eq "pfet"} {
+        rect nwell [expr {$x1 - 130}] [expr {$y1 - 130}] [expr {$x2 + 130}] [expr {$y2 + 130}]
+    }
+    extent [expr {$x2 + 130}]
+}
+
+# Draw one row of fingers: gate below, source strap above, drain on metal 2
+proc mosrow {kind w l nf x y gate source drain} {
+    set name [device sky130_fd_pr__${kind}_g5v0d10v5 \
+        [list w $w l $l nf $nf m 1 guard 0 topc 0 botc 1]]
+    lassign [shape_bbox $name] bx1 by1 bx2 by2
+    set placed [place $name [expr {$x - $bx1}] [expr {$y - $by1}]]
+    set contact_layer [expr {$kind eq "pfet" ? "mvpdiffc" : "mvndiffc"}]
+    set contacts [dict get $placed $contact_layer]
+    set polys [dict get $placed polycont]
+    # Join the gate pads
+    set first_pad [lindex $polys 0]
+    set last_pad [lindex $polys end]
+    set gate_y [expr {([lindex $first_pad 1] + [lindex $first_pad 3]) / 2}]
+    rect m1 [expr {[lindex $first_pad 0] - 12}] [expr {$gate_y - 23}] [expr {[lindex $last_pad 2] + 12}] [expr {$gate_y + 23}]
+    bus $gate m1 $gate_y [expr {[lindex $first_pad 0] - 12}] 23
+    # Lift the sources to a strap
+    set top [expr {[lindex $contacts 0 3] + 12}]
+    set strap_y [expr {$top + 70 + 30}]
+    set drain_y [expr {([lindex $contacts 0 1] + [lindex $contacts 0 3]) / 2}]
+    set index 0
+    foreach contact $contacts {
+        lassign $contact contact_x1 contact_y1 contact_x2 contact_y2
+        set contact_x [expr {($contact_x1 + $contact_x2) / 2}]
+        if {$index % 2 == 0} {
+            rect m1 [expr {$contact_x1 - 6}] $top [expr {$contact_x2 + 6}] $strap_y
+            if {$index == 0} {
+                bus $source m1 $strap_y [expr {$contact_x1 - 6}]
+            }
+        } else {
+            via1_at $contact_x $drain_y
+            if {$index == 1} {
+                bus $drain m2 $drain_y [expr {$contact_x - 32}]
+            }
+        }
+        incr index
+    }
+    extent [expr {$x + $bx2 - $bx1}]
+    return [expr {max($y + $by2 - $by1, $strap_y + 30)}]
+}
+
+# Split m fingers into rows no wider than the block
+proc finger_rows {m l} {
+    set per [expr {max(1, int($::row_width / ($l + 0.29)))}]
+    set rows [expr {($m + $per - 1) / $per}]
+    set counts {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend counts [expr {$m / $rows + ($r < $m % $rows ? 1 : 0)}]
+    }
+    return $counts
+}
+
+# Expand a device into row specifications
+proc rows_of {key gate source drain} {
+    set size [dict get $::sizes $key]
+    set list {}
+    foreach nf [finger_rows [dict get $size m] [dict get $size l]] {
+        lappend list [list [dict get $size kind] [dict get $size w] [dict get $size l] $nf $gate $source $drain]
+    }
+    return $list
+}
+
+# Interleave two lists of rows
+proc interleave {a b} {
+    set out {}
+    for {set i 0} {$i < max([llength $a], [llength $b])} {incr i} {
+        if {$i < [llength $a]} {lappend out [lindex $a $i]}
+        if {$i < [llength $b]} {lappend out [lindex $b $i]}
+    }
+    return $out
+}
+
+# Draw rows stacked upward inside a tap ring; return the top of the block
+proc block {kind net rows y0 {extra {}}} {
+    set margin [u 1.2]
+    set x [expr {$::left + $margin}]
+    set y [expr {$y0 + $margin}]
+    set before $::right
+    set ::right $x
+    set rungs {}
+    set tapped $y0
+    foreach row $rows {
+        lassign $row row_kind w l nf gate source drain
+        set y [expr {[mosrow $row_kind $w $l $nf $x $y $gate $source $drain] + [u 0.6]}]
+        # Add a tap rung so no device lies far from a tap
+        if {$y - $tapped > [u 10.0]} {
+            set tapped [expr {$y + [u 0.6]}]
+            lappend rungs $tapped
+            set y [expr {$tapped + [u 1.4]}]
+        }
+    }
+    if {$extra ne {}} {
+        set y [expr {[{*}$extra $x $y] + [u 0.6]}]
+    }
+    set top [expr {$y - [u 0.6] + $margin}]
+    ring $kind $net $::left $y0 [expr {$::right + $margin}] $top $rungs
+    set ::right [expr {max($::right, $before)}]
+    return $top
+}
+
+# Draw the common-centroid input pair with end dummies; return its top
+proc pair_array {x y} {
+    set size [dict get $::sizes m1]
+    set w [u [dict get $size w]]
+    set l [u [dict get $size l]]
+    set m [dict get $size m]
+    set params [list w [dict get $size w] l [dict get $size l] nf 1 m 1 guard 0]
+    set upper [device sky130_fd_pr__pfet_g5v0d10v5 [concat $params {topc 1 botc 0}]]
+    set lower [device sky130_fd_pr__pfet_g5v0d10v5 [concat $params {topc 0 botc 1}]]
+    lassign [shape_bbox $upper] bx1 by1 bx2 by2
+    set pitch [expr {$bx2 - $bx1 + [u 0.3]}]
+    set upper_centre [centre [lindex [dict get $::shapes($upper) mvpmos] 0]]
+    set lower_centre [centre [lindex [dict get $::shapes($lower) mvpmos] 0]]
+    set gap [u 1.6]
+    set bar [expr {$gap - [u 0.64] + 46}]
+    set rows [expr {($m + 1) / 2}]
+    # Lay rows ABBA, BAAB, ... so each gap holds one gate net
+    set patterns {}
+    set left $m
+    for {set r 0} {$r < $rows} {incr r} {
+        set pattern [expr {$r % 2 ? {B A A B} : {A B B A}}]
+        # An odd m leaves one pair for the last row
+        if {$left < 2} {
+            set pattern [lrange $pattern 0 1]
+        }
+        set left [expr {$left - 2}]
+        lappend patterns $pattern
+    }
+    set netof [dict create A inp B inn]
+    set x0 [expr {$x + ($bx2 - $bx1) / 2}]
+    set bottom [expr {$y + $bar + [u 0.205]}]
+    set pads [dict create]
+    for {set r 0} {$r < $rows} {incr r} {
+        set row_bottom [expr {$bottom + ($rows - 1 - $r) * ($w + $gap)}]
+        set row_centre [expr {$row_bottom + $w / 2}]
+        set above [expr {$r % 2 ? "inn" : "inp"}]
+        set units [concat D [lindex $patterns $r] D]
+        set ylevels [dict create d1p [expr {$row_bottom + $w / 4}] tail $row_centre d1n [expr {$row_bottom + 3 * $w / 4}]]
+        set unit_x $x0
+        foreach unit $units {
+            if {$unit eq "D"} {
+                # A short row's dummies keep their pads out of the wider gap bar above
+                if {[llength $units] < 6} {
+                    set placed [place_at $lower $lower_centre $unit_x $row_centre]
+                } else {
+                    set placed [place_at $upper $upper_centre $unit_x $row_centre]
+                }
+                set contacts [dict get $placed mvpdiffc]
+                set pad [lindex [dict get $placed polycont] 0]
+                # Tie the dummy wholly to tail
+                rect m1 [expr {[lindex $contacts 0 0] - 6}] [expr {min([lindex $contacts 0 1] - 12, [lindex $pad 1] - 6)}] \
+                    [expr {[lindex $contacts 1 2] + 6}] [expr {max([lindex $contacts 0 3] + 12, [lindex $pad 3] + 6)}]
+                via1_at $unit_x [dict get $ylevels tail]
+            } else {
+                set net [dict get $netof $unit]
+                set cell [expr {$net eq $above ? $upper : $lower}]
+                set placed [place_at $cell [expr {$cell eq $upper ? $upper_centre : $lower_centre}] $unit_x $row_centre]
+                set contacts [dict get $placed mvpdiffc]
+                set pad [lindex [dict get $placed polycont] 0]
+                set drain [expr {$unit eq "A" ? "d1p" : "d1n"}]
+                via1_at [expr {([lindex $contacts 0 0] + [lindex $contacts 0 2]) / 2}] [dict get $ylevels $drain]
+                via1_at [expr {([lindex $contacts 1 0] + [lindex $contacts 1 2]) / 2}] [dict get $ylevels tail]
+                # Collect the pad in its gap
+                set level [expr {$cell eq $upper ? $r : $r + 1}]
+                dict lappend pads $level [list [expr {[lindex $pad 0] - 12}] [expr {[lindex $pad 2] + 12}]]
+            }
+            set unit_x [expr {$unit_x + $pitch}]
+        }
+        dict for {net level} $ylevels {
+            bus $net m2 $level [expr {$x0 - 32}]
+        }
+    }
+    # Join each gap's pads with a bar and leave on metal 2
+    set top [expr {$bottom + $rows * ($w + $gap) - $gap}]
+    for {set g 0} {$g <= $rows} {incr g} {
+        set net [expr {$g % 2 ? "inn" : "inp"}]
+        set y2 [expr {$top + [u 0.205] + $bar - $g * ($w + $gap)}]
+        set y1 [expr {$y2 - $bar}]
+        set xs [join [dict get $pads $g]]
+        set bar_left [tcl::mathfunc::min {*}$xs]
+        set bar_right [tcl::mathfunc::max {*}$xs]
+        rect m1 $bar_left $y1 $bar_right $y2
+        set row_centre [expr {($y1 + $y2) / 2}]
+        via1_at [expr {$bar_right - 32}] $row_centre
+        bus $net m2 $row_centre [expr {$bar_right - 32}]
+    }
+    extent [expr {$x + ([llength [lindex $patterns 0]] + 2) * $pitch}]
+    return [expr {$top + [u 0.205] + $bar}]
+}
+
+# Fan heads out to metal 4 runs above (up 1) or below (up 0), rightmost head farthest out
+proc fanout {heads edge up} {
+    set k 0
+    foreach head $heads {
+        lassign $head net x y
+        if {$up} {
+            set level [expr {$edge + [u 1.0] + $k * [u 0.8]}]
+        } else {
+            set level [expr {$edge - [u 1.0] - $k * [u 0.8]}]
+        }
+        via1_at $x $y
+        rect m2 [expr {$x - 30}] $y [expr {$x + 30}] $level
+        lift $x $level
+        bus $net m4 $level [expr {$x + 50}] 40
+        incr k
+    }
+}
+
+# Stack vias from metal 2 up to metal 4
+proc lift {x y} {
+    via2_at $x $y
+    via3_at $x $y
+}
+
+# List resistor heads with their centres
+proc heads {placed} {
+    set list {}
+    foreach r [dict get $placed xpolycontact] {
+        lassign $r x1 y1 x2 y2
+        lappend list [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] $x1 $y1 $x2 $y2]
+    }
+    return $list
+}
+
+# Split heads into columns of bottom and top by x
+proc columns {placed} {
+    set columns_of {}
+    foreach head [lsort -integer -index 0 [heads $placed]] {
+        dict lappend columns_of [lindex $head 0] $head
+    }
+    set out {}
+    dict for {x group} $columns_of {
+        lappend out [lsort -integer -index 1 $group]
+    }
+    return $out
+}
+
+# Join two heads in metal 1
+proc join_heads {a b} {
+    rect m1 [expr {min([lindex $a 2], [lindex $b 2]) + 10}] [expr {[lindex $a 3] + 5}] \
+        [expr {max([lindex $a 4], [lindex $b 4]) - 10}] [expr {[lindex $a 5] - 6}]
+}
+
+# Strap a generated ring's bottom or top side to metal 1
+proc ring_strap {placed side} {
+    set band [dict get $placed psubdiffcont]
+    set ys {}
+    foreach r $band {lappend ys [lindex $r 1]}
+    set y [expr {$side eq "bottom" ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
+    foreach r $band {
+        if {[lindex $r 1] == $y} {
+            lassign $r x1 y1 x2 y2
+        }
+    }
+    rect mcon $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]
+    return [list $x1 [expr {($y1 + $y2) / 2}]]
+}
+
+# Draw the bias and source resistors as series strings; return the top
+proc res_block {x y} {
+    set rb [dict get $::sizes rb]
+    set rs [dict get $::sizes rs]
+    set n [dict get $rb units]
+    if {$n % 2 == 0} {
+        error "rb needs an odd number of units"
+    }
+    set string [device sky130_fd_pr__res_high_po_0p35 [list l [dict get $rb l] nx $n]]
+    set pair [device sky130_fd_pr__res_high_po_0p35 [list l [dict get $rs l] nx 2]]
+    set segments {}
+    set cell_x $x
+    set tops {}
+    foreach {cell name} [list $string rb1 $pair rs $string rb2] {
+        lassign [shape_bbox $cell] bx1 by1 bx2 by2
+        set placed [place $cell [expr {$cell_x - $bx1}] [expr {$y - $by1}]]
+        set columns_of [columns $placed]
+        if {$name eq "rb2"} {
+            set columns_of [lreverse $columns_of]
+        }
+        dict set segments $name $columns_of
+        lappend straps [ring_strap $placed bottom]
+        lappend tops [expr {$y + $by2 - $by1}]
+        set cell_x [expr {$cell_x + $bx2 - $bx1 + [u 1.0]}]
+    }
+    # Join each string in series, first top in, last bottom out
+    foreach name {rb1 rb2} {
+        set columns_of [dict get $segments $name]
+        for {set i 0} {$i < $n - 1} {incr i} {
+            set side [expr {$i % 2 ? 1 : 0}]
+            join_heads [lindex $columns_of $i $side] [lindex $columns_of [expr {$i + 1}] $side]
+        }
+    }
+    # Tie the low ends together and to the rings
+    set first [lindex [dict get $segments rb1] end 0]
+    set last [lindex [dict get $segments rb2] end 0]
+    set ends [list $first [lindex [dict get $segments rs] 0 0] [lindex [dict get $segments rs] 1 0] $last]
+    lassign [lindex $straps 0] strap_x strap_y
+    foreach head $ends {
+        join_heads $head $head
+        rect m1 [expr {[lindex $head 0] - 30}] $strap_y [expr {[lindex $head 0] + 30}] [lindex $head 1]
+    }
+    rect m1 [expr {[lindex $first 2] + 10}] [expr {[lindex $first 3] + 5}] \
+        [expr {[lindex $last 4] - 10}] [expr {[lindex $first 3] + 65}]
+    rect m1 [expr {$x + [u 0.2]}] [expr {$strap_y - 23}] [expr {$cell_x - [u 1.0]}] [expr {$strap_y + 23}]
+    via1_at [expr {$x + [u 0.4]}] $strap_y
+    lift [expr {$x + [u 0.4]}] $strap_y
+    bus vss m4 $strap_y [expr {$x + [u 0.4]}] 40
+    # Fan the high ends out above
+    set edge [tcl::mathfunc::max {*}$tops]
+    set list {}
+    foreach {name col net} {rb1 0 sb1 rs 0 s3p rs 1 s3n rb2 0 sb2} {
+        set head [lindex [dict get $segments $name] $col 1]
+        lappend list [list $net [lindex $head 0] [lindex $head 1]]
+    }
+    fanout $list $edge 1
+    return [expr {$edge + [u 1.0] + 3 * [u 0.8] + [u 0.5]}]
+}
+
+# Draw the zero resistors; return the top
+proc zero_block {x y} {
+    set rz [dict get $::sizes rz]
+    set cell [device sky130_fd_pr__res_xhigh_po_0p35 [list l [dict get $rz l] nx 2]]
+    lassign [shape_bbox $cell] bx1 by1 bx2 by2
+    set depth [expr {[u 1.0] + [u 0.8] + [u 0.5]}]
+    set placed [place $cell [expr {$x - $bx1}] [expr {$y + $depth - $by1}]]
+    set columns_of [columns $placed]
+    lassign [ring_strap $placed top] strap_x strap_y
+    # Lift the strap left of the ring, clear of the head risers
+    set lift_x [expr {$x - [u 1.0]}]
+    rect m1 [expr {$lift_x - 32}] [expr {$strap_y - 23}] $strap_x [expr {$strap_y + 23}]
+    via1_at $lift_x $strap_y
+    lift $lift_x $strap_y
+    bus vss m4 $strap_y [expr {$lift_x + 50}] 40
+    set edge_low [expr {$y + $depth}]
+    set edge_high [expr {$y + $depth + $by2 - $by1}]
+    fanout [list [list d1p {*}[lrange [lindex $columns_of 0 1] 0 1]] \
+        [list d1n {*}[lrange [lindex $columns_of 1 1] 0 1]]] $edge_high 1
+    fanout [list [list zp {*}[lrange [lindex $columns_of 0 0] 0 1]] \
+        [list zn {*}[lrange [lindex $columns_of 1 0] 0 1]]] $edge_low 0
+    return [expr {$edge_high + [u 1.0] + [u 0.8] + [u 0.5]}]
+}
+
+# Draw one MIM capacitor, top plate led out above and bottom plate below; return the top
+proc mim {key x y top_net bottom_net} {
+    set cap [dict get $::sizes $key]
+    set cell [device sky130_fd_pr__cap_mim_m3_1 [list w [dict get $cap w] l [dict get $cap l]]]
+    lassign [shape_bbox $cell] bx1 by1 bx2 by2
+    set below [expr {$y + [u 0.5]}]
+    set placed [place $cell [expr {$x - $bx1}] [expr {$y + [u 1.5] - $by1}]]
+    lassign [lindex [dict get $placed mimcapcontact] 0] plate_x1 plate_y1 plate_x2 plate_y2
+    lassign [lindex [dict get $placed via3] 0] via_x1 via_y1 via_x2 via_y2
+    set level [expr {$y + [u 1.5] + $by2 - $by1 + [u 1.0]}]
+    set plate_x [expr {($plate_x1 + $plate_x2) / 2}]
+    rect m4 [expr {$plate_x - [u 0.5]}] [expr {$plate_y2 - [u 0.5]}] [expr {$plate_x + [u 0.5]}] [expr {$level + 40}]
+    bus $top_net m4 $level [expr {$plate_x + [u 0.5]}] 40
+    rect m4 $via_x1 [expr {$below - 40}] $via_x2 $via_y1
+    bus $bottom_net m4 $below $via_x2 40
+    return [expr {$level + [u 0.5]}]
+}
+
+# Paint every recorded run, its via stack and the spines
+proc route {nets x0} {
+    set i 0
+    foreach net $nets {
+        set ::spine($net) [expr {$x0 + $i * [u 1.0]}]
+        incr i
+    }
+    foreach run $::buses {
+        lassign $run net layer y x half
+        if {![info exists ::spine($net)]} {
+            error "no spine for net $net"
+        }
+        set xs $::spine($net)
+        set xe [expr {$x < $xs ? $xs + 20 : $xs - 20}]
+        rect $layer $x [expr {$y - $half}] $xe [expr {$y + $half}]
+        switch $layer {
+            m1 {via1_at $xs $y; via2_at $xs $y}
+            m2 {via2_at $xs $y}
+            m4 {via3_at $xs $y}
+        }
+        lappend ::levels($net) $y
+    }
+    foreach net $nets {
+        if {![info exists ::levels($net)]} {
+            continue
+        }
+        set ys $::levels($net)
+        set xs $::spine($net)
+        rect m3 [expr {$xs - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 50}] \
+            [expr {$xs + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 50}]
+    }
+}
