@@ -17,16 +17,15 @@ stage() {
 setup_python() {
   if [ ! -x build/venv/bin/pytest ]; then
     python3 -m venv build/venv
-    build/venv/bin/pip install --quiet --disable-pip-version-check pytest
+    build/venv/bin/pip install --quiet --disable-pip-version-check pytest==9.2.0
   fi
 }
 
 # Check the committed netlist against a fresh render
 check_netlist() {
-  cp designs/chargeamp/chargeamp_ota.spice build/committed_ota.spice
-  python3 scripts/render_netlist.py
-  if ! cmp -s build/committed_ota.spice designs/chargeamp/chargeamp_ota.spice; then
-    diff build/committed_ota.spice designs/chargeamp/chargeamp_ota.spice || true
+  python3 scripts/render_netlist.py designs/chargeamp/sizes.json build/rendered_ota.spice
+  if ! cmp -s build/rendered_ota.spice designs/chargeamp/chargeamp_ota.spice; then
+    diff build/rendered_ota.spice designs/chargeamp/chargeamp_ota.spice || true
     echo "designs/chargeamp/chargeamp_ota.spice is not the render of sizes.json; run make netlist and commit it"
     return 1
   fi

@@ -2,7 +2,7 @@
 
 skilta takes a noise budget down to transistor widths on SKY130. It is written for designers of readout chains for capacitive MEMS sensors, and it is proven on the first stage of an off-resonance Lorentz-force magnetometer readout: a fully differential charge amplifier with tunable PMOS pseudo-resistor feedback and common-mode feedback, on the 3.3 V devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5).
 
-The charge amplifier is drawn as four cells. The first, the OTA `chargeamp_ota`, is drawn and signed off now; the feedback network, the tune path and the top cell follow. The PGA, the mixer, the gm-C low-pass and a three-channel tile come after the charge amplifier.
+The charge amplifier is built from four cells. The OTA `chargeamp_ota` is drawn and passes DRC, LVS and extraction, and its noise and start-up are judged on the extracted netlist at every corner. The feedback network, the tune path and the top cell follow, and after the charge amplifier come the PGA, the mixer, the gm-C low-pass and a three-channel tile.
 
 ## Set-up
 
@@ -25,7 +25,7 @@ Everything generated goes to `build/`, which is never committed.
 | `benches/chargeamp/` | ngspice testbenches that `signoff` runs on the extracted netlists |
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes.json` |
 | `signoff/` | The sign-off configuration, the copy of the locked limits, and `pending`, the list of what is not met yet |
-| `doc/` | Reports, the design review and the crossing study |
+| `doc/` | The OTA report (`doc/ota.rst`) and the design review (`doc/design_review.rst`) |
 | `tests/` | pytest suites, with inputs written here in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
 
 ## Specification
