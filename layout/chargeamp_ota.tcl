@@ -53,7 +53,8 @@ set pmos [concat \
 set y [block pfet vdd $pmos $y]
 
 # Leave a channel of spines, one per net
-set nets {vdd pb tail inp inn vcm d1p d1n outp outn cms cmc cmr ctail sg ibias sb1 sb2 s3p s3n zp zn vss}
+# The input spines sit between pb, tail and ctail, quiet nets whose spines span the input pair.
+set nets {vdd pb inp tail inn ctail vcm d1p d1n outp outn cms cmc cmr sg ibias sb1 sb2 s3p s3n zp zn vss}
 set channel [expr {$right + [u 3.0]}]
 set passives [expr {$channel + ([llength $nets] - 1) * [u 1.0] + [u 3.0]}]
 

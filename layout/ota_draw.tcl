@@ -266,13 +266,21 @@ proc pair_array {x y} {
     set w [u [dict get $size w]]
     set l [u [dict get $size l]]
     set m [dict get $size m]
-    set params [list w [dict get $size w] l [dict get $size l] nf 1 m 1 guard 0]
+    # Contact only the middle 40 % of each diffusion and keep metal 1 off the drains; both cut gate-to-drain coupling
+    set params [list w [dict get $size w] l [dict get $size l] nf 1 m 1 guard 0 diffcov 40 viadrn 0]
     set upper [device sky130_fd_pr__pfet_g5v0d10v5 [concat $params {topc 1 botc 0}]]
     set lower [device sky130_fd_pr__pfet_g5v0d10v5 [concat $params {topc 0 botc 1}]]
     lassign [shape_bbox $upper] bx1 by1 bx2 by2
     set pitch [expr {$bx2 - $bx1 + [u 0.3]}]
     set upper_centre [centre [lindex [dict get $::shapes($upper) mvpmos] 0]]
     set lower_centre [centre [lindex [dict get $::shapes($lower) mvpmos] 0]]
+    # Find how far both cells' contacts reach from the gate centre
+    set reaches {}
+    foreach cell [list $upper $lower] gate_centre [list $upper_centre $lower_centre] {
+        lassign [lindex [dict get $::shapes($cell) mvpdiffc] 0] contact_x1 contact_y1 contact_x2 contact_y2
+        lappend reaches [expr {[lindex $gate_centre 1] - $contact_y1}] [expr {$contact_y2 - [lindex $gate_centre 1]}]
+    }
+    set reach [tcl::mathfunc::min {*}$reaches]
     set gap [u 1.6]
     set bar [expr {$gap - [u 0.64] + 46}]
     set rows [expr {($m + 1) / 2}]
@@ -297,7 +305,9 @@ proc pair_array {x y} {
         set row_centre [expr {$row_bottom + $w / 2}]
         set above [expr {$r % 2 ? "inn" : "inp"}]
         set units [concat D [lindex $patterns $r] D]
-        set ylevels [dict create d1p [expr {$row_bottom + $w / 4}] tail $row_centre d1n [expr {$row_bottom + 3 * $w / 4}]]
+        # Keep the tail buses outermost so they shield the gate runs from the drain buses
+        set ylevels [dict create d1p [expr {$row_centre - $reach / 2}] d1n [expr {$row_centre + $reach / 2}]]
+        set tails [list [expr {$row_bottom + $w / 8}] [expr {$row_bottom + 7 * $w / 8}]]
         set unit_x $x0
         foreach unit $units {
             if {$unit eq "D"} {
@@ -312,7 +322,11 @@ proc pair_array {x y} {
                 # Tie the dummy wholly to tail
                 rect m1 [expr {[lindex $contacts 0 0] - 6}] [expr {min([lindex $contacts 0 1] - 12, [lindex $pad 1] - 6)}] \
                     [expr {[lindex $contacts 1 2] + 6}] [expr {max([lindex $contacts 0 3] + 12, [lindex $pad 3] + 6)}]
-                via1_at $unit_x [dict get $ylevels tail]
+                square mcon {*}[centre [lindex $contacts 0]] 17
+                set source_x [lindex [centre [lindex $contacts 1]] 0]
+                foreach level $tails {
+                    via1_at $source_x $level
+                }
             } else {
                 set net [dict get $netof $unit]
                 set cell [expr {$net eq $above ? $upper : $lower}]
@@ -320,8 +334,13 @@ proc pair_array {x y} {
                 set contacts [dict get $placed mvpdiffc]
                 set pad [lindex [dict get $placed polycont] 0]
                 set drain [expr {$unit eq "A" ? "d1p" : "d1n"}]
-                via1_at [expr {([lindex $contacts 0 0] + [lindex $contacts 0 2]) / 2}] [dict get $ylevels $drain]
-                via1_at [expr {([lindex $contacts 1 0] + [lindex $contacts 1 2]) / 2}] [dict get $ylevels tail]
+                set drain_x [lindex [centre [lindex $contacts 0]] 0]
+                set source_x [lindex [centre [lindex $contacts 1]] 0]
+                square mcon $drain_x [dict get $ylevels $drain] 17
+                via1_at $drain_x [dict get $ylevels $drain]
+                foreach level $tails {
+                    via1_at $source_x $level
+                }
                 # Collect the pad in its gap
                 set level [expr {$cell eq $upper ? $r : $r + 1}]
                 dict lappend pads $level [list [expr {[lindex $pad 0] - 12}] [expr {[lindex $pad 2] + 12}]]
@@ -330,6 +349,9 @@ proc pair_array {x y} {
         }
         dict for {net level} $ylevels {
             bus $net m2 $level [expr {$x0 - 32}]
+        }
+        foreach level $tails {
+            bus tail m2 $level [expr {$x0 - 32}]
         }
     }
     # Join each gap's pads with a bar and leave on metal 2
@@ -346,6 +368,8 @@ proc pair_array {x y} {
         via1_at [expr {$bar_right - 32}] $row_centre
         bus $net m2 $row_centre [expr {$bar_right - 32}]
     }
+    # Guard the lowest gate run from the drain buses of the rows below
+    bus tail m2 [expr {$y - 60}] [expr {$x0 - 32}]
     extent [expr {$x + ([llength [lindex $patterns 0]] + 2) * $pitch}]
     return [expr {$top + [u 0.205] + $bar}]
 }
