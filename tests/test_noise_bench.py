@@ -1,17 +1,13 @@
 """Noise bench check against an ideal OTA stand-in."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from ngspice_deck import CASES, ROOT, compose, parse_figure, run_ngspice, within
+
 BENCH = ROOT / "benches" / "chargeamp" / "noise.sp"
-CASES = Path(__file__).resolve().parent / "cases"
 STANDIN = CASES / "ota_standin.sp"
 NO_FIGURE = CASES / "no_en_nv.sp"
 
@@ -20,13 +16,6 @@ TEMPERATURE_C = 27.0
 RESISTANCE = 10e3
 TOLERANCE = 0.05
 
-FLOAT = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def within(measured, expected, tol):
-    """Tell whether measured lies within a relative tol of expected."""
-    return abs(measured - expected) <= tol * abs(expected)
-
 
 def thermal_noise_nv(resistance, temperature_c=TEMPERATURE_C):
     """Give sqrt(4kTR) in nV/rtHz."""
@@ -34,64 +23,15 @@ def thermal_noise_nv(resistance, temperature_c=TEMPERATURE_C):
     return 1e9 * math.sqrt(4 * BOLTZMANN * kelvin * resistance)
 
 
-def compose(resistance, standin=True):
-    """Build a runnable deck from the bench and the stand-in."""
-    title, body = BENCH.read_text().split("\n", 1)
-    lines = [
-        title,
-        ".param vdd=3.3",
-        f".param rnoise={resistance:g}",
-        f".temp {TEMPERATURE_C:g}",
-    ]
-    if standin:
-        lines.append(STANDIN.read_text())
-    lines.append(body)
-    return "\n".join(lines)
-
-
-def run_ngspice(deck_text, folder):
-    """Run a deck in batch mode and return its stdout."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise RuntimeError("ngspice is not on PATH")
-    deck = folder / "run.sp"
-    deck.write_text(deck_text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        [ngspice, "-b", deck.name],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}:\n{log}")
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if errors:
-        raise RuntimeError("ngspice reported errors:\n" + "\n".join(errors))
-    return result.stdout
-
-
-def parse_figure(stdout, name):
-    """Read the one 'name = value' line, or raise."""
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$")
-    values = [match.group(1) for match in map(pattern.match, stdout.splitlines()) if match]
-    if len(values) != 1:
-        raise ValueError(f"expected one '{name} = ' line, found {len(values)}")
-    if not re.fullmatch(FLOAT, values[0]):
-        raise ValueError(f"'{name} = {values[0]}' is not a number")
-    value = float(values[0])
-    if not math.isfinite(value):
-        raise ValueError(f"'{name} = {values[0]}' is not finite")
-    return value
+def noise_deck(resistance, standin=True):
+    """Build the noise bench around the stand-in."""
+    extra = STANDIN.read_text() if standin else ""
+    return compose(BENCH, {"vdd": 3.3, "rnoise": resistance}, extra, TEMPERATURE_C)
 
 
 def measure_en(resistance, folder):
     """Run the bench on the stand-in and read en_nv."""
-    return parse_figure(run_ngspice(compose(resistance), folder), "en_nv")
+    return parse_figure(run_ngspice(noise_deck(resistance), folder), "en_nv")
 
 
 def test_reads_thermal_noise(tmp_path):
@@ -122,7 +62,7 @@ def test_tolerance_edge():
 
 def test_missing_standin_raises(tmp_path):
     with pytest.raises(RuntimeError, match="unknown subckt"):
-        parse_figure(run_ngspice(compose(RESISTANCE, standin=False), tmp_path), "en_nv")
+        parse_figure(run_ngspice(noise_deck(RESISTANCE, standin=False), tmp_path), "en_nv")
 
 
 def test_missing_figure_raises(tmp_path):

@@ -8,12 +8,13 @@ iba vss ibias_a 0.5u
 ibb vss ibias_b 0.5u
 
 * Open loop: DC held through the inductors, inputs held by the large capacitors
+* The inductors must stay far above the output resistance at 10 Hz, or they load the gain figure.
 xa vdd vss ina_p ina_n outa_p outa_n vcm ibias_a chargeamp_ota
 vin sig 0 dc 0 ac 1
 cbp sig ina_p 1
 cbn 0 ina_n 1
-lfp outa_n ina_p 1e6
-lfn outa_p ina_n 1e6
+lfp outa_n ina_p 1e12
+lfn outa_p ina_n 1e12
 clap outa_p vss 2p
 clan outa_n vss 2p
 
