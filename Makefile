@@ -23,6 +23,7 @@ layout: $(OTA_GDS)
 
 $(OTA_GDS): $(SIZES) $(wildcard layout/*.tcl)
 	mkdir -p build/gds build/magic
+	rm -f $(OTA_GDS)
 	cd build/magic && SIZES=$(CURDIR)/$(SIZES) GDS_OUT=$(CURDIR)/$(OTA_GDS) \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/chargeamp_ota.tcl < /dev/null > $(CURDIR)/build/magic/chargeamp_ota.log 2>&1 \
 	  || { tail -40 $(CURDIR)/build/magic/chargeamp_ota.log; exit 1; }
