@@ -19,7 +19,7 @@ TOLERANCE = 0.05
 
 
 def expected(gm):
-    """Work out the bench's figures for the stand-in by hand."""
+    """Work out the bench's figures for the stand-in from its equations."""
     beta = FEEDBACK / (FEEDBACK + SENSOR)
     return {
         "ota_a0_db": 20 * math.log10(2 * gm * RESISTANCE),
@@ -40,7 +40,7 @@ def measure(gm, folder):
 def test_matches_hand_calculation(tmp_path):
     measured = measure(50e-6, tmp_path)
     for name, value in expected(50e-6).items():
-        print(f"{name}: bench {measured[name]:.4g}, hand {value:.4g}")
+        print(f"{name}: bench {measured[name]:.4g}, equations {value:.4g}")
         assert within(measured[name], value, TOLERANCE), name
     assert measured["ota_loop_pm_deg"] == pytest.approx(90, abs=2)
     assert abs(measured["ota_vocm_mv"]) < 0.01
