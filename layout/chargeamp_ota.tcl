@@ -28,7 +28,12 @@ set nmos [concat \
     [rows_of m5 d1p vss outp] \
     [rows_of m5 d1n vss outn] \
     [interleave [rows_of m4 cmc vss d1p] [rows_of m4 cmc vss d1n]] \
+    [interleave [rows_of m8 cmi vss d1p] [rows_of m8 cmi vss d1n]] \
     [interleave [rows_of m3 ibias s3p d1p] [rows_of m3 ibias s3n d1n]] \
+    [rows_of mc6 cmr vss c6] \
+    [rows_of mc6 cmr c6 cmi] \
+    [rows_of mc6 cmc vss c7] \
+    [rows_of mc6 cmc c7 cx] \
     [rows_of mb1 ibias sb1 ibias] \
     [rows_of mb2 ibias sb2 pb] \
     [rows_of msk ibias vss sg]]
@@ -40,28 +45,34 @@ set y [expr {[block pfet vcm [rows_of msg sg vcm sg] $y] + $block_gap}]
 set y [expr {[block pfet ctail [concat [rows_of mc1 cms ctail cmc] [rows_of mc1 vcm ctail cmr]] $y] + $block_gap}]
 
 puts "chargeamp_ota: drawing input pair"
-set pair [concat [rows_of m7 vcm tail d1p] [rows_of m7 vcm tail d1n]]
-set y [expr {[block pfet tail $pair $y pair_array] + $block_gap}]
+set y [expr {[block pfet tail {} $y pair_array] + $block_gap}]
 
-puts "chargeamp_ota: drawing current sources"
+# The clamp shares the well on vdd, where body effect holds it off in normal operation
+puts "chargeamp_ota: drawing current sources and start-up clamp"
 set pmos [concat \
     [rows_of mt pb vdd tail] \
     [rows_of mb3 pb vdd pb] \
     [rows_of m6 pb vdd outp] \
     [rows_of m6 pb vdd outn] \
-    [rows_of mc5 pb vdd ctail]]
+    [rows_of mc5 pb vdd ctail] \
+    [rows_of mp cx vdd cx] \
+    [rows_of mp cx vdd cmi] \
+    [rows_of m7 vcm tail d1p] \
+    [rows_of m7 vcm tail d1n]]
 set y [block pfet vdd $pmos $y]
 
 # Leave a channel of spines, one per net
 # The input spines sit between pb, tail and ctail, quiet nets whose spines span the input pair.
-set nets {vdd pb inp tail inn ctail vcm d1p d1n outp outn cms cmc cmr sg ibias sb1 sb2 s3p s3n zp zn vss}
+# The drains of the narrow integrator copies need their spines left of the gate spines cmc and cmr.
+# On a 0.42 um device the drain bus runs 0.49 um from the gate bus and would pass too close to its via pad.
+set nets {vdd pb inp tail inn ctail vcm d1p d1n outp outn cms cmi cx c6 c7 cmc cmr sg ibias sb1 sb2 s3p s3n zp zn vss}
 set channel [expr {$right + [u 3.0]}]
 set passives [expr {$channel + ([llength $nets] - 1) * [u 1.0] + [u 3.0]}]
 
 # Stack the passives upward on the right
 puts "chargeamp_ota: drawing capacitors"
 set y 0
-foreach {key top bottom} {cc zp outp cs cms outp cs cms outn cc zn outn} {
+foreach {key top bottom} {cc zp outp cs cms outp cs cms outn cc zn outn ci cmi vss ci cmi vdd} {
     set y [expr {[mim $key $passives $y $top $bottom] + $block_gap}]
 }
 

@@ -18,12 +18,14 @@ TRANSISTORS = [
     ("xmt", "mt", "tail", "pb", "vdd", "vdd"),
     ("xm1a", "m1", "d1p", "inp", "tail", "tail"),
     ("xm1b", "m1", "d1n", "inn", "tail", "tail"),
-    ("xm7a", "m7", "d1p", "vcm", "tail", "tail"),
-    ("xm7b", "m7", "d1n", "vcm", "tail", "tail"),
+    ("xm7a", "m7", "d1p", "vcm", "tail", "vdd"),
+    ("xm7b", "m7", "d1n", "vcm", "tail", "vdd"),
     ("xm3a", "m3", "d1p", "ibias", "s3p", "vss"),
     ("xm3b", "m3", "d1n", "ibias", "s3n", "vss"),
     ("xm4a", "m4", "d1p", "cmc", "vss", "vss"),
     ("xm4b", "m4", "d1n", "cmc", "vss", "vss"),
+    ("xm8a", "m8", "d1p", "cmi", "vss", "vss"),
+    ("xm8b", "m8", "d1n", "cmi", "vss", "vss"),
     ("xm5a", "m5", "outp", "d1p", "vss", "vss"),
     ("xm5b", "m5", "outn", "d1n", "vss", "vss"),
     ("xm6a", "m6", "outp", "pb", "vdd", "vdd"),
@@ -37,6 +39,12 @@ TRANSISTORS = [
     ("xmc2", "mc1", "cmr", "vcm", "ctail", "ctail"),
     ("xmc3", "mc3", "cmc", "cmc", "vss", "vss"),
     ("xmc4", "mc3", "cmr", "cmr", "vss", "vss"),
+    ("xmc6", "mc6", "cmi", "cmr", "c6", "vss"),
+    ("xmc6s", "mc6", "c6", "cmr", "vss", "vss"),
+    ("xmc7", "mc6", "cx", "cmc", "c7", "vss"),
+    ("xmc7s", "mc6", "c7", "cmc", "vss", "vss"),
+    ("xmp1", "mp", "cx", "cx", "vdd", "vdd"),
+    ("xmp2", "mp", "cmi", "cx", "vdd", "vdd"),
 ]
 
 # Resistor strings: instance prefix, sizes key, first node, last node
@@ -55,6 +63,8 @@ CAPACITORS = [
     ("xccn", "cc", "zn", "outn"),
     ("xcsp", "cs", "cms", "outp"),
     ("xcsn", "cs", "cms", "outn"),
+    ("xci", "ci", "cmi", "vss"),
+    ("xciu", "ci", "cmi", "vdd"),
 ]
 
 PORTS = "vdd vss inp inn outp outn vcm ibias"

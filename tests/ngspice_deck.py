@@ -20,12 +20,14 @@ def within(measured, expected, tol):
 def compose(bench, parameters, extra="", temperature=27.0):
     """Build a runnable deck from a bench, parameters and extra netlist text."""
     title, body = bench.read_text().split("\n", 1)
-    lines = [title]
-    lines += [f".param {name}={value:g}" for name, value in parameters.items()]
-    lines.append(f".temp {temperature:g}")
+    # Place the parameters after the deck's own defaults, because ngspice keeps the last definition
+    netlist, control = body.split("\n.control", 1)
+    lines = [title, f".temp {temperature:g}"]
     if extra:
         lines.append(extra)
-    lines.append(body)
+    lines.append(netlist)
+    lines += [f".param {name}={value:g}" for name, value in parameters.items()]
+    lines.append(".control" + control)
     return "\n".join(lines)
 
 

@@ -23,10 +23,10 @@ def thermal_noise_nv(resistance, temperature_c=TEMPERATURE_C):
     return 1e9 * math.sqrt(4 * BOLTZMANN * kelvin * resistance)
 
 
-def noise_deck(resistance, standin=True):
+def noise_deck(resistance, standin=True, bench=BENCH, **parameters):
     """Build the noise bench around the stand-in."""
     extra = STANDIN.read_text() if standin else ""
-    return compose(BENCH, {"vdd": 3.3, "rnoise": resistance}, extra, TEMPERATURE_C)
+    return compose(bench, {"vdd": 3.3, "rnoise": resistance, **parameters}, extra, TEMPERATURE_C)
 
 
 def measure_en(resistance, folder):
@@ -51,6 +51,42 @@ def test_reads_doubled_noise(tmp_path):
     assert within(double / single, 2.0, TOLERANCE)
     assert within(double, 2 * thermal_noise_nv(RESISTANCE), TOLERANCE)
     assert not within(double, thermal_noise_nv(RESISTANCE), TOLERANCE)
+
+
+@pytest.mark.parametrize("shift", [-0.05, 0.05])
+def test_shift_moves_inputs_only(tmp_path, shift):
+    stdout = run_ngspice(noise_deck(RESISTANCE, cm_shift=shift), tmp_path)
+    inputs = parse_figure(stdout, "vicm_mv")
+    outputs = parse_figure(stdout, "vocm_mv")
+    print(f"cm_shift {shift} V: inputs {inputs:.3f} mV, outputs {outputs:.3f} mV")
+    assert inputs - outputs == pytest.approx(1000 * shift, abs=0.01)
+    assert outputs == pytest.approx(0, abs=0.01)
+    assert within(parse_figure(stdout, "en_nv"), thermal_noise_nv(RESISTANCE), TOLERANCE)
+
+
+def leaky_servo_bench(folder):
+    """Copy the bench with one servo inductor swapped for 1 kOhm that a current source loads."""
+    text = BENCH.read_text()
+    assert "lfp outn servop 1e6" in text
+    text = text.replace("lfp outn servop 1e6", "rfp outn servop 1k\nileak servop 0 {leak}")
+    copy = folder / "leaky_noise.sp"
+    copy.write_text(text)
+    return copy
+
+
+@pytest.mark.parametrize("leak, judged", [(0.9e-9, True), (1.1e-9, False)])
+def test_servo_voltage_limit(tmp_path, leak, judged):
+    bench = leaky_servo_bench(tmp_path)
+    stdout = run_ngspice(noise_deck(RESISTANCE, bench=bench, leak=leak), tmp_path)
+    servo = parse_figure(stdout, "servo_uv")
+    print(f"{leak * 1e9:.1f} nA through 1 kOhm reads {servo:.3f} uV")
+    assert servo == pytest.approx(leak * 1e9, rel=0.01)
+    if judged:
+        parse_figure(stdout, "en_nv")
+    else:
+        assert "no DC solution" in stdout
+        with pytest.raises(ValueError):
+            parse_figure(stdout, "en_nv")
 
 
 def test_tolerance_edge():

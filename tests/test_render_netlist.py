@@ -34,7 +34,7 @@ def test_renders_every_device(tmp_path):
     devices = [line for line in lines if line.startswith("x")]
     resistor_units = sum(2 * sizes[key]["units"] for key in ("rb", "rs", "rz"))
     print(f"{len(devices)} instances rendered")
-    assert len(devices) == 25 + resistor_units + 4
+    assert len(devices) == 33 + resistor_units + 6
     assert lines[2].split()[:2] == [".subckt", "chargeamp_ota"]
     assert lines[-1] == ".ends chargeamp_ota"
 
