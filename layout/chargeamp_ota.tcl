@@ -30,10 +30,8 @@ set nmos [concat \
     [interleave [rows_of m4 cmc vss d1p] [rows_of m4 cmc vss d1n]] \
     [interleave [rows_of m8 cmi vss d1p] [rows_of m8 cmi vss d1n]] \
     [interleave [rows_of m3 ibias s3p d1p] [rows_of m3 ibias s3n d1n]] \
-    [rows_of mc6 cmr vss c6] \
-    [rows_of mc6 cmr c6 cmi] \
-    [rows_of mc6 cmc vss c7] \
-    [rows_of mc6 cmc c7 cx] \
+    [stack_rows mc6 mc6 cmr cmi vss] \
+    [stack_rows mc6 mc7 cmc cx vss] \
     [rows_of mb1 ibias sb1 ibias] \
     [rows_of mb2 ibias sb2 pb] \
     [rows_of msk ibias vss sg]]
@@ -63,9 +61,11 @@ set y [block pfet vdd $pmos $y]
 
 # Leave a channel of spines, one per net
 # The input spines sit between pb, tail and ctail, quiet nets whose spines span the input pair.
+# The sense spine cms sits between the output spines so that it couples to both alike.
 # The drains of the narrow integrator copies need their spines left of the gate spines cmc and cmr.
 # On a 0.42 um device the drain bus runs 0.49 um from the gate bus and would pass too close to its via pad.
-set nets {vdd pb inp tail inn ctail vcm d1p d1n outp outn cms cmi cx c6 c7 cmc cmr sg ibias sb1 sb2 s3p s3n zp zn vss}
+set nets [concat {vdd pb inp tail inn ctail vcm d1p d1n outp cms outn cmi cx} \
+    [stack_nets mc6 mc6] [stack_nets mc6 mc7] {cmc cmr sg ibias sb1 sb2 s3p s3n zp zn vss}]
 set channel [expr {$right + [u 3.0]}]
 set passives [expr {$channel + ([llength $nets] - 1) * [u 1.0] + [u 3.0]}]
 

@@ -39,12 +39,14 @@ TRANSISTORS = [
     ("xmc2", "mc1", "cmr", "vcm", "ctail", "ctail"),
     ("xmc3", "mc3", "cmc", "cmc", "vss", "vss"),
     ("xmc4", "mc3", "cmr", "cmr", "vss", "vss"),
-    ("xmc6", "mc6", "cmi", "cmr", "c6", "vss"),
-    ("xmc6s", "mc6", "c6", "cmr", "vss", "vss"),
-    ("xmc7", "mc6", "cx", "cmc", "c7", "vss"),
-    ("xmc7s", "mc6", "c7", "cmc", "vss", "vss"),
     ("xmp1", "mp", "cx", "cx", "vdd", "vdd"),
     ("xmp2", "mp", "cmi", "cx", "vdd", "vdd"),
+]
+
+# Series stacks of one device: instance prefix, sizes key, top drain, gate, bottom source, body
+STACKS = [
+    ("xmc6", "mc6", "cmi", "cmr", "vss", "vss"),
+    ("xmc7", "mc6", "cx", "cmc", "vss", "vss"),
 ]
 
 # Resistor strings: instance prefix, sizes key, first node, last node
@@ -86,6 +88,15 @@ def render(sizes):
         if dev["m"] != 1:
             line += f" m={dev['m']}"
         lines.append(line)
+    for prefix, key, top, gate, bottom, body in STACKS:
+        dev = sizes[key]
+        count = dev["series"]
+        nodes = [top] + [f"{prefix[1:]}_{i}" for i in range(1, count)] + [bottom]
+        for i in range(count):
+            lines.append(
+                f"{prefix}_{i + 1} {nodes[i]} {gate} {nodes[i + 1]} {body} {MOS[dev['kind']]}"
+                f" w={fmt(dev['w'])} l={fmt(dev['l'])}"
+            )
     for prefix, key, first, last in RESISTORS:
         dev = sizes[key]
         units = dev["units"]

@@ -34,7 +34,7 @@ def test_renders_every_device(tmp_path):
     devices = [line for line in lines if line.startswith("x")]
     resistor_units = sum(2 * sizes[key]["units"] for key in ("rb", "rs", "rz"))
     print(f"{len(devices)} instances rendered")
-    assert len(devices) == 33 + resistor_units + 6
+    assert len(devices) == 37 + resistor_units + 6
     assert lines[2].split()[:2] == [".subckt", "chargeamp_ota"]
     assert lines[-1] == ".ends chargeamp_ota"
 
@@ -52,6 +52,20 @@ def test_multiplier_and_series_units(tmp_path):
     assert "xrb1_1 sb1 rb1_1 vss" in text
     assert "xrb1_3 rb1_2 vss vss" in text
     assert "xrb1_4" not in text
+
+
+def test_series_stack_length(tmp_path):
+    sizes = load_sizes()
+    sizes["chargeamp_ota"]["mc6"]["series"] = 2
+    case = tmp_path / "sizes.json"
+    case.write_text(json.dumps(sizes))
+    out = tmp_path / "ota.spice"
+    assert render(case, out).returncode == 0
+    text = out.read_text()
+    assert "xmc6_1 cmi cmr mc6_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20" in text
+    assert "xmc6_2 mc6_1 cmr vss vss" in text
+    assert "xmc7_2 mc7_1 cmc vss vss" in text
+    assert "xmc6_3" not in text
 
 
 def test_missing_key_fails(tmp_path):
