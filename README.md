@@ -2,7 +2,7 @@
 
 skilta takes a noise budget down to transistor widths on SKY130. It is written for designers of readout chains for capacitive MEMS sensors, and it is proven on the first stage of an off-resonance Lorentz-force magnetometer readout: a fully differential charge amplifier with tunable PMOS pseudo-resistor feedback and common-mode feedback, on the 3.3 V devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5).
 
-The charge amplifier is built from four cells. The OTA `chargeamp_ota` is drawn and passes DRC, LVS and extraction, and its noise and start-up are judged on the extracted netlist at every corner. The feedback network, the tune path and the top cell follow, and after the charge amplifier come the PGA, the mixer, the gm-C low-pass and a three-channel tile.
+The charge amplifier is built from four cells. The OTA `chargeamp_ota` is drawn and passes DRC, LVS and extraction. Its noise (also under mismatch and with the input common mode moved), its start-up and its common-mode step are judged on the extracted netlist at every corner. The feedback network, the tune path and the top cell follow, and after the charge amplifier come the PGA, the mixer, the gm-C low-pass and a three-channel tile.
 
 ## Set-up
 
