@@ -222,26 +222,21 @@ proc rows_of {key gate source drain} {
     return $list
 }
 
-# Expand a series stack into one row per device, top drain first, with nets PREFIX_1 and on between
-proc stack_rows {key prefix gate top bottom} {
-    set count [dict get $::sizes $key series]
-    set nets [list $top]
-    for {set i 1} {$i < $count} {incr i} {
-        lappend nets ${prefix}_$i
-    }
-    lappend nets $bottom
-    set list {}
-    for {set i 0} {$i < $count} {incr i} {
-        set list [concat $list [rows_of $key $gate [lindex $nets [expr {$i + 1}]] [lindex $nets $i]]]
-    }
-    return $list
-}
-
-# List the inner nets of a series stack
+# List the inner nets of a series stack, PREFIX_1 and on
 proc stack_nets {key prefix} {
     set list {}
     for {set i 1} {$i < [dict get $::sizes $key series]} {incr i} {
         lappend list ${prefix}_$i
+    }
+    return $list
+}
+
+# Expand a series stack into one row per device, top drain first
+proc stack_rows {key prefix gate top bottom} {
+    set nets [concat [list $top] [stack_nets $key $prefix] [list $bottom]]
+    set list {}
+    for {set i 0} {$i < [llength $nets] - 1} {incr i} {
+        set list [concat $list [rows_of $key $gate [lindex $nets [expr {$i + 1}]] [lindex $nets $i]]]
     }
     return $list
 }
