@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 FLOAT = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -80,3 +82,13 @@ def parse_figure(stdout, name):
     if len(numbers) != 1:
         raise ValueError(f"expected one '{name} = ' line, found {len(numbers)}")
     return numbers[0]
+
+
+def check_judged(stdout, name, judged, refusal):
+    """Read a figure the bench judged, or check that it printed its refusal and no figure."""
+    if judged:
+        return parse_figure(stdout, name)
+    assert refusal in stdout
+    with pytest.raises(ValueError):
+        parse_figure(stdout, name)
+    return None

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from ngspice_deck import CASES, ROOT, compose, parse_figure, run_ngspice, within
+from ngspice_deck import CASES, ROOT, check_judged, compose, parse_figure, run_ngspice, within
 
 BENCH = ROOT / "benches" / "chargeamp" / "cmstep.sp"
 STANDIN = CASES / "ota_cm_standin.sp"
@@ -52,9 +52,4 @@ def test_follow_limit(tmp_path, kcm, judged):
     settled = parse_figure(stdout, "cm_settled_mv")
     print(f"kcm {kcm}: outputs moved {settled:.2f} mV")
     assert settled == pytest.approx(50 * kcm, abs=0.1)
-    if judged:
-        parse_figure(stdout, "ota_cm_overshoot_pct")
-    else:
-        assert "moved only" in stdout
-        with pytest.raises(ValueError):
-            parse_figure(stdout, "ota_cm_overshoot_pct")
+    check_judged(stdout, "ota_cm_overshoot_pct", judged, "moved only")

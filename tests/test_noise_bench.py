@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from ngspice_deck import CASES, ROOT, compose, parse_figure, run_ngspice, within
+from ngspice_deck import CASES, ROOT, check_judged, compose, parse_figure, run_ngspice, within
 
 BENCH = ROOT / "benches" / "chargeamp" / "noise.sp"
 STANDIN = CASES / "ota_standin.sp"
@@ -81,12 +81,7 @@ def test_servo_voltage_limit(tmp_path, leak, judged):
     servo = parse_figure(stdout, "servo_uv")
     print(f"{leak * 1e9:.1f} nA through 1 kOhm reads {servo:.3f} uV")
     assert servo == pytest.approx(leak * 1e9, rel=0.01)
-    if judged:
-        parse_figure(stdout, "en_nv")
-    else:
-        assert "no DC solution" in stdout
-        with pytest.raises(ValueError):
-            parse_figure(stdout, "en_nv")
+    check_judged(stdout, "en_nv", judged, "no DC solution")
 
 
 def test_tolerance_edge():

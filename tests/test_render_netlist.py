@@ -25,6 +25,17 @@ def load_sizes():
     return json.loads(SIZES.read_text())
 
 
+def render_edited(folder, edit):
+    """Render a copy of sizes.json changed by edit, and return the netlist text."""
+    sizes = load_sizes()
+    edit(sizes["chargeamp_ota"])
+    case = folder / "sizes.json"
+    case.write_text(json.dumps(sizes))
+    out = folder / "ota.spice"
+    assert render(case, out).returncode == 0
+    return out.read_text()
+
+
 def test_renders_every_device(tmp_path):
     out = tmp_path / "ota.spice"
     result = render(SIZES, out)
@@ -40,14 +51,11 @@ def test_renders_every_device(tmp_path):
 
 
 def test_multiplier_and_series_units(tmp_path):
-    sizes = load_sizes()
-    sizes["chargeamp_ota"]["mt"]["m"] = 7
-    sizes["chargeamp_ota"]["rb"]["units"] = 3
-    case = tmp_path / "sizes.json"
-    case.write_text(json.dumps(sizes))
-    out = tmp_path / "ota.spice"
-    assert render(case, out).returncode == 0
-    text = out.read_text()
+    def edit(sizes):
+        sizes["mt"]["m"] = 7
+        sizes["rb"]["units"] = 3
+
+    text = render_edited(tmp_path, edit)
     assert "xmt tail pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=7" in text
     assert "xrb1_1 sb1 rb1_1 vss" in text
     assert "xrb1_3 rb1_2 vss vss" in text
@@ -55,13 +63,7 @@ def test_multiplier_and_series_units(tmp_path):
 
 
 def test_series_stack_length(tmp_path):
-    sizes = load_sizes()
-    sizes["chargeamp_ota"]["mc6"]["series"] = 2
-    case = tmp_path / "sizes.json"
-    case.write_text(json.dumps(sizes))
-    out = tmp_path / "ota.spice"
-    assert render(case, out).returncode == 0
-    text = out.read_text()
+    text = render_edited(tmp_path, lambda sizes: sizes["mc6"].update(series=2))
     assert "xmc6_1 cmi cmr mc6_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20" in text
     assert "xmc6_2 mc6_1 cmr vss vss" in text
     assert "xmc7_2 mc7_1 cmc vss vss" in text
