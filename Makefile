@@ -5,29 +5,33 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
 
 SIZES := designs/chargeamp/sizes.json
-OTA_SPICE := designs/chargeamp/chargeamp_ota.spice
-OTA_GDS := build/gds/chargeamp_ota.gds
+CELLS := chargeamp_ota chargeamp_fb chargeamp_tune chargeamp
+SPICE := $(CELLS:%=designs/chargeamp/%.spice)
+GDS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard $(CELLS:%=layout/%.tcl)))
 
 .PHONY: all netlist layout chargeamp test clean
 
 all: netlist layout
 
-# Render the schematic netlist from the sizes
-netlist: $(OTA_SPICE)
+# Render the schematic netlists from the sizes
+netlist: $(SPICE)
 
-$(OTA_SPICE): $(SIZES) scripts/render_netlist.py
+$(SPICE) &: $(SIZES) scripts/render_netlist.py
 	$(PYTHON) scripts/render_netlist.py
 
-# Draw the layout in Magic from the sizes
-layout: $(OTA_GDS)
+# Draw each cell in Magic from the sizes, in a folder of its own
+layout: $(GDS)
 
-$(OTA_GDS): $(SIZES) $(wildcard layout/*.tcl)
-	mkdir -p build/gds build/magic
-	rm -f $(OTA_GDS)
-	cd build/magic && SIZES=$(CURDIR)/$(SIZES) GDS_OUT=$(CURDIR)/$(OTA_GDS) \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/chargeamp_ota.tcl < /dev/null > $(CURDIR)/build/magic/chargeamp_ota.log 2>&1 \
-	  || { tail -40 $(CURDIR)/build/magic/chargeamp_ota.log; exit 1; }
-	test -s $(OTA_GDS)
+build/gds/%.gds: layout/%.tcl $(wildcard layout/*_draw.tcl) $(SIZES)
+	mkdir -p build/gds build/magic/$*
+	rm -f $@
+	cd build/magic/$* && SIZES=$(CURDIR)/$(SIZES) GDS_OUT=$(CURDIR)/$@ GDS_DIR=$(CURDIR)/build/gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $(CURDIR)/build/magic/$*.log 2>&1 \
+	  || { tail -40 $(CURDIR)/build/magic/$*.log; exit 1; }
+	test -s $@
+
+# The top cell reads the other three
+build/gds/chargeamp.gds: build/gds/chargeamp_ota.gds build/gds/chargeamp_fb.gds build/gds/chargeamp_tune.gds
 
 # Build everything and run the sign-off
 chargeamp: netlist layout

@@ -89,7 +89,7 @@ load chargeamp_ota
 
 # Label the ports on their spines
 set index 1
-foreach port {vdd vss inp inn outp outn vcm ibias} {
+foreach port {vdd vss inp inn outp outn vcm ibias pb} {
     set ys $levels($port)
     set top [tcl::mathfunc::max {*}$ys]
     box values [expr {$spine($port) - 20}] [expr {$top - 20}] [expr {$spine($port) + 20}] [expr {$top + 20}]

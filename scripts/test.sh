@@ -21,14 +21,18 @@ setup_python() {
   fi
 }
 
-# Check the committed netlist against a fresh render
+# Check the committed netlists against a fresh render
 check_netlist() {
-  python3 scripts/render_netlist.py designs/chargeamp/sizes.json build/rendered_ota.spice
-  if ! cmp -s build/rendered_ota.spice designs/chargeamp/chargeamp_ota.spice; then
-    diff build/rendered_ota.spice designs/chargeamp/chargeamp_ota.spice || true
-    echo "designs/chargeamp/chargeamp_ota.spice is not the render of sizes.json; run make netlist and commit it"
-    return 1
-  fi
+  rm -rf build/rendered
+  python3 scripts/render_netlist.py designs/chargeamp/sizes.json build/rendered
+  local file
+  for file in build/rendered/*.spice; do
+    if ! cmp -s "$file" "designs/chargeamp/${file##*/}"; then
+      diff "$file" "designs/chargeamp/${file##*/}" || true
+      echo "designs/chargeamp/${file##*/} is not the render of sizes.json; run make netlist and commit it"
+      return 1
+    fi
+  done
 }
 
 # Run the sign-off and accept only OPEN or PASS

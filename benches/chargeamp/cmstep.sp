@@ -7,7 +7,7 @@ vcm vcm 0 pwl 0 1.3 20u 1.3 20.1u 1.35
 iib vss ibias 0.5u
 
 * Plan's feedback: Cf = 25 fF, CM = 600 fF to the rotor, CL = 2 pF
-xdut vdd vss inp inn outp outn vcm ibias chargeamp_ota
+xdut vdd vss inp inn outp outn vcm ibias pb chargeamp_ota
 cfp inp outn 25f
 cfn inn outp 25f
 rfp inp outn 10g

@@ -7,7 +7,7 @@ vcm vcm 0 1.3
 iib vss ibias 0.5u
 
 * Load the OTA with CL
-xdut vdd vss inp inn outp outn vcm ibias chargeamp_ota
+xdut vdd vss inp inn outp outn vcm ibias pb chargeamp_ota
 clp outp vss 2p
 cln outn vss 2p
 

@@ -9,7 +9,7 @@ ibb vss ibias_b 0.5u
 
 * Open loop: DC held through the inductors, inputs held by the large capacitors
 * The inductors must stay far above the output resistance at 10 Hz, or they load the gain figure.
-xa vdd vss ina_p ina_n outa_p outa_n vcm ibias_a chargeamp_ota
+xa vdd vss ina_p ina_n outa_p outa_n vcm ibias_a pb_a chargeamp_ota
 vin sig 0 dc 0 ac 1
 cbp sig ina_p 1
 cbn 0 ina_n 1
@@ -19,7 +19,7 @@ clap outa_p vss 2p
 clan outa_n vss 2p
 
 * Closed loop with the plan's feedback: Cf = 25 fF, CM = 600 fF to the rotor, CL = 2 pF
-xb vdd vss inb_p inb_n outb_p outb_n vcm ibias_b chargeamp_ota
+xb vdd vss inb_p inb_n outb_p outb_n vcm ibias_b pb_b chargeamp_ota
 vip outb_p fbp dc 0 ac 0.5
 vim outb_n fbn dc 0 ac -0.5
 cfp inb_p fbn 25f

@@ -7,7 +7,7 @@ vcm vcm 0 pwl 0 0 10u 1.3
 iib vss ibias 0.5u
 
 * Amplifier with the plan's feedback and sensor
-xdut vdd vss inp inn outp outn vcm ibias chargeamp_ota
+xdut vdd vss inp inn outp outn vcm ibias pb chargeamp_ota
 cfp inp outn 25f
 cfn inn outp 25f
 cmp inp rotor 600f
