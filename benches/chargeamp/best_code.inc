@@ -1,0 +1,107 @@
+* Best tune code search, included by every bench of the block
+* The bench names its block xdut and wires its code pins to code3..code0.
+
+* Drive each code pin at vss or vdd
+ecode0 code0 vss vdd vss 0
+ecode1 code1 vss vdd vss 0
+ecode2 code2 vss vdd vss 0
+ecode3 code3 vss vdd vss 0
+
+* Copy the feedback path, its gates on the block's own tune output
+* Each copy terminal sits at the block's own DC level and the outputs carry the test signal.
+* The pseudo-resistors' conductance follows the input common mode, so vcm would not do.
+xsearch_fb search_inp search_inn search_outp search_outn search_gate vss chargeamp_fb
+esearch_gate search_gate vss xdut.vg vss 1
+esearch_inp search_inp_dc vss inp vss 1
+esearch_inn search_inn_dc vss inn vss 1
+esearch_outp search_outp_dc vss outp vss 1
+esearch_outn search_outn_dc vss outn vss 1
+vsearch_inp search_inp_dc search_inp 0
+vsearch_inn search_inn_dc search_inn 0
+vsearch_outp search_outp search_outp_dc dc 0 ac 1
+vsearch_outn search_outn search_outn_dc dc 0 ac 1
+
+* Start every operating point near the block's own
+* Without the OTA's inner nodes Newton fails at some codes, and the transient fallback ends latched.
+* The first set names them as in the schematic, the second as in the extracted netlist; ngspice ignores the absent set.
+.nodeset v(inp)=1.3 v(inn)=1.3 v(outp)=1.3 v(outn)=1.3
+.nodeset v(xdut.xota.d1p)=0.75 v(xdut.xota.d1n)=0.75 v(xdut.xota.tail)=2.25
+.nodeset v(xdut.xota.cmi)=1.5 v(xdut.xota.cms)=1.3 v(xdut.xota.cmc)=1.0 v(xdut.xota.cmr)=1.0
+.option itl1=2000
+
+.control
+* Take Re(Y) / (2 pi Cf) of each half at 1 kHz for every code
+* Half p runs from outn to inp and half n from outp to inn.
+set search_best = -1
+set search_low = -1
+set search_low_code = -1
+set search_prev_p = 0
+set search_prev_n = 0
+set search_wrong_p = 0
+set search_wrong_n = 0
+set search_bad = 0
+foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let k = $search_code
+  alter ecode0 gain = k - 2*floor(k/2)
+  alter ecode1 gain = floor(k/2) - 2*floor(k/4)
+  alter ecode2 gain = floor(k/4) - 2*floor(k/8)
+  alter ecode3 gain = floor(k/8)
+  ac lin 1 1k 1k
+  let corner_p = -real(i(vsearch_inp))/(2*pi*25e-15)
+  let corner_n = -real(i(vsearch_inn))/(2*pi*25e-15)
+  echo "search: code $search_code half p $&corner_p Hz half n $&corner_n Hz"
+  if corner_p > 0 & corner_n > 0
+  else
+    set search_bad = 1
+  end
+
+  * Refuse a point that is not a DC solution: no DC current flows through the pseudo-resistors
+  let drop = abs(v(inp) - v(outn)) + abs(v(inn) - v(outp))
+  if drop > 0.02
+    echo "search: code $search_code is no DC solution, the pseudo-resistors carry $&drop V"
+    set search_bad = 1
+  end
+
+  * Count a step that does not rise
+  if $search_code > 0
+    if corner_p <= $search_prev_p
+      let count = $search_wrong_p + 1
+      set search_wrong_p = "$&count"
+    end
+    if corner_n <= $search_prev_n
+      let count = $search_wrong_n + 1
+      set search_wrong_n = "$&count"
+    end
+  end
+  set search_prev_p = "$&corner_p"
+  set search_prev_n = "$&corner_n"
+
+  * Keep the lowest code with both halves at 500 Hz, and the code whose lower half is highest
+  let lower = corner_p
+  if corner_n < corner_p
+    let lower = corner_n
+  end
+  if $search_best < 0 & lower >= 500
+    set search_best = $search_code
+  end
+  if lower > 1.01*$search_low
+    set search_low = "$&lower"
+    set search_low_code = $search_code
+  end
+end
+
+* Apply the chosen code
+if $search_best < 0
+  set search_best = $search_low_code
+  echo "search: no code reaches 500 Hz on both halves; keeping the code whose lower half is highest"
+end
+let k = $search_best
+alter ecode0 gain = k - 2*floor(k/2)
+alter ecode1 gain = floor(k/2) - 2*floor(k/4)
+alter ecode2 gain = floor(k/4) - 2*floor(k/8)
+alter ecode3 gain = floor(k/8)
+if $search_bad > 0
+  echo "search: a half's admittance was not positive; no figure is judged from this run"
+end
+echo "best_code = $search_best"
+.endc
