@@ -46,19 +46,23 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter ecode1 gain = floor(k/2) - 2*floor(k/4)
   alter ecode2 gain = floor(k/4) - 2*floor(k/8)
   alter ecode3 gain = floor(k/8)
+  op
+  let gate = v(xdut.vg)
+  let drop = abs(v(inp) - v(outn)) + abs(v(inn) - v(outp))
+  set search_gate = "$&gate"
+  set search_drop = "$&drop"
   ac lin 1 1k 1k
   let corner_p = -real(i(vsearch_inp))/(2*pi*25e-15)
   let corner_n = -real(i(vsearch_inn))/(2*pi*25e-15)
-  echo "search: code $search_code half p $&corner_p Hz half n $&corner_n Hz"
+  echo "search: code $search_code half p $&corner_p Hz half n $&corner_n Hz gate $search_gate V"
   if corner_p > 0 & corner_n > 0
   else
     set search_bad = 1
   end
 
   * Refuse a point that is not a DC solution: no DC current flows through the pseudo-resistors
-  let drop = abs(v(inp) - v(outn)) + abs(v(inn) - v(outp))
-  if drop > 0.02
-    echo "search: code $search_code is no DC solution, the pseudo-resistors carry $&drop V"
+  if $search_drop > 0.02
+    echo "search: code $search_code is no DC solution, the pseudo-resistors carry $search_drop V"
     set search_bad = 1
   end
 
