@@ -5,7 +5,8 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
 
 SIZES := designs/chargeamp/sizes.json
-CELLS := chargeamp_ota chargeamp_fb chargeamp_tune chargeamp
+SUBCELLS := chargeamp_ota chargeamp_fb chargeamp_tune
+CELLS := $(SUBCELLS) chargeamp
 SPICE := $(CELLS:%=designs/chargeamp/%.spice)
 GDS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard $(CELLS:%=layout/%.tcl)))
 
@@ -25,13 +26,20 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.tcl $(wildcard layout/*_draw.tcl) $(SIZES)
 	mkdir -p build/gds build/magic/$*
 	rm -f $@
-	cd build/magic/$* && SIZES=$(CURDIR)/$(SIZES) GDS_OUT=$(CURDIR)/$@ GDS_DIR=$(CURDIR)/build/gds \
+	cd build/magic/$* && SIZES=$(CURDIR)/$(SIZES) GDS_OUT=$(CURDIR)/$@ \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $(CURDIR)/build/magic/$*.log 2>&1 \
 	  || { tail -40 $(CURDIR)/build/magic/$*.log; exit 1; }
 	test -s $@
 
-# The top cell reads the other three
-build/gds/chargeamp.gds: build/gds/chargeamp_ota.gds build/gds/chargeamp_fb.gds build/gds/chargeamp_tune.gds
+# The top cell reads the other three and their pins
+build/gds/chargeamp.gds: layout/chargeamp.tcl layout/pins.py layout/ota_draw.tcl $(SUBCELLS:%=build/gds/%.gds)
+	$(PYTHON) layout/pins.py $(SUBCELLS:%=build/gds/%.gds) > build/gds/pins.tcl
+	mkdir -p build/magic/chargeamp
+	rm -f $@
+	cd build/magic/chargeamp && PINS=$(CURDIR)/build/gds/pins.tcl GDS_DIR=$(CURDIR)/build/gds GDS_OUT=$(CURDIR)/$@ \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/chargeamp.tcl < /dev/null > $(CURDIR)/build/magic/chargeamp.log 2>&1 \
+	  || { tail -40 $(CURDIR)/build/magic/chargeamp.log; exit 1; }
+	test -s $@
 
 # Build everything and run the sign-off
 chargeamp: netlist layout
