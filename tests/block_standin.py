@@ -1,0 +1,46 @@
+"""Tabled stand-in of the chargeamp block."""
+
+import math
+from string import Template
+
+from ngspice_deck import CASES, ROOT, compose, run_ngspice
+
+TEMPLATE = CASES / "chargeamp_standin.sp"
+FEEDBACK_CAP = 25e-15
+SUPPLY = 3.3
+CODES = 16
+
+
+def siemens(hz):
+    """Give the conductance that puts a half's corner at hz."""
+    return 2 * math.pi * FEEDBACK_CAP * hz
+
+
+def pwl_pairs(conductances):
+    """List one conductance per code as pwl pairs."""
+    assert len(conductances) == CODES
+    return ", ".join(f"{code}, {value:.12e}" for code, value in enumerate(conductances))
+
+
+def write_standin(folder, half_p, half_n, offset_p=0.0, cm_offset=0.0, supply_current=0.0, cm_current=0.0):
+    """Fill the template with the tables in siemens and the DC settings."""
+    text = Template(TEMPLATE.read_text()).substitute(
+        table_p=pwl_pairs(half_p),
+        table_n=pwl_pairs(half_n),
+        offset_p=f"{offset_p:g}",
+        cm_offset=f"{cm_offset:g}",
+        supply_current=f"{supply_current:g}",
+        cm_current=f"{cm_current:g}",
+    )
+    standin = folder / "chargeamp_standin.sp"
+    standin.write_text(text)
+    return standin
+
+
+def run_bench(bench, folder, half_p, half_n, **settings):
+    """Run a bench of the block on the stand-in and return its output."""
+    standin = write_standin(folder, half_p, half_n, **settings)
+    deck = compose(bench, {"vdd": SUPPLY}, f".include {standin}")
+
+    # Point the shared fragment's include at this checkout, as the sign-off tool does
+    return run_ngspice(deck.replace("$ROOT", str(ROOT)), folder)

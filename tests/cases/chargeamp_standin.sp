@@ -1,0 +1,31 @@
+* Tabled chargeamp stand-in
+
+* Table each half's conductance against the gate
+* The gate carries the tune code in volts, and each table holds one conductance per code.
+.subckt chargeamp_fb inp inn outp outn vg vss
+cfp outn inp 25f
+bfp outn inp i = v(outn,inp) * pwl(v(vg,vss), ${table_p})
+cfn outp inn 25f
+bfn outp inn i = v(outp,inn) * pwl(v(vg,vss), ${table_n})
+.ends chargeamp_fb
+
+.subckt chargeamp vdd vss inp inn outp outn vcm ibias code3 code2 code1 code0
+* Decode the code pins into vg
+bvg vg vss v = (8*v(code3,vss) + 4*v(code2,vss) + 2*v(code1,vss) + v(code0,vss)) / v(vdd,vss)
+
+* Amplify with the outputs' common mode at vcm plus cm_offset
+bcm cmo vss v = v(vcm,vss) + ${cm_offset}
+eoutp outp cmo inp inn 1e6
+eoutn outn cmo inn inp 1e6
+
+* Close both halves through two cells in parallel
+* The series source holds inp offset_p off outn at DC, as a leaking pseudo-resistor would.
+voffset outn_fb outn ${offset_p}
+xfb1 inp inn outp outn_fb vg vss chargeamp_fb
+xfb2 inp inn outp outn_fb vg vss chargeamp_fb
+
+* Draw the set currents from vdd and vcm
+isupply vdd vss ${supply_current}
+icm vcm vss ${cm_current}
+rbias ibias vss 1meg
+.ends chargeamp

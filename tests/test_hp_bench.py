@@ -1,0 +1,189 @@
+"""Best-code search and high-pass bench checks against a tabled stand-in."""
+
+import math
+import re
+
+import pytest
+
+from block_standin import FEEDBACK_CAP, run_bench, siemens
+from ngspice_deck import ROOT, parse_figure, parse_figures, within
+
+BENCH = ROOT / "benches" / "chargeamp" / "hp.sp"
+TOLERANCE = 0.05
+
+
+def ramp(start, step):
+    """Give sixteen corners in Hz that rise by step from start."""
+    return [start + step * code for code in range(16)]
+
+
+def with_value(corners, code, value):
+    """Copy a table with one code's corner replaced."""
+    changed = list(corners)
+    changed[code] = value
+    return changed
+
+
+def run_hp(folder, corners_p, corners_n, **settings):
+    """Run the bench on tables given in Hz."""
+    return run_bench(BENCH, folder, [siemens(hz) for hz in corners_p], [siemens(hz) for hz in corners_n], **settings)
+
+
+def best_code(stdout):
+    """Read the code the search applied."""
+    return int(parse_figure(stdout, "best_code"))
+
+
+def steps_wrong(stdout):
+    """Read the wrong-step counts of half p and half n."""
+    counts = parse_figures(stdout, "code_steps_wrong")
+    assert len(counts) == 2
+    return counts
+
+
+def test_window_and_corner(tmp_path):
+    # Cross 500 Hz on both halves between codes 6 and 7
+    half_p = [40e-12 + 6e-12 * code for code in range(16)]
+    half_n = [30e-12 + 7.5e-12 * code for code in range(16)]
+    stdout = run_bench(BENCH, tmp_path, half_p, half_n)
+    code = best_code(stdout)
+    corners = parse_figures(stdout, "corner_hz")
+    expected = [half_p[7] / (2 * math.pi * FEEDBACK_CAP), half_n[7] / (2 * math.pi * FEEDBACK_CAP)]
+    print(f"window at code {code}, corner_hz {corners}, G/(2 pi C) {expected}")
+    assert code == 7
+    assert len(corners) == 2
+    for measured, hand in zip(corners, expected):
+        assert within(measured, hand, TOLERANCE)
+        assert not within(measured, 2 * hand, TOLERANCE)
+        assert not within(measured, hand / 2, TOLERANCE)
+
+
+@pytest.mark.parametrize("low_half", ["p", "n"])
+def test_low_half_takes_next_code(tmp_path, low_half):
+    # Hold the low half at 460 Hz on code 6, where the other reads 610 Hz
+    low, high = ramp(160, 50), ramp(310, 50)
+    tables = (low, high) if low_half == "p" else (high, low)
+    code = best_code(run_hp(tmp_path, *tables))
+    print(f"half {low_half} below 500 Hz at code 6 takes code {code}")
+    assert code == 7
+
+
+@pytest.mark.parametrize(
+    "corners_low, expected",
+    [
+        ([300, 340, 380, 420, 460, 480, 470, 450, 430, 410, 390, 370, 350, 330, 310, 290], 5),
+        ([200, 220, 240, 260, 280, 300, 320, 340, 360, 380, 400, 420, 440, 400, 380, 360], 12),
+        ([300, 400, 420, 450, 430, 420, 410, 400, 400, 420, 454.0, 440, 430, 420, 410, 400], 3),
+        ([300, 400, 420, 450, 430, 420, 410, 400, 400, 420, 456.75, 440, 430, 420, 410, 400], 10),
+    ],
+    ids=["peak at 5", "peak at 12", "0.9 % higher keeps 3", "1.5 % higher takes 10"],
+)
+@pytest.mark.parametrize("low_half", ["p", "n"])
+def test_no_window_keeps_highest_lower_half(tmp_path, corners_low, expected, low_half):
+    high = ramp(600, 20)
+    tables = (corners_low, high) if low_half == "p" else (high, corners_low)
+    code = best_code(run_hp(tmp_path, *tables))
+    print(f"no window, lower half on {low_half}: kept code {code}, expected {expected}")
+    assert code == expected
+
+
+@pytest.mark.parametrize("corner, expected", [(499, 7), (501, 6)])
+def test_threshold_edge(tmp_path, corner, expected):
+    half_p = with_value(ramp(200, 50), 6, corner)
+    code = best_code(run_hp(tmp_path, half_p, ramp(600, 20)))
+    print(f"half p at {corner} Hz on code 6 takes code {code}")
+    assert code == expected
+
+
+def test_falling_step_counted(tmp_path):
+    half_p = with_value(ramp(100, 50), 9, 480)
+    stdout = run_hp(tmp_path, half_p, ramp(100, 50))
+    counts = steps_wrong(stdout)
+    print(f"half p falls from 500 to 480 Hz at code 9: counts {counts}")
+    assert counts == [1, 0]
+
+
+@pytest.mark.parametrize(
+    "corner",
+    [
+        pytest.param(
+            450,
+            marks=pytest.mark.xfail(
+                strict=True,
+                reason="The search keeps the previous corner as a six-digit string, so an equal step is "
+                "counted only when that string rounds up. At 450 Hz the corner reads 450.00000003 Hz and "
+                "the step is missed.",
+            ),
+        ),
+        800,
+    ],
+)
+def test_equal_step_counted(tmp_path, corner):
+    half_n = with_value(ramp(corner - 400, 50), 9, corner)
+    stdout = run_hp(tmp_path, ramp(100, 50), half_n)
+    counts = steps_wrong(stdout)
+    print(f"half n holds {corner} Hz from code 8 to 9: counts {counts}")
+    assert counts == [0, 1]
+
+
+@pytest.mark.parametrize("counts", [(2, 1), (1, 2)])
+def test_counts_kept_apart(tmp_path, counts):
+    # Let one table fall at codes 4 and 11 and the other at code 8
+    twice = with_value(with_value(ramp(100, 50), 4, 220), 11, 580)
+    once = with_value(ramp(100, 50), 8, 400)
+    tables = (twice, once) if counts[0] == 2 else (once, twice)
+    measured = steps_wrong(run_hp(tmp_path, *tables))
+    print(f"falling steps p {counts[0]} and n {counts[1]}: counts {measured}")
+    assert measured == list(counts)
+
+
+@pytest.mark.parametrize(
+    "offset, judged",
+    [
+        pytest.param(
+            0.025,
+            False,
+            marks=pytest.mark.xfail(
+                strict=True,
+                reason="The guard reads v(inp) - v(outn) in the plot of the 1 kHz AC point, where node "
+                "voltages are small-signal phasors and read zero. It never sees the DC offset.",
+            ),
+        ),
+        (0.015, True),
+    ],
+)
+def test_dc_guard(tmp_path, offset, judged):
+    stdout = run_hp(tmp_path, ramp(300, 50), ramp(300, 50), offset_p=offset)
+    refused = "no DC solution" in stdout
+    print(f"inp {1000 * offset:.0f} mV off outn: refused {refused}")
+    if judged:
+        assert not refused
+        assert len(steps_wrong(stdout)) == 2
+    else:
+        assert refused
+        with pytest.raises(ValueError):
+            parse_figures(stdout, "code_steps_wrong")
+
+
+def test_missing_corner_raises(tmp_path):
+    # Place every corner at 1 Hz, below the sweep, so that no crossing is found
+    with pytest.raises(RuntimeError, match="corner_p"):
+        run_hp(tmp_path, [1] * 16, [1] * 16)
+    log = (tmp_path / "run.log").read_text()
+    print("corner below the sweep: ngspice reported the failed measure")
+    with pytest.raises(ValueError, match="no 'corner_hz = ' line"):
+        parse_figures(log, "corner_hz")
+    with pytest.raises(ValueError):
+        parse_figure(log, "corner_hz")
+
+
+@pytest.mark.parametrize("garbled", ["nan", "4.997344e+02,0.000000e+00", "", "4.99e+02 Hz"])
+def test_garbled_corner_raises(tmp_path, garbled):
+    stdout = run_hp(tmp_path, ramp(300, 50), ramp(300, 50))
+    assert len(parse_figures(stdout, "corner_hz")) == 2
+    text = re.sub(r"^corner_hz = .*$", f"corner_hz = {garbled}", stdout, count=1, flags=re.M)
+    print(f"corner_hz printed as '{garbled}'")
+    with pytest.raises(ValueError):
+        parse_figures(text, "corner_hz")
+    with pytest.raises(ValueError):
+        parse_figure(text, "corner_hz")
