@@ -85,8 +85,10 @@ FB = {
 }
 
 
-def tune_cell():
+def tune_cell(sizes):
     """Build the tune cell's device lists: replica, ladder, switch tree, decoder, bias and filter."""
+    if sizes["rl"]["units"] != 15:
+        raise ValueError("the ladder needs 15 segments, one for each step of the 16-to-1 switch tree")
     # Tree level k joins node pairs of the level below under bit k; a 1 selects the odd member
     transistors = [("xrep", "rep", "tap0", "tap0", "vcm", "vcm")]
     below = [f"tap{i}" for i in range(16)]
@@ -172,7 +174,7 @@ def render(sizes):
     cells = [
         ("chargeamp_ota", OTA, sizes["chargeamp_ota"]),
         ("chargeamp_fb", FB, sizes["chargeamp_fb"]),
-        ("chargeamp_tune", tune_cell(), sizes["chargeamp_tune"]),
+        ("chargeamp_tune", tune_cell(sizes["chargeamp_tune"]), sizes["chargeamp_tune"]),
         ("chargeamp", TOP, {}),
     ]
     return {f"{name}.spice": render_cell(name, cell, cell_sizes) for name, cell, cell_sizes in cells}

@@ -103,21 +103,7 @@ def test_falling_step_counted(tmp_path):
     assert counts == [1, 0]
 
 
-@pytest.mark.parametrize(
-    "corner",
-    [
-        pytest.param(
-            450,
-            marks=pytest.mark.xfail(
-                strict=True,
-                reason="The search keeps the previous corner as a six-digit string, so an equal step is "
-                "counted only when that string rounds up. At 450 Hz the corner reads 450.00000003 Hz and "
-                "the step is missed.",
-            ),
-        ),
-        800,
-    ],
-)
+@pytest.mark.parametrize("corner", [450, 500, 600, 700, 800, 1000])
 def test_equal_step_counted(tmp_path, corner):
     half_n = with_value(ramp(corner - 400, 50), 9, corner)
     stdout = run_hp(tmp_path, ramp(100, 50), half_n)
@@ -137,21 +123,7 @@ def test_counts_kept_apart(tmp_path, counts):
     assert measured == list(counts)
 
 
-@pytest.mark.parametrize(
-    "offset, judged",
-    [
-        pytest.param(
-            0.025,
-            False,
-            marks=pytest.mark.xfail(
-                strict=True,
-                reason="The guard reads v(inp) - v(outn) in the plot of the 1 kHz AC point, where node "
-                "voltages are small-signal phasors and read zero. It never sees the DC offset.",
-            ),
-        ),
-        (0.015, True),
-    ],
-)
+@pytest.mark.parametrize("offset, judged", [(0.025, False), (0.015, True)])
 def test_dc_guard(tmp_path, offset, judged):
     stdout = run_hp(tmp_path, ramp(300, 50), ramp(300, 50), offset_p=offset)
     refused = "no DC solution" in stdout

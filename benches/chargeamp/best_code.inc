@@ -67,18 +67,21 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 
   * Count a step that does not rise
+  * Both sides of each comparison pass through the same printed digits, so an equal step compares equal.
+  set search_now_p = "$&corner_p"
+  set search_now_n = "$&corner_n"
   if $search_code > 0
-    if corner_p <= $search_prev_p
+    if $search_now_p <= $search_prev_p
       let count = $search_wrong_p + 1
       set search_wrong_p = "$&count"
     end
-    if corner_n <= $search_prev_n
+    if $search_now_n <= $search_prev_n
       let count = $search_wrong_n + 1
       set search_wrong_n = "$&count"
     end
   end
-  set search_prev_p = "$&corner_p"
-  set search_prev_n = "$&corner_n"
+  set search_prev_p = $search_now_p
+  set search_prev_n = $search_now_n
 
   * Keep the lowest code with both halves at 500 Hz, and the code whose lower half is highest
   let lower = corner_p
