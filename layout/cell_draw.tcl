@@ -20,11 +20,15 @@ proc tap_loop {kind x1 y1 x2 y2} {
     }
 }
 
-# Draw a vertical tap strip whose ends meet a ring
-proc tap_strip {kind x y1 y2} {
-    tap_band $kind $x $y1 $x $y2
-    rect mcon [expr {$x - 17}] [expr {$y1 + 60}] [expr {$x + 17}] [expr {$y2 - 60}]
-    rect m1 [expr {$x - 30}] [expr {$y1 - 30}] [expr {$x + 30}] [expr {$y2 + 30}]
+# Draw a straight tap strip whose ends meet a ring
+proc tap_strip {kind x1 y1 x2 y2} {
+    tap_band $kind $x1 $y1 $x2 $y2
+    if {$x1 == $x2} {
+        rect mcon [expr {$x1 - 17}] [expr {$y1 + 60}] [expr {$x1 + 17}] [expr {$y2 - 60}]
+    } else {
+        rect mcon [expr {$x1 + 60}] [expr {$y1 - 17}] [expr {$x2 - 60}] [expr {$y1 + 17}]
+    }
+    rect m1 [expr {$x1 - 30}] [expr {$y1 - 30}] [expr {$x2 + 30}] [expr {$y2 + 30}]
 }
 
 # Stack vias from metal 1 up to metal 3
@@ -65,22 +69,32 @@ proc stack_device {key} {
         [list w [dict get $size w] l [dict get $size l] nf 1 m 1 guard 0 topc 0 botc 1]]
 }
 
-# Measure a stack device: half width of its diffusion, contact centre offsets, gate bar and row pitch
-proc stack_geometry {key} {
-    set name [stack_device $key]
-    set kind [dict get $::sizes $key kind]
-    set contacts [lsort -integer -index 0 [dict get $::shapes($name) [expr {$kind eq "pfet" ? "mvpdiffc" : "mvndiffc"}]]]
-    lassign [centre [lindex $contacts 0]] left_x contact_y
-    lassign [centre [lindex $contacts end]] right_x
-    lassign [span [dict get $::shapes($name) [expr {$kind eq "pfet" ? "mvpdiff" : "mvndiff"}]]] diff_x1 diff_y1 diff_x2 diff_y2
-    lassign [span [dict get $::shapes($name) polycont]] pad_x1 pad_y1 pad_x2 pad_y2
-    lassign [span [dict get $::shapes($name) poly]] poly_x1 poly_y1 poly_x2 poly_y2
-    # Rows clear each other by the poly spacing, 0.21 um, plus a margin
-    set pitch [expr {(($poly_y2 - $poly_y1 + [u 0.26]) + 1) / 2 * 2}]
-    return [dict create name $name pitch $pitch contact_y $contact_y left $left_x right $right_x \
+# Measure a generated transistor: contact centres, gate contact level and extents
+proc device_geometry {name} {
+    set shapes $::shapes($name)
+    set kind [expr {[dict exists $shapes mvpdiffc] ? "p" : "n"}]
+    set xs {}
+    foreach contact [lsort -integer -index 0 [dict get $shapes mv${kind}diffc]] {
+        lassign [centre $contact] contact_x contact_y
+        lappend xs $contact_x
+    }
+    lassign [span [dict get $shapes mv${kind}diff]] diff_x1 diff_y1 diff_x2 diff_y2
+    lassign [span [dict get $shapes polycont]] pad_x1 pad_y1 pad_x2 pad_y2
+    lassign [span [dict get $shapes poly]] poly_x1 poly_y1 poly_x2 poly_y2
+    return [dict create name $name contacts $xs contact_y $contact_y \
+        left [lindex $xs 0] right [lindex $xs end] \
         diff_x1 $diff_x1 diff_y1 $diff_y1 diff_x2 $diff_x2 diff_y2 $diff_y2 \
         gate_y [expr {($pad_y1 + $pad_y2) / 2}] bar_x1 [expr {$pad_x1 - 12}] bar_x2 [expr {$pad_x2 + 12}] \
         poly_y1 $poly_y1 poly_y2 $poly_y2]
+}
+
+# Measure a stack device and the pitch of its rows
+proc stack_geometry {key} {
+    set geometry [device_geometry [stack_device $key]]
+    # Rows clear each other by the poly spacing, 0.21 um, plus a margin
+    set height [expr {[dict get $geometry poly_y2] - [dict get $geometry poly_y1]}]
+    dict set geometry pitch [expr {($height + [u 0.26] + 1) / 2 * 2}]
+    return $geometry
 }
 
 # Draw a series stack as a column, one device a row, joined end to end in a serpentine

@@ -104,7 +104,7 @@ foreach pin $half_pins {
 }
 set guard_x2 [expr {2 * $centre - $guard_x}]
 tap_loop nfet $guard_x $guard_y $guard_x2 $guard_y2
-tap_strip nfet $centre $guard_y $guard_y2
+tap_strip nfet $centre $guard_y $centre $guard_y2
 
 # Shield the input stubs with vss stubs beside them
 set shield_top [expr {$plate_y + 50}]
