@@ -113,8 +113,11 @@ foreach x [list $shield_x $centre [expr {2 * $centre - $shield_x}]] {
     stub vss $x $shield_top
 }
 
-# Run vg across the top and down the left side
-rect m3 [expr {$vg_x - 40}] [expr {$guard_y2 - 40}] [expr {2 * $centre - $gate_x + 40}] [expr {$guard_y2 + 40}]
+# Run vg across the top and down both sides
+# Only the left run is the pin. The right one, which stops at the guard ring, gives outp the same coupling to vg as outn.
+set vg_x2 [expr {2 * $centre - $vg_x}]
+rect m3 [expr {$vg_x - 40}] [expr {$guard_y2 - 40}] [expr {$vg_x2 + 40}] [expr {$guard_y2 + 40}]
+rect m3 [expr {$vg_x2 - 40}] [expr {$guard_y - 40}] [expr {$vg_x2 + 40}] [expr {$guard_y2 + 40}]
 stub vg $vg_x [expr {$guard_y2 + 40}]
 
 # Flatten into the final cell and label the pins
