@@ -87,12 +87,14 @@ route $nets $channel
 flatten chargeamp_ota
 load chargeamp_ota
 
-# Label the ports on their spines
+# Take each port's spine up to a pin above the cell, where the top cell's channel meets it
+select top cell
+set pin_top [expr {[lindex [box values] 3] + [u 0.5]}]
 set index 1
 foreach port {vdd vss inp inn outp outn vcm ibias pb} {
-    set ys $levels($port)
-    set top [tcl::mathfunc::max {*}$ys]
-    box values [expr {$spine($port) - 20}] [expr {$top - 20}] [expr {$spine($port) + 20}] [expr {$top + 20}]
+    set x $spine($port)
+    rect m3 [expr {$x - 40}] [tcl::mathfunc::max {*}$levels($port)] [expr {$x + 40}] $pin_top
+    box values [expr {$x - 40}] [expr {$pin_top - 80}] [expr {$x + 40}] $pin_top
     label $port c metal3
     port make $index
     incr index
