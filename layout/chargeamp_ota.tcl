@@ -14,6 +14,8 @@ set buildcell ota_build
 cellname create $buildcell
 load $buildcell
 set buses {}
+set gate_runs {}
+set inputs {shield_1 inp shield_2 inn shield_3}
 set left 0
 set right 0
 set row_width 45.0
@@ -60,11 +62,12 @@ set pmos [concat \
 set y [block pfet vdd $pmos $y]
 
 # Leave a channel of spines, one per net
-# The input spines sit between pb, tail and ctail, quiet nets whose spines span the input pair.
+# The inputs run between vss shields, right of every net that reaches the channel on metal 1 at their height,
+# so nothing cuts their metal 1 shield. Only metal 2 runs cross them, and each crosses both alike.
 # The sense spine cms sits between the output spines so that it couples to both alike.
 # The drains of the narrow integrator copies need their spines left of the gate spines cmc and cmr.
 # On a 0.42 um device the drain bus runs 0.49 um from the gate bus and would pass too close to its via pad.
-set nets [concat {vdd pb inp tail inn ctail vcm d1p d1n outp cms outn cmi cx} \
+set nets [concat {vdd pb tail vcm cx} $inputs {ctail d1p d1n outp cms outn cmi} \
     [stack_nets mc6 mc6] [stack_nets mc6 mc7] {cmc cmr sg ibias sb1 sb2 s3p s3n zp zn vss}]
 set channel [expr {$right + [u 3.0]}]
 set passives [expr {$channel + ([llength $nets] - 1) * [u 1.0] + [u 3.0]}]
@@ -90,6 +93,7 @@ load chargeamp_ota
 # Take each port's spine up to a pin above the cell, where the top cell's channel meets it
 select top cell
 set pin_top [expr {[lindex [box values] 3] + [u 0.5]}]
+shield_inputs $inputs $pin_top
 set index 1
 foreach port {vdd vss inp inn outp outn vcm ibias pb} {
     set x $spine($port)

@@ -289,10 +289,12 @@ proc pair_array {x y} {
     set params [list w [dict get $size w] l [dict get $size l] nf 1 m 1 guard 0 diffcov 40 viadrn 0]
     set upper [device sky130_fd_pr__pfet_g5v0d10v5 [concat $params {topc 1 botc 0}]]
     set lower [device sky130_fd_pr__pfet_g5v0d10v5 [concat $params {topc 0 botc 1}]]
+    set both [device sky130_fd_pr__pfet_g5v0d10v5 [concat $params {topc 1 botc 1}]]
     lassign [shape_bbox $upper] bx1 by1 bx2 by2
     set pitch [expr {$bx2 - $bx1 + [u 0.3]}]
     set upper_centre [centre [lindex [dict get $::shapes($upper) mvpmos] 0]]
     set lower_centre [centre [lindex [dict get $::shapes($lower) mvpmos] 0]]
+    set both_centre [centre [lindex [dict get $::shapes($both) mvpmos] 0]]
     # Find how far both cells' contacts reach from the gate centre
     set reaches {}
     foreach cell [list $upper $lower] gate_centre [list $upper_centre $lower_centre] {
@@ -302,23 +304,21 @@ proc pair_array {x y} {
     set reach [tcl::mathfunc::min {*}$reaches]
     set gap [u 1.6]
     set bar [expr {$gap - [u 0.64] + 46}]
-    set rows [expr {($m + 1) / 2}]
+    # Matched gate bars need full rows; a short row's dummy pads would stand in the bar below it
+    if {$m % 2} {
+        error "pair_array needs an even m, not $m"
+    }
+    set rows [expr {$m / 2}]
     # Lay rows ABBA, BAAB, ... so each gap holds one gate net
     set patterns {}
-    set left $m
     for {set r 0} {$r < $rows} {incr r} {
-        set pattern [expr {$r % 2 ? {B A A B} : {A B B A}}]
-        # An odd m leaves one pair for the last row
-        if {$left < 2} {
-            set pattern [lrange $pattern 0 1]
-        }
-        set left [expr {$left - 2}]
-        lappend patterns $pattern
+        lappend patterns [expr {$r % 2 ? {B A A B} : {A B B A}}]
     }
     set netof [dict create A inp B inn]
     set x0 [expr {$x + ($bx2 - $bx1) / 2}]
     set bottom [expr {$y + $bar + [u 0.205]}]
     set pads [dict create]
+    set dummy_right $x
     for {set r 0} {$r < $rows} {incr r} {
         set row_bottom [expr {$bottom + ($rows - 1 - $r) * ($w + $gap)}]
         set row_centre [expr {$row_bottom + $w / 2}]
@@ -330,18 +330,24 @@ proc pair_array {x y} {
         set unit_x $x0
         foreach unit $units {
             if {$unit eq "D"} {
-                # A short row's dummies keep their pads out of the wider gap bar above
-                if {[llength $units] < 6} {
-                    set placed [place_at $lower $lower_centre $unit_x $row_centre]
+                # The last row's dummies have a pad in the gap below as well, so every gap holds one at each end
+                if {$r == $rows - 1} {
+                    set placed [place_at $both $both_centre $unit_x $row_centre]
                 } else {
                     set placed [place_at $upper $upper_centre $unit_x $row_centre]
                 }
                 set contacts [dict get $placed mvpdiffc]
-                set pad [lindex [dict get $placed polycont] 0]
+                set low [lindex $contacts 0 1]
+                set high [lindex $contacts 0 3]
+                foreach pad [dict get $placed polycont] {
+                    set low [expr {min($low, [lindex $pad 1])}]
+                    set high [expr {max($high, [lindex $pad 3])}]
+                }
                 # Tie the dummy wholly to tail
-                rect m1 [expr {[lindex $contacts 0 0] - 6}] [expr {min([lindex $contacts 0 1] - 12, [lindex $pad 1] - 6)}] \
-                    [expr {[lindex $contacts 1 2] + 6}] [expr {max([lindex $contacts 0 3] + 12, [lindex $pad 3] + 6)}]
+                rect m1 [expr {[lindex $contacts 0 0] - 6}] [expr {min([lindex $contacts 0 1] - 12, $low - 6)}] \
+                    [expr {[lindex $contacts 1 2] + 6}] [expr {max([lindex $contacts 0 3] + 12, $high + 6)}]
                 square mcon {*}[centre [lindex $contacts 0]] 17
+                set dummy_right [expr {max($dummy_right, [lindex $contacts 1 2] + 6)}]
                 set source_x [lindex [centre [lindex $contacts 1]] 0]
                 foreach level $tails {
                     via1_at $source_x $level
@@ -373,22 +379,25 @@ proc pair_array {x y} {
             bus tail m2 $level [expr {$x0 - 32}]
         }
     }
-    # Join each gap's pads with a bar and leave on metal 2
+    # Give every gap's bar the same span, so both gate nets have the same length of metal 1
+    set xs [join [join [dict values $pads]]]
+    set bar_left [tcl::mathfunc::min {*}$xs]
+    set bar_right [tcl::mathfunc::max {*}$xs]
     set top [expr {$bottom + $rows * ($w + $gap) - $gap}]
     for {set g 0} {$g <= $rows} {incr g} {
         set net [expr {$g % 2 ? "inn" : "inp"}]
         set y2 [expr {$top + [u 0.205] + $bar - $g * ($w + $gap)}]
         set y1 [expr {$y2 - $bar}]
-        set xs [join [dict get $pads $g]]
-        set bar_left [tcl::mathfunc::min {*}$xs]
-        set bar_right [tcl::mathfunc::max {*}$xs]
         rect m1 $bar_left $y1 $bar_right $y2
         set row_centre [expr {($y1 + $y2) / 2}]
         via1_at [expr {$bar_right - 32}] $row_centre
         bus $net m2 $row_centre [expr {$bar_right - 32}]
+        lappend ::gate_runs [list $net $row_centre [expr {$bar_right + 28}] [expr {$dummy_right + 28}]]
     }
-    # Guard the lowest gate run from the drain buses of the rows below
+
+    # Guard the lowest and highest gate runs alike from the drain buses beyond them
     bus tail m2 [expr {$y - 60}] [expr {$x0 - 32}]
+    bus tail m2 [expr {$top + [u 0.205] + $bar + 60}] [expr {$x0 - 32}]
     extent [expr {$x + ([llength [lindex $patterns 0]] + 2) * $pitch}]
     return [expr {$top + [u 0.205] + $bar}]
 }
@@ -594,4 +603,77 @@ proc route {nets x0} {
         rect m3 [expr {$xs - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 50}] \
             [expr {$xs + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 50}]
     }
+}
+
+# Shield the input routes: vss spines on both sides, metal 1 under the spines and the gate runs, up to the top edge
+proc shield_inputs {group top} {
+    set spines {}
+    foreach name $group {
+        lappend spines $::spine($name)
+    }
+    set left [expr {[tcl::mathfunc::min {*}$spines] - 60}]
+    set right [expr {[tcl::mathfunc::max {*}$spines] + 60}]
+    set lowest [tcl::mathfunc::min {*}$::levels(inp) {*}$::levels(inn)]
+    set floor [expr {$lowest - [u 0.6]}]
+
+    # Lay metal 1 under the group and under each gate run
+    # Past the dummies' gate pads, which stand 0.44 um into each gap, the metal 1 under a gate run can widen.
+    rect m1 $left [expr {$floor - 100}] $right $top
+    foreach run $::gate_runs {
+        lassign $run net y narrow wide
+        rect m1 $narrow [expr {$y - 45}] $wide [expr {$y + 45}]
+        rect m1 $wide [expr {$y - 76}] $left [expr {$y + 76}]
+    }
+
+    # Carry the nearer net's gate runs on to the farther spine, so that each input's runs cross the other's spine alike
+    lassign [expr {$::spine(inp) < $::spine(inn) ? {inp inn} : {inn inp}}] near far
+    foreach run $::gate_runs {
+        lassign $run net y
+        if {$net eq $near} {
+            rect m2 $::spine($near) [expr {$y - 30}] [expr {$::spine($far) + 40}] [expr {$y + 30}]
+        }
+    }
+
+    # Run both input spines over the same span
+    foreach net {inp inn} {
+        rect m3 [expr {$::spine($net) - 40}] [expr {$lowest - 50}] [expr {$::spine($net) + 40}] $top
+    }
+
+    # Find heights where a via stack clears every metal 2 run
+    set runs {}
+    foreach run $::buses {
+        if {[lindex $run 1] eq "m2"} {
+            lappend runs [lindex $run 2]
+        }
+    }
+    set stacks {}
+    for {set y $floor} {$y < $top - [u 5.0]} {incr y [u 5.0]} {
+        set clear 1
+        foreach level $runs {
+            if {abs($y - $level) < [u 0.6]} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            lappend stacks $y
+        }
+    }
+    lappend stacks [expr {$top - 40}]
+
+    # Draw the shield spines and stitch them to the metal 1 below
+    foreach name $group x $spines {
+        if {$name in {inp inn}} {
+            continue
+        }
+        rect m3 [expr {$x - 40}] [expr {$floor - 50}] [expr {$x + 40}] $top
+        foreach y $stacks {
+            via1_at $x $y
+            via2_at $x $y
+        }
+    }
+
+    # Tie the shield to the vss spine
+    rect m1 $right [expr {$floor - 30}] [expr {$::spine(vss) - 20}] [expr {$floor + 30}]
+    via1_at $::spine(vss) $floor
+    via2_at $::spine(vss) $floor
 }
