@@ -114,4 +114,4 @@ The table gives the wiring capacitance in fF from each input to every other net 
      - 61.86
      - -0.01
 
-Every difference is now under 0.04 fF, against 4.0 fF (pb and ctail) and 1.7 fF (tail) before. The inputs couple to each other by 1.07 fF, of which about 0.18 fF comes from the four places where a gate run passes under the other input's spine and most of the rest from the pair itself. The shields raise each input's wiring capacitance from 34 fF to 62 fF, most of it to vss. This does not change en (17.37 nV/rtHz at tt and 20.21 nV/rtHz at ss before and after, from ``signoff sim signoff/chargeamp.toml noise``), because the noise bench drives the inputs from ideal sources, but it lowers the loop unity gain of the ``ota_ac`` bench at ss from 170.2 kHz to 167.2 kHz.
+Every difference is now under 0.04 fF, against 4.0 fF (pb and ctail) and 1.7 fF (tail) before. The inputs couple to each other by 1.07 fF, of which about 0.18 fF comes from the four places where a gate run passes under the other input's spine and most of the rest from the pair itself. The shields raise each input's wiring capacitance from 34 fF to 62 fF, most of it to vss. This does not change en (17.37 nV/rtHz at tt and 20.21 nV/rtHz at ss before and after, from ``signoff sim signoff/chargeamp.toml noise``), because the noise bench drives the inputs from ideal sources, but it lowers the loop unity gain of the ``ota_ac`` bench by about 1.8 % at every corner. At sf it falls from 202.7 kHz to 199.1 kHz, under the 200 kHz of the stretch row ``ota_loop_unity``, and at ss from 170.2 kHz to 167.2 kHz.
