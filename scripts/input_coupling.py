@@ -6,6 +6,17 @@ from collections import defaultdict
 INPUTS = ("inp", "inn")
 MIRROR = {"d1p": "d1n", "d1n": "d1p", "outp": "outn", "outn": "outp",
           "s3p": "s3n", "s3n": "s3p", "zp": "zn", "zn": "zp"}
+# Nets inside a placed OTA carry its instance prefix in the block's netlist
+PREFIXES = ("", "xota_")
+UNITS = {"f": 1.0, "p": 1e3, "": 1e15}
+
+
+def farads_to_ff(text):
+    """Read a capacitance as ngspice writes it, bare in farads or with an f or p suffix."""
+    suffix = text[-1].lower() if text[-1].isalpha() else ""
+    if suffix not in UNITS:
+        raise ValueError(f"capacitance {text!r} has an unknown unit")
+    return float(text[:-1] if suffix else text) * UNITS[suffix]
 
 
 def couplings(path):
@@ -13,22 +24,34 @@ def couplings(path):
     print(f"input_coupling: reading {path}", file=sys.stderr)
     table = defaultdict(float)
     with open(path) as deck:
-        for line in deck:
+        for number, line in enumerate(deck, 1):
             fields = line.split()
-            if len(fields) != 4 or fields[0][0] not in "Cc":
+            if not fields or fields[0][0] not in "Cc":
                 continue
+            if len(fields) != 4:
+                raise ValueError(f"{path}:{number}: capacitor line with {len(fields)} fields")
             a, b = fields[1], fields[2]
-            value = float(fields[3]) * 1e15
+            value = farads_to_ff(fields[3])
             if a in INPUTS:
                 table[a, b] += value
             if b in INPUTS:
                 table[b, a] += value
+    if not table:
+        raise ValueError(f"{path}: no capacitor touches inp or inn")
     return table
 
 
+def mirror(net):
+    """Map a net to the one that the differential symmetry puts it against."""
+    for prefix in PREFIXES:
+        if prefix and net.startswith(prefix) and net[len(prefix):] in MIRROR:
+            return prefix + MIRROR[net[len(prefix):]]
+    return MIRROR.get(net, net)
+
+
 def difference(table, net):
-    """Compare inp to a net with inn to its mirror, the net that the differential symmetry maps it to."""
-    return round(table["inp", net] - table["inn", MIRROR.get(net, net)], 3) + 0.0
+    """Compare inp to a net with inn to its mirror."""
+    return round(table["inp", net] - table["inn", mirror(net)], 3) + 0.0
 
 
 def row(cells):
@@ -36,15 +59,22 @@ def row(cells):
     return "\n".join(f"   {'*' if i == 0 else ' '} - {cell}".rstrip() for i, cell in enumerate(cells))
 
 
-def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: input_coupling.py BEFORE.spice AFTER.spice")
-    tables = couplings(sys.argv[1]), couplings(sys.argv[2])
+def main(arguments):
+    if not arguments or any("=" not in argument for argument in arguments):
+        sys.exit("usage: input_coupling.py LABEL=NETLIST [LABEL=NETLIST ...]")
+    columns = [argument.split("=", 1) for argument in arguments]
+    try:
+        tables = [couplings(path) for _, path in columns]
+    except (OSError, ValueError) as err:
+        sys.exit(f"input_coupling: {err}")
     nets = sorted({net for table in tables for _, net in table} - set(INPUTS))
 
     # Print each net, then the other input and the totals
+    header = ["Net"]
+    for label, _ in columns:
+        header += [f"inp {label}", f"inn {label}", f"Difference {label}"]
     print(".. list-table::\n   :header-rows: 1\n")
-    print(row(["Net", "inp before", "inn before", "Difference before", "inp after", "inn after", "Difference after"]))
+    print(row(header))
     for net in nets:
         cells = [net]
         for table in tables:
@@ -62,4 +92,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -1,0 +1,4 @@
+* No capacitor touches an input
+.subckt x a b
+C0 a b 1f
+.ends x
