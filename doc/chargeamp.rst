@@ -83,9 +83,452 @@ The hp bench injects the sensor's signal current (proportional to frequency) int
 Layout
 ------
 
-.. Filled from the sign-off run.
+The OTA sits at the bottom. Every port of every cell ends in a metal-3 pin on the edge that faces a routing channel above the OTA: the OTA's pins face up, and those of chargeamp_fb and chargeamp_tune, placed side by side above the channel, face down. Each net that joins two cells or leaves the block gets one horizontal metal-2 track in the channel, and ``layout/chargeamp.tcl`` reads the pin positions from the three cells' GDS (``layout/pins.py``) before it places and routes them. The block's ports are labelled at the left end of their tracks, and vg is labelled too, because the benches read it.
+
+inp and inn do not use tracks. chargeamp_fb is placed so that its input pins sit exactly above the OTA's, and each input runs straight up the channel on metal 3, between vss lines (vss, inp, vss, inn, vss) and over a metal-1 shield on vss. In the OTA the same order continues down to the input pair: each input runs on a metal-3 spine between vss shield spines, over a metal-1 shield that reaches the top edge, and its gate bars and metal-2 runs are drawn alike, so that inp and inn have the same metal area on every layer (18.28, 28.00 and 54.32 um2 on metal 1, 2 and 3) and the same twelve metal-2 lines cross both spines. In chargeamp_fb the two halves are one drawn half placed twice, the second mirrored, and the inputs leave at the centre between three vss pins.
+
+The first table gives the OTA's wiring capacitance in fF from each input to every other net before the input routes were redrawn (commit 836c65a) and after (commit 7ac47ac), read from ``build/extracted/chargeamp_ota.spice`` as ``signoff extract signoff/chargeamp.toml chargeamp_ota`` wrote it at each commit. The difference is inp minus inn, and for d1p, d1n, outp and outn it sets inp against inn's mirror net (inp to d1p against inn to d1n).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - inp before
+     - inn before
+     - Difference before
+     - inp after
+     - inn after
+     - Difference after
+   * - cmi
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.065
+     - 0.065
+     - +0.000
+   * - ctail
+     - 0.002
+     - 3.982
+     - -3.980
+     - 0.067
+     - 0.069
+     - -0.002
+   * - cx
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.134
+     - 0.132
+     - +0.002
+   * - d1n
+     - 0.607
+     - 2.639
+     - +0.013
+     - 0.738
+     - 2.779
+     - +0.009
+   * - d1p
+     - 2.638
+     - 0.594
+     - -0.001
+     - 2.769
+     - 0.729
+     - -0.010
+   * - outn
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.062
+     - 0.062
+     - -0.002
+   * - outp
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.064
+     - 0.064
+     - +0.002
+   * - pb
+     - 4.135
+     - 0.130
+     - +4.005
+     - 0.128
+     - 0.125
+     - +0.003
+   * - tail
+     - 21.050
+     - 22.727
+     - -1.678
+     - 19.020
+     - 19.006
+     - +0.015
+   * - vcm
+     - 0.000
+     - 0.001
+     - -0.001
+     - 0.132
+     - 0.132
+     - +0.001
+   * - vdd
+     - 0.252
+     - 0.141
+     - +0.111
+     - 0.142
+     - 0.141
+     - +0.001
+   * - vss
+     - 4.470
+     - 3.994
+     - +0.476
+     - 37.453
+     - 37.484
+     - -0.031
+   * - the other input
+     - 0.830
+     - 0.830
+     -
+     - 1.073
+     - 1.073
+     -
+   * - total
+     - 33.98
+     - 35.04
+     - -1.06
+     - 61.85
+     - 61.86
+     - -0.01
+
+The second table sets the OTA alone against the whole block, both extracted at commit 6ac1fba (``signoff extract signoff/chargeamp.toml chargeamp_ota chargeamp``, printed by ``scripts/input_coupling.py OTA=build/extracted/chargeamp_ota.spice block=build/extracted/chargeamp.spice``). The OTA's nets in the block lose their prefix xota, and the stack nets of the two feedback halves (xfb_prp_k and xfb_prn_k) are set against each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - inp OTA
+     - inn OTA
+     - Difference OTA
+     - inp block
+     - inn block
+     - Difference block
+   * - cmi
+     - 0.065
+     - 0.065
+     - +0.000
+     - 0.065
+     - 0.065
+     - +0.000
+   * - code[0]
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.046
+     - 0.046
+     - +0.000
+   * - code[1]
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.046
+     - 0.046
+     - +0.000
+   * - code[2]
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.046
+     - 0.046
+     - +0.000
+   * - code[3]
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.052
+     - 0.052
+     - +0.000
+   * - ctail
+     - 0.067
+     - 0.069
+     - -0.002
+     - 0.067
+     - 0.069
+     - -0.002
+   * - cx
+     - 0.134
+     - 0.132
+     - +0.002
+     - 0.134
+     - 0.132
+     - +0.002
+   * - d1n
+     - 0.738
+     - 2.779
+     - +0.009
+     - 0.738
+     - 2.779
+     - +0.009
+   * - d1p
+     - 2.769
+     - 0.729
+     - -0.010
+     - 2.769
+     - 0.729
+     - -0.010
+   * - ibias
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.046
+     - 0.046
+     - +0.000
+   * - outn
+     - 0.062
+     - 0.062
+     - -0.002
+     - 1.698
+     - 0.116
+     - -0.003
+   * - outp
+     - 0.064
+     - 0.064
+     - +0.002
+     - 0.119
+     - 1.701
+     - +0.003
+   * - pb
+     - 0.128
+     - 0.125
+     - +0.003
+     - 0.174
+     - 0.171
+     - +0.003
+   * - tail
+     - 19.020
+     - 19.006
+     - +0.015
+     - 19.020
+     - 19.006
+     - +0.015
+   * - vcm
+     - 0.132
+     - 0.132
+     - +0.001
+     - 0.178
+     - 0.178
+     - +0.001
+   * - vdd
+     - 0.142
+     - 0.141
+     - +0.001
+     - 0.188
+     - 0.187
+     - +0.001
+   * - vg
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.222
+     - 0.222
+     - +0.000
+   * - vss
+     - 37.453
+     - 37.484
+     - -0.031
+     - 41.198
+     - 41.229
+     - -0.031
+   * - xfb_prn_10
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.000
+     - 0.002
+     - +0.000
+   * - xfb_prn_12
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.000
+     - 0.004
+     - +0.000
+   * - xfb_prn_14
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.000
+     - 0.032
+     - +0.000
+   * - xfb_prp_10
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.002
+     - 0.000
+     - +0.000
+   * - xfb_prp_12
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.004
+     - 0.000
+     - +0.000
+   * - xfb_prp_14
+     - 0.000
+     - 0.000
+     - +0.000
+     - 0.032
+     - 0.000
+     - +0.000
+   * - the other input
+     - 1.073
+     - 1.073
+     -
+     - 1.133
+     - 1.133
+     -
+   * - total
+     - 61.85
+     - 61.86
+     - -0.01
+     - 67.98
+     - 67.99
+     - -0.01
+
+Every difference is under 0.04 fF, against 4.0 fF (pb and ctail) and 1.7 fF (tail) before the redraw. The shields raise each input's wiring capacitance from 34 fF to 62 fF in the OTA, most of it to vss, and the block adds 6 fF more. This does not change en, because the noise bench drives the inputs from ideal sources, but it lowers the loop unity gain of the ``ota_ac`` bench by about 1.8 % at every corner. At sf it falls from 202.7 kHz to 199.1 kHz, under the 200 kHz of the stretch row ota_loop_unity, and at ss from 170.2 kHz to 167.2 kHz.
 
 Figures
 -------
 
-.. Filled from the sign-off run.
+The figures below come from ``signoff run signoff/chargeamp.toml`` on the extracted block at commit 6ac1fba. The current is op.itotal_ua, from vdd, vcm and ibias together, and the output common mode is op.vocm_error_mv, both at the best code. The search's value for half p and half n is the same at every corner to the printed digit, because the copy of chargeamp_fb is symmetric.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Best code
+     - Re(Y) / (2 pi Cf) at the best code (Hz)
+     - hp corner, half p (Hz)
+     - hp corner, half n (Hz)
+     - Current (uA)
+     - Output common mode (mV)
+   * - tt, 3.3 V, 27 C
+     - 5
+     - 567
+     - 571.3
+     - 554.7
+     - 13.56
+     - +4.5
+   * - ss, 3.0 V, 85 C
+     - 8
+     - 592
+     - 598.6
+     - 581.9
+     - 13.43
+     - +2.6
+   * - ff, 3.6 V, -40 C
+     - 3
+     - 796
+     - 748.3
+     - 728.3
+     - 13.76
+     - +6.5
+   * - sf, 3.3 V, 27 C
+     - 4
+     - 677
+     - 667.7
+     - 649.1
+     - 13.50
+     - +4.4
+   * - fs, 3.3 V, 27 C
+     - 7
+     - 610
+     - 608.2
+     - 590.8
+     - 13.59
+     - +4.6
+
+supply_current (at most 15 uA), hp_corner (at most 2 kHz), hp_window (at least 500 Hz) and tune_monotonic (no code step that does not rise) are met at every corner. The closest to a limit is hp_window at tt, where half n reads 554.7 Hz. The two halves' closed-loop corners differ by about 3 % at every corner, half n lower, although the couplings of the two inputs are equal within 0.04 fF and the search reads both halves alike. The extracted OTA is the likely source, and this was not traced further.
+
+The code nearest under 500 Hz is 2.8 % below it at ff (code 2, 486 Hz) and further below at the other corners. The replica's width was set to 57 fingers for this: with 55 fingers, code 2 at ff read 500 Hz on the search, where the closed-loop corner would be about 9 % lower. The closed-loop corner reads 2 % to 9 % under the search's value at the best code, the most at ff, because the stack's share of the feedback capacitance grows with its conductance.
+
+The next table gives Re(Y) / (2 pi Cf) of half p for every code at tt, ss and ff, from the search lines of the hp bench in the same run. Every code is between 100 Hz and 50 kHz at every corner, so no code sits on the simulator's gmin floor (about 0.6 Hz with gmin = 1e-13 S) or past the loop's crossover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt (Hz)
+     - ss (Hz)
+     - ff (Hz)
+   * - 0
+     - 154
+     - 132
+     - 209
+   * - 1
+     - 190
+     - 157
+     - 308
+   * - 2
+     - 236
+     - 184
+     - 486
+   * - 3
+     - 304
+     - 215
+     - 796
+   * - 4
+     - 408
+     - 253
+     - 1290
+   * - 5
+     - 567
+     - 303
+     - 2037
+   * - 6
+     - 801
+     - 370
+     - 3122
+   * - 7
+     - 1134
+     - 464
+     - 4649
+   * - 8
+     - 1591
+     - 592
+     - 6728
+   * - 9
+     - 2204
+     - 768
+     - 9463
+   * - 10
+     - 3007
+     - 1000
+     - 12936
+   * - 11
+     - 4039
+     - 1303
+     - 17189
+   * - 12
+     - 5342
+     - 1687
+     - 22216
+   * - 13
+     - 6954
+     - 2169
+     - 27959
+   * - 14
+     - 8910
+     - 2764
+     - 34311
+   * - 15
+     - 11233
+     - 3490
+     - 41125
+
+The block measures 66126 um2, over the 50000 um2 of the stretch row area. The OTA alone is 34451 um2; most of the rest is empty space beside the tune cell, whose column sits to the right of chargeamp_fb above the channel.
+
+Known limits
+------------
+
+- The hp bench's closed-loop corners cannot show one low half, because the injected current divides between both halves. The search judges each half instead (see Best code).
+- The code search reads a copy of chargeamp_fb in the bench. In a run at one corner the copy is identical to the block's own cell, but under mismatch it draws its own devices, so the search would not see the mismatch of the block's own pseudo-resistors. The offset bench, which runs mismatch samples, is not written yet.
+- The charge gain at 20 kHz is not judged yet (``chargeamp:spec:charge_gain``). On the schematic at tt and code 5, before the MIM capacitor was reduced to 3.15 x 3.15 um, the feedback capacitance seen at 20 kHz was 29.1 fF, 16 % over 25 fF.

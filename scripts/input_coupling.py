@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 """Tabulate the extracted coupling of inp and inn to every other net."""
+import re
 import sys
 from collections import defaultdict
 
 INPUTS = ("inp", "inn")
 MIRROR = {"d1p": "d1n", "d1n": "d1p", "outp": "outn", "outn": "outp",
           "s3p": "s3n", "s3n": "s3p", "zp": "zn", "zn": "zp"}
-# Nets inside a placed OTA carry its instance prefix in the block's netlist
-PREFIXES = ("", "xota_")
+# Nets inside the placed OTA lose their instance prefix, so the OTA's and the block's tables line up
+OTA_PREFIX = "xota_"
+# The two halves' stack nets of the feedback cell face each other
+STACK = re.compile(r"^(xfb_pr)([pn])(_\d+)$")
 UNITS = {"f": 1.0, "p": 1e3, "": 1e15}
 
 
@@ -30,7 +33,7 @@ def couplings(path):
                 continue
             if len(fields) != 4:
                 raise ValueError(f"{path}:{number}: capacitor line with {len(fields)} fields")
-            a, b = fields[1], fields[2]
+            a, b = (name.removeprefix(OTA_PREFIX) for name in fields[1:3])
             value = farads_to_ff(fields[3])
             if a in INPUTS:
                 table[a, b] += value
@@ -43,9 +46,9 @@ def couplings(path):
 
 def mirror(net):
     """Map a net to the one that the differential symmetry puts it against."""
-    for prefix in PREFIXES:
-        if prefix and net.startswith(prefix) and net[len(prefix):] in MIRROR:
-            return prefix + MIRROR[net[len(prefix):]]
+    stack = STACK.match(net)
+    if stack:
+        return stack.group(1) + {"p": "n", "n": "p"}[stack.group(2)] + stack.group(3)
     return MIRROR.get(net, net)
 
 

@@ -31,9 +31,10 @@ def test_sums_and_mirrors():
     assert result.returncode == 0, result.stderr
     table = rows(result.stdout)
     print(table)
-    # inp to d1p is set against inn to d1n, inside the OTA's prefix too
-    assert table["xota_d1p"][1:4] == ["2.500", "0.000", "+0.500"]
-    assert table["xota_tail"][1:4] == ["1.000", "1.500", "-0.500"]
+    # inp to d1p is set against inn to d1n, and the OTA's prefix is dropped
+    assert table["d1p"][1:4] == ["2.500", "0.000", "+0.500"]
+    assert table["tail"][1:4] == ["1.000", "1.500", "-0.500"]
+    assert table["xfb_prp_14"][1:4] == ["0.030", "0.000", "-0.010"]
     assert table["vss"][1] == "2.000"
     assert table["the other input"][1:3] == ["0.100", "0.100"]
     # Devices are not capacitors of the wiring

@@ -8,5 +8,7 @@ C4 inp outn 0.5f
 C5 inn outp 0.25f
 C6 inp inn 0.1f
 C7 vss inp 0.002p
+C8 inp xfb_prp_14 0.03f
+C9 inn xfb_prn_14 0.04f
 X1 inp outn sky130_fd_pr__cap_mim_m3_1 l=3.15 w=3.15
 .ends chargeamp
