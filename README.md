@@ -2,7 +2,7 @@
 
 skilta takes a noise budget down to transistor widths on SKY130. It is written for designers of readout chains for capacitive MEMS sensors, and it is proven on the first stage of an off-resonance Lorentz-force magnetometer readout: a fully differential charge amplifier with tunable PMOS pseudo-resistor feedback and common-mode feedback, on the 3.3 V devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5).
 
-The charge amplifier is built from four cells. The OTA `chargeamp_ota` is drawn and passes DRC, LVS and extraction. Its noise (also under mismatch and with the input common mode moved), its start-up and its common-mode step are judged on the extracted netlist at every corner. The feedback network, the tune path and the top cell follow, and after the charge amplifier come the PGA, the mixer, the gm-C low-pass and a three-channel tile.
+The charge amplifier is built from four cells: the OTA `chargeamp_ota`, the feedback network `chargeamp_fb`, the tune path `chargeamp_tune` and the top cell `chargeamp`. All four are drawn and pass DRC, LVS and extraction. The OTA's noise (also under mismatch and with the input common mode moved), its start-up and its common-mode step, and the block's supply current, output common mode and high-pass corner at the best tune code, are judged on the extracted netlists at every corner. The block's closed-loop gain, loop-gain and offset benches follow, and after the charge amplifier come the PGA, the mixer, the gm-C low-pass and a three-channel tile.
 
 ## Set-up
 
@@ -21,11 +21,11 @@ Everything generated goes to `build/`, which is never committed.
 
 | Path | Contents |
 |---|---|
-| `designs/chargeamp/` | `sizes.json` and the schematic netlists rendered from it by `scripts/render_netlist.py` |
-| `benches/chargeamp/` | ngspice testbenches that `signoff` runs on the extracted netlists |
-| `layout/` | Magic Tcl scripts that draw each cell from `sizes.json` |
+| `designs/chargeamp/` | `sizes.json` and the four schematic netlists rendered from it by `scripts/render_netlist.py` |
+| `benches/chargeamp/` | ngspice testbenches that `signoff` runs on the extracted netlists, and `best_code.inc`, the tune-code search that every bench of the block includes |
+| `layout/` | Magic Tcl scripts that draw each cell from `sizes.json`, and `pins.py`, which hands the cells' pins to the top cell's script |
 | `signoff/` | The sign-off configuration, the copy of the locked limits, and `pending`, the list of what is not met yet |
-| `doc/` | The OTA report (`doc/ota.rst`) and the design review (`doc/design_review.rst`) |
+| `doc/` | The block's guide (`doc/chargeamp.rst`), the OTA report (`doc/ota.rst`) and the design review (`doc/design_review.rst`) |
 | `tests/` | pytest suites, with inputs written here in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
 
 ## Specification
