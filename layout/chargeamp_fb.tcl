@@ -50,8 +50,8 @@ set side [expr {$high_x > $stack_x ? $ring_x2 : $ring_x1}]
 rect m1 $high_x [expr {$high_y - 42}] $side [expr {$high_y + 42}]
 
 # Lead the gate line up to the vg bus over the guard ring
+# The via onto the bus is dropped after placement, once for each half.
 rect m2 [expr {$gate_x - 32}] [lindex [dict get $stack gates] end] [expr {$gate_x + 32}] $guard_y2
-via2_at $gate_x $guard_y2
 
 # Lead the low end out to the inp stub
 lassign [dict get $stack low] low_x low_y
@@ -119,6 +119,10 @@ set vg_x2 [expr {2 * $centre - $vg_x}]
 rect m3 [expr {$vg_x - 40}] [expr {$guard_y2 - 40}] [expr {$vg_x2 + 40}] [expr {$guard_y2 + 40}]
 rect m3 [expr {$vg_x2 - 40}] [expr {$guard_y - 40}] [expr {$vg_x2 + 40}] [expr {$guard_y2 + 40}]
 stub vg $vg_x [expr {$guard_y2 + 40}]
+
+# Drop each half's gate line onto the bus
+via2_at $gate_x $guard_y2
+via2_at [expr {2 * $centre - $gate_x}] $guard_y2
 
 # Flatten into the final cell and label the pins
 puts "chargeamp_fb: flattening"
