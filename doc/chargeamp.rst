@@ -72,11 +72,11 @@ Every bench of the block includes ``benches/chargeamp/best_code.inc``, which fin
 
 1. For each code it computes the block's operating point, then runs one AC point at 1 kHz on a copy of chargeamp_fb whose gate line follows the block's own vg, and whose four terminals sit at the block's own DC levels of inp, inn, outp and outn.
 2. It takes Re(Y) / (2 pi 25 fF) of each half, half p from outn to inp and half n from outp to inn.
-3. It keeps the lowest code at which both halves reach 500 Hz. If no code does, it keeps the code whose lower half is highest. A later code replaces the kept one only when its lower half is more than 1 % higher, so that equal values keep the lower code.
+3. It keeps the lowest code at which both halves reach 500 Hz. If no code does, it keeps the code whose lower half is highest. A later code replaces the kept one only when its lower half is more than 10 % higher, so that a flat lower half, such as a half that is cut off, keeps the lowest code rather than one picked by numerical noise.
 4. It counts, for each half, the codes whose value is not above that of the code below.
 5. It prints ``best_code`` and applies it.
 
-The copy sits at the block's DC levels rather than at vcm, because the pseudo-resistors' conductance follows their source voltage: the output common mode of the block sits 4.5 mV above vcm at tt on the schematic, which raises the conductance by about 10 %. The search refuses a code whose operating point puts more than 20 mV across the pseudo-resistors, because no DC current flows through them at a true DC solution. Such a run prints no ``code_steps_wrong``, so the row tune_monotonic fails rather than passes.
+The copy sits at the block's DC levels rather than at vcm, because the pseudo-resistors' conductance follows their source voltage: the output common mode of the block sits 4.5 mV above vcm at tt on the schematic, which raises the conductance by about 10 %. The search refuses a code whose operating point puts more than 0.2 V across the pseudo-resistors in all, because only leakage flows through them at a true DC solution: about 1.4 mV at code 0 and tt, and about 30 mV with one half cut off. Such a run prints no ``code_steps_wrong``, so the row tune_monotonic fails rather than passes.
 
 The hp bench injects the sensor's signal current (proportional to frequency) into one input at a time and reads the opposite output. In a fully differential loop a current into one input divides between both feedback halves, so each closed-loop corner depends on both halves. The search is what judges each half on its own: with one half's gate tied to its source, no code brings both halves to 500 Hz, the search keeps code 0, and both closed-loop corners fall far below 500 Hz.
 

@@ -73,10 +73,10 @@ def test_low_half_takes_next_code(tmp_path, low_half):
     [
         ([300, 340, 380, 420, 460, 480, 470, 450, 430, 410, 390, 370, 350, 330, 310, 290], 5),
         ([200, 220, 240, 260, 280, 300, 320, 340, 360, 380, 400, 420, 440, 400, 380, 360], 12),
-        ([300, 400, 420, 450, 430, 420, 410, 400, 400, 420, 454.0, 440, 430, 420, 410, 400], 3),
-        ([300, 400, 420, 450, 430, 420, 410, 400, 400, 420, 456.75, 440, 430, 420, 410, 400], 10),
+        ([300, 400, 420, 450, 430, 420, 410, 400, 400, 420, 490.5, 440, 430, 420, 410, 400], 3),
+        ([300, 400, 420, 450, 430, 420, 410, 400, 400, 420, 499.5, 440, 430, 420, 410, 400], 10),
     ],
-    ids=["peak at 5", "peak at 12", "0.9 % higher keeps 3", "1.5 % higher takes 10"],
+    ids=["peak at 5", "peak at 12", "9 % higher keeps 3", "11 % higher takes 10"],
 )
 @pytest.mark.parametrize("low_half", ["p", "n"])
 def test_no_window_keeps_highest_lower_half(tmp_path, corners_low, expected, low_half):
@@ -123,7 +123,7 @@ def test_counts_kept_apart(tmp_path, counts):
     assert measured == list(counts)
 
 
-@pytest.mark.parametrize("offset, judged", [(0.025, False), (0.015, True)])
+@pytest.mark.parametrize("offset, judged", [(0.21, False), (0.19, True)])
 def test_dc_guard(tmp_path, offset, judged):
     stdout = run_hp(tmp_path, ramp(300, 50), ramp(300, 50), offset_p=offset)
     refused = "no DC solution" in stdout
@@ -138,9 +138,9 @@ def test_dc_guard(tmp_path, offset, judged):
 
 
 def test_missing_corner_raises(tmp_path):
-    # Place every corner at 1 Hz, below the sweep, so that no crossing is found
+    # Place every corner at 0.01 Hz, below the sweep, so that no crossing is found
     with pytest.raises(RuntimeError, match="corner_p"):
-        run_hp(tmp_path, [1] * 16, [1] * 16)
+        run_hp(tmp_path, [0.01] * 16, [0.01] * 16)
     log = (tmp_path / "run.log").read_text()
     print("corner below the sweep: ngspice reported the failed measure")
     with pytest.raises(ValueError, match="no 'corner_hz = ' line"):

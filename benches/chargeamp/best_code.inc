@@ -27,6 +27,8 @@ vsearch_outn search_outn search_outn_dc dc 0 ac 1
 .nodeset v(inp)=1.3 v(inn)=1.3 v(outp)=1.3 v(outn)=1.3
 .nodeset v(xdut.xota.d1p)=0.75 v(xdut.xota.d1n)=0.75 v(xdut.xota.tail)=2.25
 .nodeset v(xdut.xota.cmi)=1.5 v(xdut.xota.cms)=1.3 v(xdut.xota.cmc)=1.0 v(xdut.xota.cmr)=1.0
+.nodeset v(xdut.xota_d1p)=0.75 v(xdut.xota_d1n)=0.75 v(xdut.xota_tail)=2.25
+.nodeset v(xdut.xota_cmi)=1.5 v(xdut.xota_cms)=1.3 v(xdut.xota_cmc)=1.0 v(xdut.xota_cmr)=1.0
 .option itl1=2000
 
 .control
@@ -60,8 +62,9 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set search_bad = 1
   end
 
-  * Refuse a point that is not a DC solution: no DC current flows through the pseudo-resistors
-  if $search_drop > 0.02
+  * Refuse a point that is not a DC solution
+  * Only leakage flows through the pseudo-resistors, a few millivolts' worth, or about 30 mV with one half cut off.
+  if $search_drop > 0.2
     echo "search: code $search_code is no DC solution, the pseudo-resistors carry $search_drop V"
     set search_bad = 1
   end
@@ -84,6 +87,7 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set search_prev_n = $search_now_n
 
   * Keep the lowest code with both halves at 500 Hz, and the code whose lower half is highest
+  * Within 10 % the lower code stays, so that a flat lower half, such as one cut off, keeps code 0.
   let lower = corner_p
   if corner_n < corner_p
     let lower = corner_n
@@ -91,7 +95,7 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if $search_best < 0 & lower >= 500
     set search_best = $search_code
   end
-  if lower > 1.01*$search_low
+  if lower > 1.1*$search_low
     set search_low = "$&lower"
     set search_low_code = $search_code
   end
@@ -108,7 +112,7 @@ alter ecode1 gain = floor(k/2) - 2*floor(k/4)
 alter ecode2 gain = floor(k/4) - 2*floor(k/8)
 alter ecode3 gain = floor(k/8)
 if $search_bad > 0
-  echo "search: a half's admittance was not positive; no figure is judged from this run"
+  echo "search: a code was refused; this run prints no code_steps_wrong"
 end
 echo "best_code = $search_best"
 .endc

@@ -31,7 +31,7 @@ fsign 0 inn vsig_return 0
 .control
 * Half p: inject into inp and read outn
 alter fsigp gain = 1
-ac dec 100 10 30k
+ac dec 50 0.1 30k
 meas ac ref_p find vm(outn) at=20k
 let gain = abs(v(outn))/ref_p
 meas ac corner_p when gain=0.70710678 rise=last
@@ -41,7 +41,7 @@ print corner_hz
 * Half n: inject into inn and read outp
 alter fsigp gain = 0
 alter fsign gain = 1
-ac dec 100 10 30k
+ac dec 50 0.1 30k
 meas ac ref_n find vm(outp) at=20k
 let gain = abs(v(outp))/ref_n
 meas ac corner_n when gain=0.70710678 rise=last
