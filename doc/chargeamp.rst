@@ -37,7 +37,7 @@ Ports
      - Differential output, common mode at vcm. Drive at most 2 pF on each.
    * - vcm
      - input
-     - Common-mode reference, 1.3 V. It sinks the replica current of the tune path and feeds the CMFB sense bias, about 0.26 uA in all.
+     - Common-mode reference, 1.3 V. It supplies the tune path's replica current and the bias of the CMFB sense.
    * - ibias
      - input
      - Bias current, 0.5 uA sunk by the block
@@ -48,7 +48,7 @@ Ports
 Tune path
 ---------
 
-The pseudo-resistors need a source-gate voltage of about 0.54 V at ff and -40 C and about 0.78 V at ss and 85 C to give the same conductance, so a fixed gate voltage cannot hold the corner. ``chargeamp_tune`` makes the gate voltage track the device instead:
+For a corner between 500 Hz and 2 kHz the pseudo-resistors need a source-gate voltage of about 0.65 V at ss and 85 C and about 0.85 V at ff and -40 C (0.654 V and 0.853 V at the chosen codes of the sign-off run in Figures), so a fixed gate voltage cannot hold the corner. ``chargeamp_tune`` makes the gate voltage track the device instead:
 
 1. A PMOS copy from pb (the OTA's PMOS bias line), two 0.42/20 devices in series, gives about 10 nA. An NMOS mirror turns it into the sink current at the root of the switch tree.
 2. The replica, a diode-connected PMOS from vcm with its body on vcm, carries that current. Its gate and drain are the top tap (tap0) of the ladder.
@@ -58,12 +58,12 @@ The pseudo-resistors need a source-gate voltage of about 0.54 V at ff and -40 C 
 
 The pseudo-resistor conductance at a source-drain voltage near zero is its saturation current divided by UT, so each code step multiplies it by exp(step / (n UT)). With n of about 1.95 for the 0.42/20 device near the window, the 18 mV step gives a factor of about 1.43. The switches carry only the replica current and sit between the ladder and the sink, so their noise does not reach the gate line except through the ladder and the filter.
 
-The replica is 55 fingers of 20/2, far wider than the pseudo-resistor, because the conductance at code 0 is about the replica current times the ratio of the devices' W/L, divided by UT. The replica uses L = 2 um rather than the pseudo-resistor's 20 um, so that it stays small. Its threshold then differs from the pseudo-resistor's, and the equation above underestimates the conductance at code 0 by about 18 times. Among the replica lengths tried (1, 2, 4 and 8 um), L = 2 um gave the smallest spread of that conductance over the five corners, about 2.1 times against 5.8 times at 1 um.
+The replica is 57 fingers of 20/2, far wider than the pseudo-resistor, because the conductance at code 0 is about the replica current times the ratio of the devices' W/L, divided by UT. The replica uses L = 2 um rather than the pseudo-resistor's 20 um, so that it stays small. Its threshold then differs from the pseudo-resistor's, and the equation above underestimates the conductance at code 0 by about 18 times. Among the replica lengths tried (1, 2, 4 and 8 um), L = 2 um gave the smallest spread of that conductance over the five corners, about 2.1 times against 5.8 times at 1 um.
 
 Feedback capacitance
 --------------------
 
-A stack of 16 devices of 0.42/20 um behaves as a distributed RC line at 20 kHz: the inner nets' capacitance to the n-well, which is the output, lets part of the output's signal through the lower part of the stack. At code 5 and tt the stack adds about 3 fF to the feedback capacitance at 20 kHz, and its real admittance at 20 kHz is about three times that at 1 kHz. The MIM capacitor is therefore 3.15 x 3.15 um (21.8 fF), so that the feedback capacitance seen at 20 kHz is near the nominal 25 fF.
+A stack of 16 devices of 0.42/20 um behaves as a distributed RC line at 20 kHz: the inner nets' capacitance to the n-well, which is the output, lets part of the output's signal through the lower part of the stack. On the schematic at code 5 and tt the stack added about 3.6 fF to the feedback capacitance at 20 kHz, and its real admittance at 20 kHz was about three times that at 1 kHz. With the wiring of chargeamp_fb (about 1.8 fF from each input to its output) and the loop's own error, the first MIM capacitor of 3.4 x 3.4 um gave 29 fF in the loop. The MIM capacitor is therefore 2.97 x 2.97 um (19.5 fF in the kit's model), and the loop sees 25.0 fF to 25.7 fF at 20 kHz on the extracted block (Figures).
 
 Best code
 ---------
@@ -398,7 +398,7 @@ Every difference is under 0.04 fF, against 4.0 fF (pb and ctail) and 1.7 fF (tai
 Figures
 -------
 
-The figures below come from ``signoff run signoff/chargeamp.toml`` on the extracted block at commit 6ac1fba. The current is op.itotal_ua, from vdd, vcm and ibias together, and the output common mode is op.vocm_error_mv, both at the best code. The search's value for half p and half n is the same at every corner to the printed digit, because the copy of chargeamp_fb is symmetric.
+The figures below come from ``signoff run signoff/chargeamp.toml`` on the extracted block at commit 0284192. The current is op.itotal_ua, from vdd, vcm and ibias together, and the output common mode is op.vocm_error_mv, both at the best code. The search reads the same value for half p and half n at every corner to the printed digit, because the copy of chargeamp_fb is symmetric.
 
 .. list-table::
    :header-rows: 1
@@ -413,42 +413,46 @@ The figures below come from ``signoff run signoff/chargeamp.toml`` on the extrac
    * - tt, 3.3 V, 27 C
      - 5
      - 567
-     - 571.3
-     - 554.7
+     - 631.1
+     - 612.2
      - 13.56
      - +4.5
    * - ss, 3.0 V, 85 C
      - 8
      - 592
-     - 598.6
-     - 581.9
+     - 664.7
+     - 644.9
      - 13.43
      - +2.6
    * - ff, 3.6 V, -40 C
      - 3
      - 796
-     - 748.3
-     - 728.3
+     - 819.0
+     - 797.1
      - 13.76
      - +6.5
    * - sf, 3.3 V, 27 C
      - 4
      - 677
-     - 667.7
-     - 649.1
+     - 736.6
+     - 715.2
      - 13.50
      - +4.4
    * - fs, 3.3 V, 27 C
      - 7
      - 610
-     - 608.2
-     - 590.8
+     - 670.4
+     - 650.4
      - 13.59
      - +4.6
 
-supply_current (at most 15 uA), hp_corner (at most 2 kHz), hp_window (at least 500 Hz) and tune_monotonic (no code step that does not rise) are met at every corner. The closest to a limit is hp_window at tt, where half n reads 554.7 Hz. The two halves' closed-loop corners differ by about 3 % at every corner, half n lower, although the couplings of the two inputs are equal within 0.04 fF and the search reads both halves alike. The extracted OTA is the likely source, and this was not traced further.
+supply_current (at most 15 uA), hp_corner (at most 2 kHz), hp_window (at least 500 Hz) and tune_monotonic (no code step that does not rise) are met at every corner. The closest to a limit is hp_window at tt, where half n reads 612.2 Hz. The closed-loop corner reads 6 % to 12 % above the search's value at the best code, except at ff, where it is 0 % to 3 % above. The two halves' closed-loop corners differ by about 3 % at every corner, half n lower, although the couplings of the two inputs are equal within 0.04 fF and the search reads both halves alike. The extracted OTA is the likely source, and this was not traced further.
 
-The code nearest under 500 Hz is 2.8 % below it at ff (code 2, 486 Hz) and further below at the other corners. The replica's width was set to 57 fingers for this: with 55 fingers, code 2 at ff read 500 Hz on the search, where the closed-loop corner would be about 9 % lower. The closed-loop corner reads 2 % to 9 % under the search's value at the best code, the most at ff, because the stack's share of the feedback capacitance grows with its conductance.
+The code just below each chosen code reads at least 2.8 % under 500 Hz on the search (code 2 at ff, 486 Hz). The replica's width was set to 57 fingers for this: with 55 fingers, code 2 at ff read 500 Hz on the search, and the closed-loop corner, 9 % lower with the larger MIM capacitor of that commit, would have missed the window.
+
+The output level at 20 kHz in the hp bench gives the feedback capacitance seen by the loop: 25.0 fF to 25.4 fF for half p and 25.3 fF to 25.7 fF for half n over the five corners. The charge gain itself is judged by the ac bench, which is not written yet.
+
+In the same run the planted fault pr_gate_shorted, which ties half p's gates to inp, read 7.2 Hz to 27.7 Hz on both halves at every corner: the search finds no code with both halves at 500 Hz and keeps code 0. The fault fails hp_window, as it must.
 
 The next table gives Re(Y) / (2 pi Cf) of half p for every code at tt, ss and ff, from the search lines of the hp bench in the same run. Every code is between 100 Hz and 50 kHz at every corner, so no code sits on the simulator's gmin floor (about 0.6 Hz with gmin = 1e-13 S) or past the loop's crossover.
 
@@ -521,10 +525,10 @@ The next table gives Re(Y) / (2 pi Cf) of half p for every code at tt, ss and ff
      - 34311
    * - 15
      - 11233
-     - 3490
+     - 3489
      - 41125
 
-The block measures 66126 um2, over the 50000 um2 of the stretch row area. The OTA alone is 34451 um2; most of the rest is empty space beside the tune cell, whose column sits to the right of chargeamp_fb above the channel.
+The block measures 66126 um2, over the 50000 um2 of the stretch row area. The OTA alone is 34451 um2. Most of the rest is empty space beside the tune cell, whose column sits to the right of chargeamp_fb above the channel.
 
 Known limits
 ------------

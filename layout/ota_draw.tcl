@@ -1,4 +1,4 @@
-# Drawing helpers for the chargeamp_ota layout
+# Drawing helpers shared by the layout scripts
 
 # Convert microns to internal units
 # Coordinates are Magic internal units of 5 nm.
