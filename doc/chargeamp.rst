@@ -9,7 +9,7 @@ The charge amplifier
    * - Cell
      - Contents
    * - chargeamp_ota
-     - The two-stage OTA with its CMFB and bias (see the OTA report)
+     - The two-stage OTA with its CMFB and bias (see The charge amplifier OTA)
    * - chargeamp_fb
      - For each side, a MIM capacitor from an output to the opposite input, top plate on the input, in parallel with a pseudo-resistor of 16 PMOS devices in series, whose n-well is tied to the output
    * - chargeamp_tune
@@ -76,7 +76,7 @@ Every bench of the block includes ``benches/chargeamp/best_code.inc``, which fin
 4. It counts, for each half, the codes whose value is not above that of the code below.
 5. It prints ``best_code`` and applies it.
 
-The copy sits at the block's DC levels rather than at vcm, because the pseudo-resistors' conductance follows their source voltage: the output common mode of the block sits 4.5 mV above vcm at tt on the schematic, which raises the conductance by about 10 %. The search refuses a code whose operating point puts more than 0.2 V across the pseudo-resistors in all, because only leakage flows through them at a true DC solution: about 1.4 mV at code 0 and tt, and about 30 mV with one half cut off. Such a run prints no ``code_steps_wrong``, so the row tune_monotonic fails rather than passes.
+The copy sits at the block's DC levels rather than at vcm, because the pseudo-resistors' conductance follows their source voltage: the output common mode of the block sits 4.5 mV above vcm at tt on the schematic, which raises the conductance by about 10 %. The search refuses a code whose operating point puts more than 0.2 V across the pseudo-resistors in all, because only leakage flows through them at a true DC solution: about 1.4 mV at code 0 and tt on the schematic, and about 30 mV with one half cut off. Such a run prints no ``code_steps_wrong``, so the row tune_monotonic fails rather than passes.
 
 The hp bench injects the sensor's signal current (proportional to frequency) into one input at a time and reads the opposite output. In a fully differential loop a current into one input divides between both feedback halves, so each closed-loop corner depends on both halves. The search is what judges each half on its own: with one half's gate tied to its source, no code brings both halves to 500 Hz, the search keeps code 0, and both closed-loop corners fall far below 500 Hz.
 
@@ -527,6 +527,8 @@ The next table gives Re(Y) / (2 pi Cf) of half p for every code at tt, ss and ff
      - 11233
      - 3489
      - 41125
+
+Outside the sign-off, ``signoff sim signoff/chargeamp.toml hp --schematic`` at commit 4c1218a was also run at the two temperature crossings. At ss, 3.0 V and -40 C, where the replica's source-gate voltage is largest, the search keeps code 2 (828 Hz in the loop), and tap15 sits at 0.151 V at code 15. That leaves the sink about seven times UT of drain voltage, and the search's value still rises from code 14 to code 15, though by only 15 %, against about 40 % a step near the window. At ff, 3.6 V and 85 C it keeps code 8 (582 Hz), with code 0 at 90 Hz. The crossing study itself, with every bench, is not run yet (``study:crossings``).
 
 The block measures 66126 um2, over the 50000 um2 of the stretch row area. The OTA alone is 34451 um2. Most of the rest is empty space beside the tune cell, whose column sits to the right of chargeamp_fb above the channel.
 
