@@ -87,7 +87,7 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set search_prev_n = $search_now_n
 
   * Keep the lowest code with both halves at 500 Hz, and the code whose lower half is highest
-  * Within 10 % the lower code stays, so that a flat lower half, such as one cut off, keeps code 0.
+  * Within 10 % the lower code stays, so that a flat lower half, such as one cut off, keeps the lowest code.
   let lower = corner_p
   if corner_n < corner_p
     let lower = corner_n
