@@ -1,13 +1,9 @@
 # chargeamp_fb layout
 
-package require json
 source [file join [file dirname [info script]] ota_draw.tcl]
 source [file join [file dirname [info script]] cell_draw.tcl]
 
-# Read the sizes
-set file [open $env(SIZES) r]
-set sizes [dict get [json::json2dict [read $file]] chargeamp_fb]
-close $file
+set sizes [read_sizes chargeamp_fb]
 
 snap internal
 set pins {}

@@ -1,12 +1,8 @@
 # chargeamp_ota layout
 
-package require json
 source [file join [file dirname [info script]] ota_draw.tcl]
 
-# Read the sizes
-set file [open $env(SIZES) r]
-set sizes [dict get [json::json2dict [read $file]] chargeamp_ota]
-close $file
+set sizes [read_sizes chargeamp_ota]
 
 # Set up an empty build cell
 snap internal

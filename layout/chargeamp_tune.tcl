@@ -1,13 +1,9 @@
 # chargeamp_tune layout
 
-package require json
 source [file join [file dirname [info script]] ota_draw.tcl]
 source [file join [file dirname [info script]] cell_draw.tcl]
 
-# Read the sizes
-set file [open $env(SIZES) r]
-set sizes [dict get [json::json2dict [read $file]] chargeamp_tune]
-close $file
+set sizes [read_sizes chargeamp_tune]
 
 snap internal
 set buildcell tune_build

@@ -1,5 +1,15 @@
 # Drawing helpers shared by the layout scripts
 
+package require json
+
+# Read one cell's section of the sizes file named by SIZES
+proc read_sizes {cell} {
+    set file [open $::env(SIZES) r]
+    set sizes [dict get [json::json2dict [read $file]] $cell]
+    close $file
+    return $sizes
+}
+
 # Convert microns to internal units
 # Coordinates are Magic internal units of 5 nm.
 proc u {microns} {
