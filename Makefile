@@ -23,7 +23,7 @@ $(SPICE) &: $(SIZES) scripts/render_netlist.py
 # Draw each cell in Magic from the sizes, in a folder of its own
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl $(wildcard layout/*_draw.tcl) $(SIZES)
+build/gds/%.gds: layout/%.tcl layout/draw.tcl $(SIZES)
 	mkdir -p build/gds build/magic/$*
 	rm -f $@
 	cd build/magic/$* && SIZES=$(CURDIR)/$(SIZES) GDS_OUT=$(CURDIR)/$@ \
@@ -32,7 +32,7 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/*_draw.tcl) $(SIZES)
 	test -s $@
 
 # The top cell reads the other three and their pins
-build/gds/chargeamp.gds: layout/chargeamp.tcl layout/pins.py layout/ota_draw.tcl $(SUBCELLS:%=build/gds/%.gds)
+build/gds/chargeamp.gds: layout/chargeamp.tcl layout/pins.py layout/draw.tcl $(SUBCELLS:%=build/gds/%.gds)
 	$(PYTHON) layout/pins.py $(SUBCELLS:%=build/gds/%.gds) > build/gds/pins.tcl
 	mkdir -p build/magic/chargeamp
 	rm -f $@

@@ -1,6 +1,6 @@
 # chargeamp layout
 
-source [file join [file dirname [info script]] ota_draw.tcl]
+source [file join [file dirname [info script]] draw.tcl]
 source $env(PINS)
 
 snap internal

@@ -1,7 +1,63 @@
 # chargeamp_fb layout
 
-source [file join [file dirname [info script]] ota_draw.tcl]
-source [file join [file dirname [info script]] cell_draw.tcl]
+source [file join [file dirname [info script]] draw.tcl]
+
+# Place a cell flipped left to right with its origin on a point; return its shapes moved there
+proc place_flipped {name x y} {
+    box values $x $y $x $y
+    getcell $name h child 0 0
+    set moved [dict create]
+    dict for {layer rects} $::shapes($name) {
+        set list {}
+        foreach r $rects {
+            lassign $r x1 y1 x2 y2
+            lappend list [list [expr {$x - $x2}] [expr {$y1 + $y}] [expr {$x - $x1}] [expr {$y2 + $y}]]
+        }
+        dict set moved $layer [lsort -integer -index 0 $list]
+    }
+    return $moved
+}
+
+# Draw a series stack as a column, one device a row, joined end to end in a serpentine
+# Row 0 holds the device at the low end of the chain, whose right contact is left free.
+# Gates are joined by a metal 2 line at gate_x. Returns the two free contacts and the gate levels.
+proc series_column {key x y gate_x} {
+    set geometry [stack_geometry $key]
+    set name [dict get $geometry name]
+    set pitch [dict get $geometry pitch]
+    set count [dict get $::sizes $key series]
+    set contact_y [dict get $geometry contact_y]
+    set gates {}
+    for {set row 0} {$row < $count} {incr row} {
+        set row_y [expr {$y + $row * $pitch}]
+        place $name $x $row_y
+        set gate_y [expr {$row_y + [dict get $geometry gate_y]}]
+        lappend gates $gate_y
+        via1_at $gate_x $gate_y
+        # Join this row to the next at the left after an even row, at the right after an odd one
+        if {$row < $count - 1} {
+            if {$row % 2 == 0} {
+                set join_x [expr {$x + [dict get $geometry left] - 1}]
+                set join_x1 [expr {$join_x - 60}]
+            } else {
+                set join_x1 [expr {$x + [dict get $geometry right] + 1}]
+                set join_x [expr {$join_x1 + 60}]
+            }
+            rect m1 $join_x1 [expr {$row_y + [dict get $geometry diff_y1]}] \
+                $join_x [expr {$row_y + $pitch + [dict get $geometry diff_y2]}]
+        }
+    }
+    rect m2 [expr {$gate_x - 32}] [lindex $gates 0] [expr {$gate_x + 32}] [lindex $gates end]
+    set top_y [expr {$y + ($count - 1) * $pitch}]
+    set high_x [expr {$x + [dict get $geometry [expr {$count % 2 ? "left" : "right"}]]}]
+    return [dict create \
+        low [list [expr {$x + [dict get $geometry right]}] [expr {$y + $contact_y}]] \
+        high [list $high_x [expr {$top_y + $contact_y}]] \
+        gates $gates \
+        x1 [expr {$x + [dict get $geometry diff_x1]}] x2 [expr {$x + [dict get $geometry diff_x2]}] \
+        y1 [expr {$y + [dict get $geometry poly_y1]}] y2 [expr {$top_y + [dict get $geometry poly_y2]}] \
+        top_diff [expr {$top_y + [dict get $geometry diff_y2]}]]
+}
 
 set sizes [read_sizes chargeamp_fb]
 

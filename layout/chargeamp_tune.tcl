@@ -1,7 +1,6 @@
 # chargeamp_tune layout
 
-source [file join [file dirname [info script]] ota_draw.tcl]
-source [file join [file dirname [info script]] cell_draw.tcl]
+source [file join [file dirname [info script]] draw.tcl]
 
 set sizes [read_sizes chargeamp_tune]
 
