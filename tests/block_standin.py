@@ -22,8 +22,10 @@ def pwl_pairs(conductances):
     return ", ".join(f"{code}, {value:.12e}" for code, value in enumerate(conductances))
 
 
-def write_standin(folder, half_p, half_n, offset_p=0.0, cm_offset=0.0, supply_current=0.0, cm_current=0.0):
-    """Fill the template with the tables in siemens and the DC settings."""
+def write_standin(
+    folder, half_p, half_n, offset_p=0.0, cm_offset=0.0, supply_current=0.0, cm_current=0.0, level_gain=0.0
+):
+    """Fill the template with the tables in siemens, the level dependence in 1/V and the DC settings."""
     text = Template(TEMPLATE.read_text()).substitute(
         table_p=pwl_pairs(half_p),
         table_n=pwl_pairs(half_n),
@@ -31,16 +33,17 @@ def write_standin(folder, half_p, half_n, offset_p=0.0, cm_offset=0.0, supply_cu
         cm_offset=f"{cm_offset:g}",
         supply_current=f"{supply_current:g}",
         cm_current=f"{cm_current:g}",
+        level_gain=f"{level_gain:g}",
     )
     standin = folder / "chargeamp_standin.sp"
     standin.write_text(text)
     return standin
 
 
-def run_bench(bench, folder, half_p, half_n, **settings):
+def run_bench(bench, folder, half_p, half_n, extra="", parameters=None, root=ROOT, **settings):
     """Run a bench of the block on the stand-in and return its output."""
     standin = write_standin(folder, half_p, half_n, **settings)
-    deck = compose(bench, {"vdd": SUPPLY}, f".include {standin}")
+    deck = compose(bench, {"vdd": SUPPLY, **(parameters or {})}, f".include {standin}\n{extra}")
 
     # Point the shared fragment's include at this checkout, as the sign-off tool does
-    return run_ngspice(deck.replace("$ROOT", str(ROOT)), folder)
+    return run_ngspice(deck.replace("$ROOT", str(root)), folder)

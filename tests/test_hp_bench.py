@@ -138,11 +138,15 @@ def test_dc_guard(tmp_path, offset, judged):
 
 
 def test_missing_corner_raises(tmp_path):
-    # Place every corner at 0.01 Hz, below the sweep, so that no crossing is found
+    # Start the sweep at 1 kHz, above every corner, so that no crossing is found
+    bench = tmp_path / "hp_from_1k.sp"
+    text = BENCH.read_text()
+    assert text.count("ac dec 50 0.1 30k") == 2
+    bench.write_text(text.replace("ac dec 50 0.1 30k", "ac dec 50 1k 30k"))
     with pytest.raises(RuntimeError, match="corner_p"):
-        run_hp(tmp_path, [0.01] * 16, [0.01] * 16)
+        run_bench(bench, tmp_path, [siemens(hz) for hz in ramp(300, 50)], [siemens(hz) for hz in ramp(300, 50)])
     log = (tmp_path / "run.log").read_text()
-    print("corner below the sweep: ngspice reported the failed measure")
+    print("sweep above every corner: ngspice reported the failed measure")
     with pytest.raises(ValueError, match="no 'corner_hz = ' line"):
         parse_figures(log, "corner_hz")
     with pytest.raises(ValueError):

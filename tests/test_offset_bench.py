@@ -58,7 +58,7 @@ def test_common_mode_keeps_its_sign(tmp_path, cm_mv):
 @pytest.mark.parametrize("offset, judged", [(0.19, True), (0.21, False), (-0.19, True), (-0.21, False)])
 def test_dc_guard(tmp_path, offset, judged):
     stdout = run_offset(tmp_path, offset_p=offset)
-    measured = check_judged(stdout, "vos_mv", judged, "offset: no DC solution")
+    measured = check_judged(stdout, "vos_mv", judged, "search: every code was refused")
     print(f"inp {1000 * offset:+.0f} mV off outn: vos_mv {measured}")
     if judged:
         assert measured == pytest.approx(1000 * offset, abs=0.01)

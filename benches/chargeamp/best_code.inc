@@ -8,18 +8,15 @@ ecode2 code2 vss vdd vss 0
 ecode3 code3 vss vdd vss 0
 
 * Copy the feedback path, its gates on the block's own tune output
-* Each copy terminal sits at the block's own DC level and the outputs carry the test signal.
-* The pseudo-resistors' conductance follows the input common mode, so vcm would not do.
+* Sources hold each copy terminal at the block's own DC level, set after each operating point, so
+* that no signal of the bench reaches the copy. The outputs carry the test signal.
+* The pseudo-resistors' conductance follows their terminal levels, so vcm would not do.
 xsearch_fb search_inp search_inn search_outp search_outn search_gate vss chargeamp_fb
-esearch_gate search_gate vss xdut.vg vss 1
-esearch_inp search_inp_dc vss inp vss 1
-esearch_inn search_inn_dc vss inn vss 1
-esearch_outp search_outp_dc vss outp vss 1
-esearch_outn search_outn_dc vss outn vss 1
-vsearch_inp search_inp_dc search_inp 0
-vsearch_inn search_inn_dc search_inn 0
-vsearch_outp search_outp search_outp_dc dc 0 ac 1
-vsearch_outn search_outn search_outn_dc dc 0 ac 1
+vsearch_inp search_inp vss 1.3
+vsearch_inn search_inn vss 1.3
+vsearch_outp search_outp vss dc 1.3 ac 1
+vsearch_outn search_outn vss dc 1.3 ac 1
+vsearch_gate search_gate vss 0.6
 
 * Start every operating point near the block's own
 * Without the OTA's inner nodes Newton fails at some codes, and the transient fallback ends latched.
@@ -35,7 +32,7 @@ vsearch_outn search_outn search_outn_dc dc 0 ac 1
 * Take Re(Y) / (2 pi Cf) of each half at 1 kHz for every code
 * Half p runs from outn to inp and half n from outp to inn.
 set search_best = -1
-set search_low = -1
+set search_low = -1e30
 set search_low_code = -1
 set search_prev_p = 0
 set search_prev_n = 0
@@ -53,9 +50,22 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let drop = abs(v(inp) - v(outn)) + abs(v(inn) - v(outp))
   set search_gate = "$&gate"
   set search_drop = "$&drop"
+
+  * Hold the copy at the block's levels
+  let level = v(inp) - v(vss)
+  alter vsearch_inp dc = level
+  let level = v(inn) - v(vss)
+  alter vsearch_inn dc = level
+  let level = v(outp) - v(vss)
+  alter vsearch_outp dc = level
+  let level = v(outn) - v(vss)
+  alter vsearch_outn dc = level
+  let level = v(xdut.vg) - v(vss)
+  alter vsearch_gate dc = level
+
   ac lin 1 1k 1k
-  let corner_p = -real(i(vsearch_inp))/(2*pi*25e-15)
-  let corner_n = -real(i(vsearch_inn))/(2*pi*25e-15)
+  let corner_p = real(i(vsearch_inp))/(2*pi*25e-15)
+  let corner_n = real(i(vsearch_inn))/(2*pi*25e-15)
   echo "search: code $search_code half p $&corner_p Hz half n $&corner_n Hz gate $search_gate V"
   if corner_p > 0 & corner_n > 0
   else
@@ -64,9 +74,11 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   * Refuse a point that is not a DC solution
   * Only leakage flows through the pseudo-resistors, a few millivolts' worth, or about 30 mV with one half cut off.
+  set search_refused = 0
   if $search_drop > 0.2
     echo "search: code $search_code is no DC solution, the pseudo-resistors carry $search_drop V"
     set search_bad = 1
+    set search_refused = 1
   end
 
   * Count a step that does not rise
@@ -88,17 +100,27 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   * Keep the lowest code with both halves at 500 Hz, and the code whose lower half is highest
   * Within 10 % the lower code stays, so that a flat lower half, such as one cut off, keeps the lowest code.
+  * A refused code is never kept.
   let lower = corner_p
   if corner_n < corner_p
     let lower = corner_n
   end
-  if $search_best < 0 & lower >= 500
-    set search_best = $search_code
+  if $search_refused = 0
+    if $search_best < 0 & lower >= 500
+      set search_best = $search_code
+    end
+    if lower > 1.1*$search_low
+      set search_low = "$&lower"
+      set search_low_code = $search_code
+    end
   end
-  if lower > 1.1*$search_low
-    set search_low = "$&lower"
-    set search_low_code = $search_code
-  end
+end
+
+* End the run when every code was refused
+* Nothing measured on such a block would be a figure of it, so the bench prints none.
+if $search_low_code < 0
+  echo "search: every code was refused; the bench prints no figures"
+  quit
 end
 
 * Apply the chosen code

@@ -25,18 +25,14 @@ cln outn vss 2p
 op
 let vos_mv = 1000*(v(outp) - v(outn))
 let vocm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
-let drop = abs(v(inp) - v(outn)) + abs(v(inn) - v(outp))
 
-* Judge only a DC solution near vcm
-* A latched block has both outputs at a rail and reads almost no offset, so the common mode is held too.
-if drop > 0.2
-  echo "offset: no DC solution, the pseudo-resistors carry $&drop V"
+* Judge only an operating point near vcm
+* The search has refused every code that is no DC solution, but a latched block has both outputs
+* at a rail and reads almost no offset.
+if abs(vocm_mv) > 200
+  echo "offset: the outputs' common mode sits $&vocm_mv mV from vcm"
 else
-  if abs(vocm_mv) > 200
-    echo "offset: the outputs' common mode sits $&vocm_mv mV from vcm"
-  else
-    print vos_mv vocm_mv
-  end
+  print vos_mv vocm_mv
 end
 .endc
 .end

@@ -2,16 +2,21 @@
 
 * Table each half's conductance against the gate
 * The gate carries the tune code in volts, and each table holds one conductance per code.
+* Each conductance grows by exp(level_gain (v(inp) - 1.3 V)), as a pseudo-resistor's follows its source.
 .subckt chargeamp_fb inp inn outp outn vg vss
 cfp outn inp 25f
-bfp outn inp i = v(outn,inp) * pwl(v(vg,vss), ${table_p})
+bfp outn inp i = v(outn,inp) * pwl(v(vg,vss), ${table_p}) * exp(${level_gain} * (v(inp,vss) - 1.3))
 cfn outp inn 25f
-bfn outp inn i = v(outp,inn) * pwl(v(vg,vss), ${table_n})
+bfn outp inn i = v(outp,inn) * pwl(v(vg,vss), ${table_n}) * exp(${level_gain} * (v(inn,vss) - 1.3))
 .ends chargeamp_fb
 
-.subckt chargeamp vdd vss inp inn outp outn vcm ibias code3 code2 code1 code0
 * Decode the code pins into vg
+.subckt chargeamp_tune vdd vss vcm pb code3 code2 code1 code0 vg
 bvg vg vss v = (8*v(code3,vss) + 4*v(code2,vss) + 2*v(code1,vss) + v(code0,vss)) / v(vdd,vss)
+.ends chargeamp_tune
+
+.subckt chargeamp vdd vss inp inn outp outn vcm ibias code3 code2 code1 code0
+xtune vdd vss vcm pb code3 code2 code1 code0 vg chargeamp_tune
 
 * Amplify with the outputs' common mode at vcm plus cm_offset
 bcm cmo vss v = v(vcm,vss) + ${cm_offset}
