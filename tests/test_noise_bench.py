@@ -35,7 +35,7 @@ BLOCK = {
     "supply_current": 10e-6,
     "cm_current": 1e-6,
 }
-BLOCK_FIGURES = ["total_nv", "en_fb_nv", "bmin_ut", "nef", "block_itotal_ua", "vg_v"]
+BLOCK_FIGURES = ["total_nv", "en_fb_nv", "en_fb_model_nv", "model_nv", "bmin_ut", "nef", "block_itotal_ua", "vg_v"]
 
 
 def four_kt(temperature_c=TEMPERATURE_C):
@@ -47,14 +47,19 @@ def thermal_noise_nv(resistance, temperature_c=TEMPERATURE_C):
     return 1e9 * math.sqrt(four_kt(temperature_c) * resistance)
 
 
-def hand_block(temperature_c=TEMPERATURE_C):
-    """Give the stand-in's output noise, its feedback share and the feedback impedance at 20 kHz."""
+def hand_block(temperature_c=TEMPERATURE_C, resistance=FEEDBACK_RESISTANCE, tune_step=TUNE_STEP):
+    """Give the stand-in's output noise, its feedback share and the share of the resistors alone, at 20 kHz.
+
+    The feedback share is 4kT Re(Y11) of each half, so it counts the noiseless tune conductance too, while
+    the kit-style .noise of the same halves sees only the resistors.
+    """
     omega = 2 * math.pi * FREQUENCY
-    conductance = 1 / FEEDBACK_RESISTANCE + BEST_CODE * TUNE_STEP
+    conductance = 1 / resistance + BEST_CODE * tune_step
     feedback = 1 / complex(conductance, omega * FEEDBACK_CAP)
     amplifier = four_kt(temperature_c) * AMP_RESISTANCE * abs(1 + 1j * omega * SENSOR_CAP * feedback) ** 2
-    resistors = 2 * four_kt(temperature_c) / FEEDBACK_RESISTANCE * abs(feedback) ** 2
-    return math.sqrt(amplifier + resistors), math.sqrt(resistors)
+    halves = 2 * four_kt(temperature_c) * conductance * abs(feedback) ** 2
+    resistors = 2 * four_kt(temperature_c) / resistance * abs(feedback) ** 2
+    return math.sqrt(amplifier + halves), math.sqrt(halves), math.sqrt(resistors)
 
 
 def hand_nef(resistance, current, temperature_c=TEMPERATURE_C):
@@ -158,10 +163,15 @@ def test_tolerance_edge():
 
 def test_block_noise_matches_hand(tmp_path):
     stdout = run_noise(tmp_path)
-    output, resistors = hand_block()
+    output, halves, resistors = hand_block()
     scale = 1e9 * FEEDBACK_CAP / SENSOR_CAP
     bmin = output * math.sqrt(math.pi / 2 * 50) * FEEDBACK_CAP / (1.5 * 0.67e-18)
-    expected = {"total_nv": output * scale, "en_fb_nv": resistors * scale, "bmin_ut": bmin}
+    expected = {
+        "total_nv": output * scale,
+        "en_fb_nv": halves * scale,
+        "en_fb_model_nv": resistors * scale,
+        "bmin_ut": bmin,
+    }
     for name, hand in expected.items():
         measured = parse_figure(stdout, name)
         print(f"{name} = {measured:.4g}, hand {hand:.4g}")
@@ -171,6 +181,53 @@ def test_block_noise_matches_hand(tmp_path):
 
     # Tell the feedback share from the total
     assert not within(parse_figure(stdout, "en_fb_nv"), parse_figure(stdout, "total_nv"), TOLERANCE)
+
+
+def ladder_block():
+    """Give the block stand-in with each half a 16-section RC ladder of 12.73 GOhm and 8 fF to its output."""
+    text = BLOCK_STANDIN.read_text()
+    start = text.index(".subckt chargeamp_fb")
+    end = text.index(".ends chargeamp_fb") + len(".ends chargeamp_fb")
+    return text[:start] + (CASES / "ladder_fb.sp").read_text() + text[end:]
+
+
+@pytest.mark.parametrize("halves", ["resistors", "ladders"])
+def test_feedback_share_of_passive_halves(tmp_path, halves):
+    # 12.73 GOhm halves with no tune conductance put the corner at 500 Hz with 25 fF
+    settings = {"feedback_resistance": 12.73e9, "tune_step": 0.0}
+    if halves == "ladders":
+        deck = compose(
+            BENCH,
+            {"vdd": 3.3, "rnoise": RESISTANCE, "MC_MM_SWITCH": 0, **BLOCK, **settings},
+            STANDIN.read_text() + "\n" + ladder_block(),
+        ).replace("$ROOT", str(ROOT))
+        stdout = run_ngspice(deck, tmp_path)
+    else:
+        stdout = run_noise(tmp_path, **settings)
+    share = parse_figure(stdout, "en_fb_nv")
+    model = parse_figure(stdout, "en_fb_model_nv")
+    print(f"{halves}: 4kT Re(Y11) gives {share:.4f} nV/rtHz, .noise {model:.4f} nV/rtHz")
+
+    # Resistors' noise in ngspice is exact, so both ways agree for any passive half
+    assert within(share, model, 0.01)
+    if halves == "resistors":
+        hand = 1e9 * hand_block(resistance=12.73e9, tune_step=0.0)[1] * FEEDBACK_CAP / SENSOR_CAP
+        print(f"hand {hand:.4f} nV/rtHz")
+        assert within(share, hand, 0.01)
+        assert share == pytest.approx(21.4, abs=0.1)
+    else:
+        # Walk the ladder from its output end, which the copy holds at AC ground, to its input
+        omega = 2 * math.pi * FREQUENCY
+        impedance = 12.73e9 / 16
+        for _ in range(15):
+            impedance = 12.73e9 / 16 + 1 / (1j * omega * 0.5e-15 + 1 / impedance)
+        hand = (1 / impedance).real
+        found = re.search(r"^noise: Re\(Y11\) at 20 kHz half p (\S+) S half n (\S+) S", stdout, re.M)
+        measured = [float(value) for value in found.groups()]
+        print(f"Re(Y11) {measured} S, hand {hand:.5g} S, DC {1 / 12.73e9:.5g} S")
+        for value in measured:
+            assert within(value, hand, 0.01)
+        assert not within(hand, 1 / 12.73e9, 0.5)
 
 
 def test_gate_at_best_code(tmp_path):
@@ -235,7 +292,7 @@ def test_block_dc_guard(tmp_path, offset, judged):
     print(f"inp {1000 * offset:.0f} mV off outn: block judged {judged}")
     parse_figure(stdout, "en_nv")
     for name in ["total_nv", "en_fb_nv", "nef"]:
-        check_judged(stdout, name, judged, "the block is no DC solution")
+        check_judged(stdout, name, judged, "search: every code was refused")
 
 
 def test_missing_standin_raises(tmp_path):

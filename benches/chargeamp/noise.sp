@@ -122,11 +122,6 @@ option abstol=1e-15
 .control
 * Settle the block at the best code
 op
-let drop = abs(v(inp) - v(outn)) + abs(v(inn) - v(outp))
-if drop > 0.2
-  echo "noise: the block is no DC solution, the pseudo-resistors carry $&drop V"
-  quit
-end
 
 * Supply current, temperature and gate level
 * ibias adds its own 0.5 uA
@@ -137,6 +132,7 @@ print block_itotal_ua vg_v
 let kelvin = v(temperature) + 273.15
 let thermal_voltage = 1.380649e-23*kelvin/1.602176634e-19
 let four_kt = 4*1.380649e-23*kelvin
+set noise_four_kt = "$&four_kt"
 
 * Noise efficiency from the OTA's en
 if $ota_en > 0
@@ -162,24 +158,55 @@ alter vhold_gate dc = level
 alter fsigp gain = 1
 ac lin 1 20k 20k
 let transfer = abs(v(outp) - v(outn))/abs(i(vsig_return))
+set noise_transfer_p = "$&transfer"
 alter hfbp gain = transfer
 alter fsigp gain = 0
 alter fsign gain = 1
 ac lin 1 20k 20k
 let transfer = abs(v(outp) - v(outn))/abs(i(vsig_return))
+set noise_transfer_n = "$&transfer"
 alter hfbn gain = transfer
 
-* Pseudo-resistors' share at the output, referred to the sensor
-noise v(fb_noise_p,fb_noise_n) vhold_inp lin 1 20k 20k
-let en_fb_nv = 1e9*onoise_spectrum*25e-15/600e-15
+* Take each half's Re(Y11) at 20 kHz, its output end and the other half held at AC ground
+* The kit's model gives a pseudo-resistor at zero drain-source voltage too little thermal noise,
+* so its noise is 4kT Re(Y11), the fluctuation-dissipation figure of any passive network.
+ac lin 1 20k 20k
+let conductance_p = -real(i(vhold_inp))
+set noise_conductance_p = "$&conductance_p"
+alter vhold_inp acmag = 0
+alter vhold_inn acmag = 1
+ac lin 1 20k 20k
+let conductance_n = -real(i(vhold_inn))
+set noise_conductance_n = "$&conductance_n"
+alter vhold_inn acmag = 0
+alter vhold_inp acmag = 1
+echo "noise: Re(Y11) at 20 kHz half p $noise_conductance_p S half n $noise_conductance_n S"
+let fb_output = sqrt($noise_four_kt*($noise_conductance_p*$noise_transfer_p^2 + $noise_conductance_n*$noise_transfer_n^2))
+set noise_fb_output = "$&fb_output"
+let en_fb_nv = 1e9*fb_output*25e-15/600e-15
 print en_fb_nv
 
+* Take the model's share of the same halves, for comparison and to remove it from the total
+noise v(fb_noise_p,fb_noise_n) vhold_inp lin 1 20k 20k
+let en_fb_model_nv = 1e9*onoise_spectrum*25e-15/600e-15
+set noise_model_output = "$&onoise_spectrum"
+print en_fb_model_nv
+
 * Whole block, both inputs driven against each other
+* The model's share of the pseudo-resistors is replaced by 4kT Re(Y11).
 alter fsigp gain = 1
 alter fsign gain = -1
 noise v(outp,outn) vsig lin 1 20k 20k
-let total_nv = 1e9*onoise_spectrum*25e-15/600e-15
-let bmin_ut = onoise_spectrum*sqrt(pi/2*50)*25e-15/(1.5*0.67e-18)
+let model_nv = 1e9*onoise_spectrum*25e-15/600e-15
+print model_nv
+let rest = onoise_spectrum^2 - $noise_model_output^2
+if rest < 0
+  echo "noise: the model's share of the pseudo-resistors exceeds the block's whole output noise"
+  quit
+end
+let output = sqrt(rest + $noise_fb_output^2)
+let total_nv = 1e9*output*25e-15/600e-15
+let bmin_ut = output*sqrt(pi/2*50)*25e-15/(1.5*0.67e-18)
 print total_nv bmin_ut
 .endc
 .end
