@@ -69,16 +69,30 @@ def sign_off_run():
     return (NOISE_RUN / "run.sp").read_text(), figures
 
 
+def run_ideal_gate(folder, deck, gate, code):
+    """Run the sign-off's deck with vg held at gate and return vg_v and total_nv."""
+    folder.mkdir()
+    shutil.copy(NOISE_RUN / "cells.spice", folder / "cells.spice")
+    stdout = run_ngspice(ideal_gate_deck(deck, gate, code), folder, timeout=600)
+    return parse_figure(stdout, "vg_v"), parse_figure(stdout, "total_nv")
+
+
 def test_ideal_gate_keeps_total_noise(tmp_path):
     deck, (code, gate, total) = sign_off_run()
     print(f"sign-off run at tt: best code {code}, vg {gate:.6f} V, total_nv {total:.4f}")
-    shutil.copy(NOISE_RUN / "cells.spice", tmp_path / "cells.spice")
-    stdout = run_ngspice(ideal_gate_deck(deck, gate, code), tmp_path, timeout=600)
-    held = parse_figure(stdout, "vg_v")
-    ideal = parse_figure(stdout, "total_nv")
+    held, ideal = run_ideal_gate(tmp_path / "same", deck, gate, code)
     print(f"ideal gate source: vg {held:.6f} V, total_nv {ideal:.4f}, {100 * (ideal / total - 1):+.3f} %")
     assert held == pytest.approx(gate, abs=1e-6)
     assert agree(ideal, total)
+
+
+def test_ideal_gate_takes_hold(tmp_path):
+    # A source 20 mV higher must move vg and the noise, or the source did not take hold
+    deck, (code, gate, total) = sign_off_run()
+    held, raised = run_ideal_gate(tmp_path / "raised", deck, gate + 0.02, code)
+    print(f"ideal gate source 20 mV higher: vg {held:.6f} V, total_nv {raised:.4f} against {total:.4f}")
+    assert held == pytest.approx(gate + 0.02, abs=1e-6)
+    assert abs(raised / total - 1) > 0.05
 
 
 @pytest.mark.parametrize("missing", ["folder", "run.log", "cells.spice"])

@@ -1,6 +1,7 @@
 """Common-mode step bench check against a second-order stand-in."""
 
 import math
+import re
 
 import pytest
 
@@ -53,3 +54,38 @@ def test_follow_limit(tmp_path, kcm, judged):
     print(f"kcm {kcm}: outputs moved {settled:.2f} mV")
     assert settled == pytest.approx(50 * kcm, abs=0.1)
     check_judged(stdout, "ota_cm_overshoot_pct", judged, "moved only")
+
+
+@pytest.mark.parametrize("zeta, over", [(0.4616, False), (0.4504, True)])
+def test_overshoot_near_limit(tmp_path, zeta, over):
+    # The equation gives 19.5 % and 20.5 % for these dampings
+    measured = parse_figure(run_bench(tmp_path, zeta), "ota_cm_overshoot_pct")
+    expected = second_order_overshoot_pct(zeta)
+    print(f"zeta {zeta}: bench {measured:.3f} %, equation {expected:.3f} %, over 20 %: {measured > 20}")
+    assert measured == pytest.approx(expected, abs=0.2)
+    assert (measured > 20) == over
+
+
+@pytest.fixture(scope="module")
+def plain_output(tmp_path_factory):
+    """Run the bench once for the parser cases."""
+    stdout = run_bench(tmp_path_factory.mktemp("plain"), 0.5)
+    parse_figure(stdout, "ota_cm_overshoot_pct")
+    return stdout
+
+
+@pytest.mark.parametrize("name", ["ota_cm_overshoot_pct", "cm_settled_mv"])
+def test_missing_figure_raises(plain_output, name):
+    text = re.sub(rf"^{name} = .*\n", "", plain_output, flags=re.M)
+    print(f"{name} line removed")
+    with pytest.raises(ValueError, match=f"no '{name} = ' line"):
+        parse_figure(text, name)
+
+
+@pytest.mark.parametrize("name", ["ota_cm_overshoot_pct", "cm_settled_mv"])
+@pytest.mark.parametrize("garbled", ["nan", "1.6e+01,0.0e+00", "", "16.3 %", "inf"])
+def test_garbled_figure_raises(plain_output, name, garbled):
+    text = re.sub(rf"^{name} = .*$", f"{name} = {garbled}", plain_output, flags=re.M)
+    print(f"{name} printed as '{garbled}'")
+    with pytest.raises(ValueError):
+        parse_figure(text, name)

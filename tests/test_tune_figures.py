@@ -93,15 +93,24 @@ def test_closed_loop_corner_matches_admittance():
         assert agree(corner, admittance)
 
 
+def step_agrees(ratio, step, n, thermal):
+    """Compare the logarithm of a code step's ratio with step / (n UT).
+
+    The logarithm is the exponent itself, so a factor of 2 in n, in the step or in UT moves it twice as far.
+    """
+    return agree(math.log(ratio), step / (n * thermal))
+
+
 def test_code_step_matches_slope(tmp_path):
     codes, best, corners = sign_off_run()
     gate, next_gate = codes[best][2], codes[best + 1][2]
     n = slope_factor(tmp_path, VCM - gate)
-    expected = math.exp((gate - next_gate) / (n * thermal_voltage(TEMPERATURE)))
+    thermal = thermal_voltage(TEMPERATURE)
+    expected = math.exp((gate - next_gate) / (n * thermal))
     for index, half in enumerate("pn"):
         ratio = codes[best + 1][index] / codes[best][index]
-        print(f"half {half}: step {1000 * (gate - next_gate):.2f} mV, n {n:.3f}, ratio {ratio:.3f}, hand {expected:.3f}")
-        assert agree(ratio, expected)
+        print(f"half {half}: step {1000 * (gate - next_gate):.2f} mV, n {n:.3f}, ratio {ratio:.4f}, hand {expected:.4f}")
+        assert step_agrees(ratio, gate - next_gate, n, thermal)
 
 
 def test_agreement_refuses_a_factor_of_two():
@@ -113,6 +122,26 @@ def test_agreement_refuses_a_factor_of_two():
 def test_agreement_refuses_a_swapped_step():
     assert agree(1.43, 1.44)
     assert not agree(1 / 1.43, 1.44)
+
+
+# The sign-off run at tt of commit 97b20c4 read a ratio of 1.4135 from code 5 to 6 for a step of 18.04 mV
+@pytest.mark.parametrize(
+    "scale_n, scale_step, scale_thermal, agrees",
+    [
+        (1, 1, 1, True),
+        (2, 1, 1, False),
+        (0.5, 1, 1, False),
+        (1, 2, 1, False),
+        (1, 0.5, 1, False),
+        (1, 1, 2, False),
+        (1, 1, 0.5, False),
+        (1, -1, 1, False),
+    ],
+    ids=["as measured", "n doubled", "n halved", "step doubled", "step halved", "UT doubled", "UT halved", "step swapped"],
+)
+def test_step_agreement_refuses_a_factor_of_two(scale_n, scale_step, scale_thermal, agrees):
+    thermal = thermal_voltage(TEMPERATURE)
+    assert step_agrees(1.4135, 0.01804 * scale_step, 1.958 * scale_n, thermal * scale_thermal) == agrees
 
 
 @pytest.mark.parametrize("case", ["hp_log_missing_code.txt", "hp_log_garbled.txt", "hp_log_no_best.txt", ""])
