@@ -52,5 +52,6 @@ stage "python environment" setup_python
 stage "netlist" check_netlist
 stage "layout" make layout
 stage "signoff" run_signoff
+stage "signoff times" python3 scripts/signoff_times.py build/signoff/chargeamp
 stage "pytest" build/venv/bin/pytest -v tests
 echo "== all stages took $(( $(date +%s) - started )) s"
