@@ -227,7 +227,7 @@ The first table gives the OTA's wiring capacitance in fF from each input to ever
      - 61.86
      - -0.01
 
-The second table sets the OTA alone against the whole block, both extracted at commit 6ac1fba (``signoff extract signoff/chargeamp.toml chargeamp_ota chargeamp``, printed by ``scripts/input_coupling.py OTA=build/extracted/chargeamp_ota.spice block=build/extracted/chargeamp.spice``). The OTA's nets in the block lose their prefix xota, and the stack nets of the two feedback halves (xfb_prp_k and xfb_prn_k) are set against each other.
+The second table sets the OTA alone against the whole block, both extracted at commit 97b20c4 (``make layout``, then ``signoff extract signoff/chargeamp.toml chargeamp_ota chargeamp_fb chargeamp``, printed by ``scripts/input_coupling.py OTA=build/extracted/chargeamp_ota.spice block=build/extracted/chargeamp.spice``). These netlists are the same, byte for byte, as those of ``signoff run signoff/chargeamp.toml`` at that commit. The OTA's nets in the block lose their prefix xota, and the stack nets of the two feedback halves (xfb_prp_k and xfb_prn_k) are set against each other.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +313,7 @@ The second table sets the OTA alone against the whole block, both extracted at c
      - 0.062
      - 0.062
      - -0.002
-     - 1.698
+     - 1.579
      - 0.116
      - -0.003
    * - outp
@@ -321,7 +321,7 @@ The second table sets the OTA alone against the whole block, both extracted at c
      - 0.064
      - +0.002
      - 0.119
-     - 1.701
+     - 1.583
      - +0.003
    * - pb
      - 0.128
@@ -355,15 +355,15 @@ The second table sets the OTA alone against the whole block, both extracted at c
      - 0.000
      - 0.000
      - +0.000
-     - 0.222
-     - 0.222
+     - 0.214
+     - 0.214
      - +0.000
    * - vss
      - 37.453
      - 37.484
      - -0.031
-     - 41.198
-     - 41.229
+     - 41.175
+     - 41.206
      - -0.031
    * - xfb_prn_10
      - 0.000
@@ -411,18 +411,20 @@ The second table sets the OTA alone against the whole block, both extracted at c
      - 1.073
      - 1.073
      -
-     - 1.133
-     - 1.133
+     - 1.131
+     - 1.131
      -
    * - total
      - 61.85
      - 61.86
      - -0.01
-     - 67.98
-     - 67.99
+     - 67.83
+     - 67.84
      - -0.01
 
 Every difference is under 0.04 fF, against 4.0 fF (pb and ctail) and 1.7 fF (tail) before the redraw. The shields raise each input's wiring capacitance from 34 fF to 62 fF in the OTA, most of it to vss, and the block adds 6 fF more. This does not change en, because the noise bench drives the inputs from ideal sources, but it lowers the loop unity gain of the ``ota_ac`` bench by about 1.8 % at every corner. At sf it falls from 202.7 kHz to 199.1 kHz, under the 200 kHz of the stretch row ota_loop_unity, and at ss from 170.2 kHz to 167.2 kHz.
+
+The gate line vg couples to the outputs far more than to the inputs. The next figures sum every capacitor between vg and each output in the same extraction at commit 97b20c4. In chargeamp_fb alone (``build/extracted/chargeamp_fb.spice``) vg has 53.78 fF to outn and 53.77 fF to outp. In the top cell (``build/extracted/chargeamp.spice``) vg has 55.71 fF to outn and 54.38 fF to outp. There the vg track of the channel runs beside the outn track for 33 um (from x = 31.6 um to 64.8 um in ``build/gds/chargeamp.gds`` of the same build), and the outp track lies on the far side of outn.
 
 Figures
 -------
