@@ -429,7 +429,7 @@ The gate line vg couples to the outputs far more than to the inputs. The next fi
 Figures
 -------
 
-The figures below come from the sign-off inside ``.ci/run``, on a clean clone at commit b04fa02, on the extracted block. The current is op.itotal_ua, from vdd, vcm and ibias together, and the output common mode is op.vocm_error_mv, both at the best code. The search reads the same value for half p and half n at every corner to the printed digit, because the copy of chargeamp_fb is symmetric.
+The figures below come from the sign-off inside ``.ci/run``, on a clean clone at commit b04fa02, on the extracted block. The sign-off runs the five corners of the specification, which set the process, the supply and the temperature. None of them sets the kit's resistor or capacitor corner, so every run uses the kit's typical resistors and capacitors, as signoff notes in its report. The current is op.itotal_ua, from vdd, vcm and ibias together, and the output common mode is op.vocm_error_mv, both at the best code. The search reads the same value for half p and half n at every corner to the printed digit, because the copy of chargeamp_fb is symmetric.
 
 .. list-table::
    :header-rows: 1
@@ -569,7 +569,75 @@ The next table comes from the ``ac``, ``loop`` and ``cmfb`` benches of the same 
 .. list-table::
    :header-rows: 1
 
-charge_gain (within 5 %) is met at every corner, closest at ss with -2.04 %, and the error follows the feedback capacitance that the hp bench reads. phase_margin (at least 55 deg) is met at all three codes at every corner. Code 15 gives the lowest margin, 70.1 deg at ff, where its corner sits at 41 kHz and the loop crosses at 289 kHz. The loop unity gain at the best code is 156 kHz at ss, under the plan's floor of 200 kHz (ten times f0). That floor is a stretch row of the ``ota_ac`` bench, which misses it at ss and sf with ideal feedback too. The stretch row cm_overshoot (at most 20 %) is met at every corner, with 19.1 % at ss. In the same run the planted fault cf_trimmed, which shrinks both MIM capacitors to 2.53 x 2.53 um so that the loop sees about 20 fF, read +24.1 % to +26.5 % and failed charge_gain.
+charge_gain (within 5 %) is met at the five corners of the specification, closest at ss with -2.04 %, and the error follows the feedback capacitance that the hp bench reads. Those corners use the kit's typical resistors and capacitors, and the gain misses at the kit's capacitor corners (see Charge gain at the kit's resistor and capacitor corners). phase_margin (at least 55 deg) is met at all three codes at every corner. Code 15 gives the lowest margin, 70.1 deg at ff, where its corner sits at 41 kHz and the loop crosses at 289 kHz. The loop unity gain at the best code is 156 kHz at ss, under the plan's floor of 200 kHz (ten times f0). That floor is a stretch row of the ``ota_ac`` bench, which misses it at ss and sf with ideal feedback too. The stretch row cm_overshoot (at most 20 %) is met at every corner, with 19.1 % at ss. In the same run the planted fault cf_trimmed, which shrinks both MIM capacitors to 2.53 x 2.53 um so that the loop sees about 20 fF, read +24.1 % to +26.5 % and failed charge_gain.
+
+Charge gain at the kit's resistor and capacitor corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The charge gain rests on the MIM capacitors of chargeamp_fb, so it follows the kit's capacitor corner, which the sign-off does not run. The next table comes from the sign-off's own tt deck of the ``ac`` bench, run again with the kit's corner files in place of the typical ones, at commit 97b20c4. ``signoff sim signoff/chargeamp.toml ac --corner tt`` wrote the deck, the same as that of ``signoff run`` at this commit, into ``build/signoff/chargeamp.sim.ac/spec/ac/tt``. Each row changes only the deck's include lines, as the kit's own sections hh, ll, hl and lh of ``sky130.lib.spice`` do. For the row with both high, run in that folder:
+
+.. code-block:: sh
+
+   sed -e s/res_nom/res_high/ -e s/cap_nom/cap_high/ -e s/res_typical__cap_typical/res_high__cap_high/ run.sp > hh.sp
+   SPICE_USERINIT_DIR=../../../spice ngspice -b hh.sp
+
+The other rows use low for high, or the kit's file names res_high__cap_low and res_low__cap_high. The kit has no section that moves only one of the two, so those rows change only the file ``parameters_res_*.spice`` or ``parameters_cap_*.spice`` and keep the typical rescap files. The typical row reads -0.5509718 %, the same as the tt figure of ``signoff run signoff/chargeamp.toml`` at this commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistors
+     - Capacitors
+     - Kit section
+     - Best code
+     - Charge gain error (%)
+   * - typical
+     - typical
+     - tt
+     - 5
+     - -0.55
+   * - high
+     - high
+     - hh
+     - 5
+     - -14.05
+   * - low
+     - low
+     - ll
+     - 6
+     - +13.67
+   * - high
+     - low
+     - hl
+     - 5
+     - +11.95
+   * - low
+     - high
+     - lh
+     - 6
+     - -13.05
+   * - typical
+     - high
+     - none
+     - 5
+     - -12.95
+   * - typical
+     - low
+     - none
+     - 5
+     - +13.85
+   * - high
+     - typical
+     - none
+     - 5
+     - -1.99
+   * - low
+     - typical
+     - none
+     - 6
+     - -0.68
+
+charge_gain (within 5 %) misses by more than twice its limit wherever the capacitors move, and the resistors alone move the gain by under 2 %. Only the ``ac`` bench at tt was run this way. The other benches, and the other four corners, were not run at the kit's resistor and capacitor corners. The crossing study (``study:crossings``) is to mend this or list it as a miss, and nothing in this release changes the design for it.
 
 Noise of the block
 ~~~~~~~~~~~~~~~~~~
@@ -655,4 +723,5 @@ Known limits
 - The 40 fixed seeds draw a narrow set of input-pair mismatch for this netlist. In runs by hand at code 0 outside the sign-off, seeds 1 to 200 gave a standard deviation of 1.35 mV (1.45 mV over seeds 41 to 200), against 0.78 mV over the sign-off's 40 samples. 3 sigma would then be about 4.4 mV, still far inside 30 mV.
 - The ``startup`` bench still runs chargeamp_ota with two bench pseudo-resistors whose gate is a fixed source, not the whole block. On the whole block, the code search needs gmin stepping for every code at -40 C, and a run took 770 s to 840 s at ss and tt, 3.0 V and -40 C. With 25 runs for the rows startup and stepdown, and as many again for the fault startup_clamp_removed, that does not fit the CI budget. Those runs, outside CI, used the block bench of commit 0b2d74c with the rotor step at 200 us and a 10 us time step. The block recovered although vg was still 360 mV to 410 mV above its settled level at the step at -40 C: +2.3 mV to +2.6 mV after the step up and +2.0 mV to +2.4 mV after the step down at ss and tt, 3.0 V and -40 C, and +6.1 mV and +4.0 mV to +4.8 mV at ff, 3.6 V and 85 C.
 - The ``loop`` bench adds the top cell's wiring as fixed capacitors, which ``tests/test_loop_wiring.py`` holds to the extraction within 20 %.
+- The sign-off runs every corner with the kit's typical resistors and capacitors. At the kit's capacitor corners the charge gain misses its 5 % (Charge gain at the kit's resistor and capacitor corners).
 - The pseudo-resistors set most of the block's noise (Noise of the block).
