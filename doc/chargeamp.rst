@@ -719,8 +719,8 @@ Known limits
 ------------
 
 - The hp bench's closed-loop corners cannot show one low half, because the injected current divides between both halves. The search judges each half instead (see Best code).
-- The code search reads a copy of chargeamp_fb in the bench. Under mismatch the copy draws devices of its own, so the code of each offset sample is chosen on pseudo-resistors that differ from the block's. In two samples rerun by hand at codes 0 and 15, the offset moved by under 0.05 mV, so this does not bear on the offset row.
-- The 40 fixed seeds draw a narrow set of input-pair mismatch for this netlist. In runs by hand at code 0 outside the sign-off, seeds 1 to 200 gave a standard deviation of 1.35 mV (1.45 mV over seeds 41 to 200), against 0.78 mV over the sign-off's 40 samples. 3 sigma would then be about 4.4 mV, still far inside 30 mV.
+- The code search reads a copy of chargeamp_fb in the bench. Under mismatch the copy draws devices of its own, so the code of each offset sample is chosen on pseudo-resistors that differ from the block's. To bound this, the offset deck was run with the applied code fixed at 0 and at 15 for seeds 1 to 200 at tt, at commit 97b20c4. ``signoff sim signoff/chargeamp.toml offset --samples 200`` wrote the decks, and in each sample's folder ``sed 's/^let k = $search_best$/let k = 0/' run.sp > code0.sp`` and ``SPICE_USERINIT_DIR=../../../spice ngspice -b code0.sp`` ran code 0, and the same with 15 ran code 15. From code 0 to code 15 a sample's offset moved by 0.05 mV in the median, by at most 0.17 mV over seeds 1 to 40 (the sign-off's) and by at most 0.31 mV over all 200. Over seeds 1 to 40, 3 sigma about the mean reads -2.48 mV to +2.04 mV at code 0, -2.58 mV to +2.13 mV at code 15 and -2.56 mV to +2.12 mV at each sample's best code, so the choice of code moves the offset row by about 0.1 mV against its 30 mV. These runs replace an earlier figure, under 0.05 mV in two samples, whose run was not recorded. Only 97 of the 200 seeds moved by under 0.05 mV.
+- The 40 fixed seeds draw a narrow set of input-pair mismatch for this netlist. ``signoff sim signoff/chargeamp.toml offset --samples 200`` at commit 97b20c4 ran seeds 1 to 200 at tt, each at its own best code, outside the sign-off. Its first 40 samples read the same as the sign-off's to the printed digit. The offset's standard deviation over the 200 seeds is 1.39 mV (1.49 mV over seeds 41 to 200), against 0.78 mV over seeds 1 to 40, and 3 sigma about the mean reads -4.03 mV to +4.31 mV, still far inside 30 mV. With the code fixed at 0 (the runs of the item above), the same seeds give 1.35 mV (1.45 mV over seeds 41 to 200).
 - The ``startup`` bench still runs chargeamp_ota with two bench pseudo-resistors whose gate is a fixed source, not the whole block. On the whole block, the code search needs gmin stepping for every code at -40 C, and a run took 770 s to 840 s at ss and tt, 3.0 V and -40 C. With 25 runs for the rows startup and stepdown, and as many again for the fault startup_clamp_removed, that does not fit the CI budget. Those runs, outside CI, used the block bench of commit 0b2d74c with the rotor step at 200 us and a 10 us time step. The block recovered although vg was still 360 mV to 410 mV above its settled level at the step at -40 C: +2.3 mV to +2.6 mV after the step up and +2.0 mV to +2.4 mV after the step down at ss and tt, 3.0 V and -40 C, and +6.1 mV and +4.0 mV to +4.8 mV at ff, 3.6 V and 85 C.
 - The ``loop`` bench adds the top cell's wiring as fixed capacitors, which ``tests/test_loop_wiring.py`` holds to the extraction within 20 %.
 - The sign-off runs every corner with the kit's typical resistors and capacitors. At the kit's capacitor corners the charge gain misses its 5 % (Charge gain at the kit's resistor and capacitor corners).
