@@ -24,7 +24,7 @@ Findings of the first review
      - The sensor injected Vbias d(dC)/dt into each side, so the gain read +100 % with an ideal OTA.
      - high
      - Each side gets Vbias d(dC/2)/dt.
-     - The ``ac`` bench, judged as charge_gain at the five corners of the specification on the extracted block, with the kit's typical resistors and capacitors: -0.55 % to -2.04 % in the sign-off run of ``.ci/run`` at commit b04fa02. At the kit's capacitor corners the gain misses: -12.95 % to -14.05 % with the capacitors high and +11.95 % to +13.85 % with them low, from the sign-off's tt ``ac`` deck rerun with the kit's corner files at commit 97b20c4 (The charge amplifier, section Charge gain at the kit's resistor and capacitor corners). The crossing study is to mend or list it (``study:crossings``). ``tests/test_ac_bench.py`` reads near 0 % on an ideal stand-in, near +100 % with the injection doubled and near -200 % with both signs swapped. The planted fault ``cf_trimmed`` reads +24.1 % to +26.5 % and fails charge_gain.
+     - The ``ac`` bench, judged as charge_gain at the five corners of the specification on the extracted block, with the kit's typical resistors and capacitors. It read -0.55 % to -2.04 % in the sign-off run of ``.ci/run`` at commit b04fa02. At the kit's capacitor corners the gain misses, with -12.95 % to -14.05 % when the capacitors are high and +11.95 % to +13.85 % when they are low, in the sign-off's tt ``ac`` deck run again with the kit's corner files at commit 97b20c4 (The charge amplifier, section Charge gain at the kit's resistor and capacitor corners). The crossing study is to mend or list it (``study:crossings``). ``tests/test_ac_bench.py`` reads near 0 % on an ideal stand-in, near +100 % with the injection doubled and near -200 % with both signs swapped. The planted fault ``cf_trimmed`` reads +24.1 % to +26.5 % and fails charge_gain.
    * - R3
      - With one pseudo-resistor gate shorted, the mean corner of the two halves stayed inside 500 Hz to 2 kHz, so no row caught the fault.
      - high
