@@ -581,7 +581,7 @@ The charge gain rests on the MIM capacitors of chargeamp_fb, so it follows the k
    sed -e s/res_nom/res_high/ -e s/cap_nom/cap_high/ -e s/res_typical__cap_typical/res_high__cap_high/ run.sp > hh.sp
    SPICE_USERINIT_DIR=../../../spice ngspice -b hh.sp
 
-The other rows use low for high, or the kit's file names res_high__cap_low and res_low__cap_high. The kit has no section that moves only one of the two, so those rows change only the file ``parameters_res_*.spice`` or ``parameters_cap_*.spice`` and keep the typical rescap files. The typical row reads -0.5509718 %, the same as the tt figure of ``signoff run signoff/chargeamp.toml`` at this commit.
+The row ll writes low in place of high, and the rows hl and lh name the kit's files res_high__cap_low and res_low__cap_high in the same way. The kit has no section that moves only the resistors or only the capacitors, so those rows change only the file ``parameters_res_*.spice`` or ``parameters_cap_*.spice`` and keep the typical rescap files. The typical row reads -0.5509718 %, the same as the tt figure of ``signoff run signoff/chargeamp.toml`` at this commit.
 
 .. list-table::
    :header-rows: 1
