@@ -26,7 +26,20 @@ vsearch_gate search_gate vss 0.6
 .nodeset v(xdut.xota.cmi)=1.5 v(xdut.xota.cms)=1.3 v(xdut.xota.cmc)=1.0 v(xdut.xota.cmr)=1.0
 .nodeset v(xdut.xota_d1p)=0.75 v(xdut.xota_d1n)=0.75 v(xdut.xota_tail)=2.25
 .nodeset v(xdut.xota_cmi)=1.5 v(xdut.xota_cms)=1.3 v(xdut.xota_cmc)=1.0 v(xdut.xota_cmr)=1.0
-.option itl1=2000
+
+* Start the copy's stack nodes at its terminals' level
+* From 0 V a mismatch sample's operating point took 57 Newton iterations at tt, against 23 from here.
+.nodeset v(xsearch_fb.prp_1)=1.3 v(xsearch_fb.prp_2)=1.3 v(xsearch_fb.prp_3)=1.3 v(xsearch_fb.prp_4)=1.3 v(xsearch_fb.prp_5)=1.3
+.nodeset v(xsearch_fb.prp_6)=1.3 v(xsearch_fb.prp_7)=1.3 v(xsearch_fb.prp_8)=1.3 v(xsearch_fb.prp_9)=1.3 v(xsearch_fb.prp_10)=1.3
+.nodeset v(xsearch_fb.prp_11)=1.3 v(xsearch_fb.prp_12)=1.3 v(xsearch_fb.prp_13)=1.3 v(xsearch_fb.prp_14)=1.3 v(xsearch_fb.prp_15)=1.3
+.nodeset v(xsearch_fb.prn_1)=1.3 v(xsearch_fb.prn_2)=1.3 v(xsearch_fb.prn_3)=1.3 v(xsearch_fb.prn_4)=1.3 v(xsearch_fb.prn_5)=1.3
+.nodeset v(xsearch_fb.prn_6)=1.3 v(xsearch_fb.prn_7)=1.3 v(xsearch_fb.prn_8)=1.3 v(xsearch_fb.prn_9)=1.3 v(xsearch_fb.prn_10)=1.3
+.nodeset v(xsearch_fb.prn_11)=1.3 v(xsearch_fb.prn_12)=1.3 v(xsearch_fb.prn_13)=1.3 v(xsearch_fb.prn_14)=1.3 v(xsearch_fb.prn_15)=1.3
+
+* Give Newton 400 iterations before gmin stepping
+* Points that converged directly took at most 57 in the runs timed here. Some points at ff or at
+* code 15 need gmin stepping anyway, and 2000 iterations only delayed it, by about half of their time.
+.option itl1=400
 
 .control
 * Take Re(Y) / (2 pi Cf) of each half at 1 kHz for every code

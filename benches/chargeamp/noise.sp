@@ -64,13 +64,24 @@ vmismatch mismatch_switch 0 {MC_MM_SWITCH}
 
 * Hint the operating point
 .nodeset v(ota_inp)={1.3+cm_shift} v(ota_inn)={1.3+cm_shift} v(ota_outp)=1.3 v(ota_outn)=1.3
-.nodeset v(xota.d1p)=0.75 v(xota.d1n)=0.75 v(xota.tail)=2.25
-.nodeset v(xota.cmi)=1.5 v(xota.cms)=1.3 v(xota.cmc)=1.0 v(xota.cmr)=1.0
+.nodeset v(xota.d1p)=0.75 v(xota.d1n)=0.75 v(xota.zp)=0.75 v(xota.zn)=0.75 v(xota.tail)=2.38 v(xota.ctail)=2.57
+.nodeset v(xota.s3p)=0.27 v(xota.s3n)=0.27 v(xota.sb1)=0.27 v(xota.sb2)=0.27 v(xota.sg)=0.27 v(xota.cx)=2.35
+.nodeset v(xota.mc6_1)=0.1 v(xota.mc7_1)=0.1 v(xota.mc6_2)=0.055 v(xota.mc7_2)=0.055 v(xota.mc6_3)=0.024 v(xota.mc7_3)=0.024
+.nodeset v(xota.cmi)=1.45 v(xota.cms)=1.3 v(xota.cmc)=1.0 v(xota.cmr)=1.0
+
+* Start the noise copy's stack nodes at its terminals' level
+* From 0 V they cost about 390 Newton iterations in a mismatch sample at tt, against 23 from here.
+.nodeset v(xfb_noise.prp_1)=1.3 v(xfb_noise.prp_2)=1.3 v(xfb_noise.prp_3)=1.3 v(xfb_noise.prp_4)=1.3 v(xfb_noise.prp_5)=1.3
+.nodeset v(xfb_noise.prp_6)=1.3 v(xfb_noise.prp_7)=1.3 v(xfb_noise.prp_8)=1.3 v(xfb_noise.prp_9)=1.3 v(xfb_noise.prp_10)=1.3
+.nodeset v(xfb_noise.prp_11)=1.3 v(xfb_noise.prp_12)=1.3 v(xfb_noise.prp_13)=1.3 v(xfb_noise.prp_14)=1.3 v(xfb_noise.prp_15)=1.3
+.nodeset v(xfb_noise.prn_1)=1.3 v(xfb_noise.prn_2)=1.3 v(xfb_noise.prn_3)=1.3 v(xfb_noise.prn_4)=1.3 v(xfb_noise.prn_5)=1.3
+.nodeset v(xfb_noise.prn_6)=1.3 v(xfb_noise.prn_7)=1.3 v(xfb_noise.prn_8)=1.3 v(xfb_noise.prn_9)=1.3 v(xfb_noise.prn_10)=1.3
+.nodeset v(xfb_noise.prn_11)=1.3 v(xfb_noise.prn_12)=1.3 v(xfb_noise.prn_13)=1.3 v(xfb_noise.prn_14)=1.3 v(xfb_noise.prn_15)=1.3
 
 * Help Newton through the high-gain common-mode integrator
 * Some mismatch samples fail to converge from the default start and fall back to a transient
 * that ends off the DC solution. A 1e15 Ohm shunt on every node, 100 times weaker than gmin, avoids it.
-.option itl1=2000 rshunt=1e15
+.option itl1=400 rshunt=1e15
 
 .control
 op

@@ -16,9 +16,10 @@ cln outn vss 2p
 
 .option abstol=1e-15 rshunt=1e15
 
-* Under mismatch the search's copy of chargeamp_fb draws devices of its own, so the code of
-* each sample is chosen on pseudo-resistors that differ from the block's. The offset of a
-* sample moves by under 0.05 mV from code 0 to code 15, so the choice does not bear on it.
+* Under mismatch the search's copy of chargeamp_fb draws devices of its own, so each sample's code
+* is chosen on pseudo-resistors that differ from the block's. With the code fixed at 0 and at 15
+* (this deck at commit 97b20c4, seeds 1 to 200 at tt), a sample's offset moved by at most 0.31 mV
+* and the row's 3 sigma by about 0.1 mV, so the choice does not bear on the offset row.
 .include $ROOT/benches/chargeamp/best_code.inc
 
 .control
