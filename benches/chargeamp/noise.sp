@@ -64,10 +64,8 @@ vmismatch mismatch_switch 0 {MC_MM_SWITCH}
 
 * Hint the operating point
 .nodeset v(ota_inp)={1.3+cm_shift} v(ota_inn)={1.3+cm_shift} v(ota_outp)=1.3 v(ota_outn)=1.3
-.nodeset v(xota.d1p)=0.75 v(xota.d1n)=0.75 v(xota.zp)=0.75 v(xota.zn)=0.75 v(xota.tail)=2.38 v(xota.ctail)=2.57
-.nodeset v(xota.s3p)=0.27 v(xota.s3n)=0.27 v(xota.sb1)=0.27 v(xota.sb2)=0.27 v(xota.sg)=0.27 v(xota.cx)=2.35
-.nodeset v(xota.mc6_1)=0.1 v(xota.mc7_1)=0.1 v(xota.mc6_2)=0.055 v(xota.mc7_2)=0.055 v(xota.mc6_3)=0.024 v(xota.mc7_3)=0.024
-.nodeset v(xota.cmi)=1.45 v(xota.cms)=1.3 v(xota.cmc)=1.0 v(xota.cmr)=1.0
+.nodeset v(xota.d1p)=0.75 v(xota.d1n)=0.75 v(xota.tail)=2.25
+.nodeset v(xota.cmi)=1.5 v(xota.cms)=1.3 v(xota.cmc)=1.0 v(xota.cmr)=1.0
 
 * Start the noise copy's stack nodes at its terminals' level
 * From 0 V they cost about 390 Newton iterations in a mismatch sample at tt, against 23 from here.
