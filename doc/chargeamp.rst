@@ -63,20 +63,22 @@ The replica is 57 fingers of 20/2, far wider than the pseudo-resistor, because t
 Feedback capacitance
 --------------------
 
-A stack of 16 devices of 0.42/20 um behaves as a distributed RC line at 20 kHz: the inner nets' capacitance to the n-well, which is the output, lets part of the output's signal through the lower part of the stack. On the schematic at code 5 and tt the stack added about 3.6 fF to the feedback capacitance at 20 kHz, and its real admittance at 20 kHz was about three times that at 1 kHz. With the wiring of chargeamp_fb (about 1.8 fF from each input to its output) and the loop's own error, the first MIM capacitor of 3.4 x 3.4 um gave 29 fF in the loop. The MIM capacitor is therefore 2.97 x 2.97 um (19.5 fF in the kit's model), and the loop sees 25.0 fF to 25.7 fF at 20 kHz on the extracted block (Figures).
+A stack of 16 devices of 0.42/20 um behaves as a distributed RC line at 20 kHz: the inner nets' capacitance to the n-well, which is the output, lets part of the output's signal through the lower part of the stack. On the schematic at code 5 and tt the stack added about 3.6 fF to the feedback capacitance at 20 kHz, and its real admittance at 20 kHz is about nine times that at 1 kHz: 7.69e-10 S against 8.63e-11 S for each half on the schematic (``signoff sim signoff/chargeamp.toml noise --schematic --corner tt`` at commit d1ae447), and 8.02e-10 S against 8.90e-11 S on the extracted block (the tt run of the ``noise`` bench in ``.ci/run`` at the same commit). The 1 kHz figure is the search's value at code 5 times 2 pi Cf. With the wiring of chargeamp_fb (about 1.8 fF from each input to its output) and the loop's own error, the first MIM capacitor of 3.4 x 3.4 um gave 29 fF in the loop. The MIM capacitor is therefore 2.97 x 2.97 um (19.5 fF in the kit's model), and the loop sees 25.0 fF to 25.7 fF at 20 kHz on the extracted block (Figures).
 
 Best code
 ---------
 
 Every bench of the block includes ``benches/chargeamp/best_code.inc``, which finds the code before the bench measures:
 
-1. For each code it computes the block's operating point, then runs one AC point at 1 kHz on a copy of chargeamp_fb whose gate line follows the block's own vg, and whose four terminals sit at the block's own DC levels of inp, inn, outp and outn.
+1. For each code it computes the block's operating point, sets the sources that hold a copy of chargeamp_fb to the block's own DC levels of inp, inn, outp, outn and vg, and runs one AC point at 1 kHz on the copy.
 2. It takes Re(Y) / (2 pi 25 fF) of each half, half p from outn to inp and half n from outp to inn.
 3. It keeps the lowest code at which both halves reach 500 Hz. If no code does, it keeps the code whose lower half is highest. A later code replaces the kept one only when its lower half is more than 10 % higher, so that a flat lower half, such as a half that is cut off, keeps the lowest code rather than one picked by numerical noise.
 4. It counts, for each half, the codes whose value is not above that of the code below.
 5. It prints ``best_code`` and applies it.
 
-The copy sits at the block's DC levels rather than at vcm, because the pseudo-resistors' conductance follows their source voltage: the output common mode of the block sits 4.5 mV above vcm at tt on the schematic, which raises the conductance by about 10 %. The search refuses a code whose operating point puts more than 0.2 V across the pseudo-resistors in all, because only leakage flows through them at a true DC solution: about 1.4 mV at code 0 and tt on the schematic, and about 30 mV with one half cut off. Such a run prints no ``code_steps_wrong``, so the row tune_monotonic fails rather than passes.
+The copy sits at the block's DC levels rather than at vcm, because the pseudo-resistors' conductance follows their source voltage: the output common mode of the block sits 4.5 mV above vcm at tt on the schematic, which raises the conductance by about 10 %. ``tests/test_best_code.py`` gives the tabled stand-in a conductance that grows with its input level and moves the block's levels 30 mV up and down; the search must read the block's own conductance, and a deliberate test bug that holds the copy at 1.3 V (``tests/cases/search_at_vcm.patch``) must read the table's value instead. The copy's sources carry only DC levels, so no signal source of a bench reaches the copy, and every bench sees the same search: the same test runs the search in each bench on one stand-in and requires the same lines as the ``hp`` bench, to the printed digit.
+
+The search refuses a code whose operating point puts more than 0.2 V across the pseudo-resistors in all, because only leakage flows through them at a true DC solution: about 1.4 mV at code 0 and tt on the schematic, and about 30 mV with one half cut off. A refused code is never kept. Such a run prints no ``code_steps_wrong``, so the row tune_monotonic fails rather than passes, and when every code is refused the search ends the run, so the bench prints none of its figures and each of its rows fails. A latched block, with both outputs at a rail, can pass that guard, so the ``op`` and ``offset`` benches print nothing when the outputs' common mode sits more than 200 mV from vcm.
 
 The hp bench injects the sensor's signal current (proportional to frequency) into one input at a time and reads the opposite output. In a fully differential loop a current into one input divides between both feedback halves, so each closed-loop corner depends on both halves. The search is what judges each half on its own: with one half's gate tied to its source, no code brings both halves to 500 Hz, the search keeps code 0, and both closed-loop corners fall far below 500 Hz.
 
@@ -107,7 +109,9 @@ Every bench below runs the extracted block with the sensor model (CM = 600 fF fr
 
 The loop probe cannot sit inside the flattened top cell, so the ``loop`` bench wires chargeamp_ota, chargeamp_fb and chargeamp_tune as the top cell does, with a voltage source and a current source in each output connection, beside the whole block that the code search reads. The assembled tune cell shares the code pins, so the search's code applies to it. The bench adds the top cell's own wiring on the four signal nets as capacitors to vss: 2.87 fF on inp and inn, 12.13 fF on outp and 10.03 fF on outn. Each is the net's capacitance in the extracted top cell minus that in the three extracted subcells, and ``tests/test_loop_wiring.py`` recomputes them from the sign-off run's netlists and fails if one has moved by more than 20 %. The bench adds them in schematic runs too. The common-mode injection at this break sees only the loop through chargeamp_fb, because the OTA's CMFB senses the outputs inside the cell. That loop never reaches unity gain, so the bench prints its peak gain (``loop.cm_peak_db``) instead of a margin, and the CMFB's own loop is judged by its step in the ``cmfb`` bench.
 
-The ``noise`` bench measures the block only at the nominal corners: runs with the input common mode moved, and mismatch samples, judge the OTA's en alone and stop before the code search. ``noise.total_nv`` is the differential output noise at 20 kHz times Cf / CM, with the sensor's current injected into both inputs. ``noise.en_fb_nv`` comes from a second copy of chargeamp_fb held by ideal sources at the block's DC levels and gate voltage. H sources turn the short-circuit noise current of each half into a voltage, each is weighted by the block's own transfer from a current into that input to the output at 20 kHz, and the two add in power. ``noise.nef`` uses the OTA's en and the block's current from the same run.
+The ``noise`` bench measures the block only at the nominal corners: runs with the input common mode moved, and mismatch samples, judge the OTA's en alone and stop before the code search. The kit's model gives a pseudo-resistor at zero drain-source voltage too little thermal noise, so the bench does not take their share from ``.noise``. A second copy of chargeamp_fb is held by ideal sources at the block's DC levels and gate voltage, and for each half the bench reads Re(Y11) at 20 kHz, the real part of the admittance into its input end with its output end and the other half at AC ground. Each half's noise current is 4kT Re(Y11). It is weighted by the block's own transfer from a current into that input to the differential output at 20 kHz, the two halves add in power, and the result times Cf / CM is ``noise.en_fb_nv``.
+
+``noise.total_nv`` is the differential output noise at 20 kHz times Cf / CM, with the sensor's current injected into both inputs, after the model's share of the pseudo-resistors is replaced by 4kT Re(Y11). The model's share is the ``.noise`` of the same copy, with H sources that turn the short-circuit noise current of each half into a voltage, weighted in the same way. The bench prints it as ``noise.en_fb_model_nv`` and the uncorrected total as ``noise.model_nv``, and ``noise.bmin_ut`` uses the corrected total. ``noise.nef`` uses the OTA's en and the block's current from the same run, so no share of the pseudo-resistors enters it. ``tests/test_noise_bench.py`` holds the arithmetic to a hand calculation on a stand-in whose halves are 12.73 GOhm resistors (21.4 nV/rtHz) and to ``.noise`` on a stand-in whose halves are 16-section RC ladders, where both must agree within 1 %.
 
 Layout
 ------
@@ -429,7 +433,7 @@ The gate line vg couples to the outputs far more than to the inputs. The next fi
 Figures
 -------
 
-The figures below come from the sign-off inside ``.ci/run``, on a clean clone at commit b04fa02, on the extracted block. The sign-off runs the five corners of the specification, which set the process, the supply and the temperature. None of them sets the kit's resistor or capacitor corner, so every run uses the kit's typical resistors and capacitors, as signoff notes in its report. The current is op.itotal_ua, from vdd, vcm and ibias together, and the output common mode is op.vocm_error_mv, both at the best code. The search reads the same value for half p and half n at every corner to the printed digit, because the copy of chargeamp_fb is symmetric.
+The figures below come from ``signoff run signoff/chargeamp.toml`` on a clean clone at commit 895d643, on the extracted block. Every figure of the ``op``, ``hp``, ``ac``, ``loop``, ``cmfb`` and ``offset`` benches reads the same to the printed digit as in the two-core run of ``.ci/run`` at commit d1ae447. The sign-off runs the five corners of the specification, which set the process, the supply and the temperature. None of them sets the kit's resistor or capacitor corner, so every run uses the kit's typical resistors and capacitors, as signoff notes in its report. The current is op.itotal_ua, from vdd, vcm and ibias together, and the output common mode is op.vocm_error_mv, both at the best code. The search reads the same value for half p and half n at every corner to the printed digit, because the copy of chargeamp_fb is symmetric.
 
 .. list-table::
    :header-rows: 1
@@ -478,6 +482,8 @@ The figures below come from the sign-off inside ``.ci/run``, on a clean clone at
      - +4.6
 
 supply_current (at most 15 uA), hp_corner (at most 2 kHz), hp_window (at least 500 Hz) and tune_monotonic (no code step that does not rise) are met at every corner. The closest to a limit is hp_window at tt, where half n reads 612.2 Hz. The closed-loop corner reads 6 % to 12 % above the search's value at the best code, except at ff, where it is 0 % to 3 % above. The two halves' closed-loop corners differ by about 3 % at every corner, half n lower, although the couplings of the two inputs are equal within 0.04 fF and the search reads both halves alike. The extracted OTA is the likely source, and this was not traced further.
+
+In the 40 mismatch samples at tt, each at its own best code, the closed-loop corners of both halves lie between 543.9 Hz and 863.6 Hz, so hp_window_mismatch and hp_corner_mismatch are met.
 
 The code just below each chosen code reads at least 2.8 % under 500 Hz on the search (code 2 at ff, 486 Hz). The replica's width was set to 57 fingers for this: with 55 fingers, code 2 at ff read 500 Hz on the search, and the closed-loop corner, 9 % lower with the larger MIM capacitor of that commit, would have missed the window.
 
@@ -569,7 +575,62 @@ The next table comes from the ``ac``, ``loop`` and ``cmfb`` benches of the same 
 .. list-table::
    :header-rows: 1
 
-charge_gain (within 5 %) is met at the five corners of the specification, closest at ss with -2.04 %, and the error follows the feedback capacitance that the hp bench reads. Those corners use the kit's typical resistors and capacitors, and the gain misses at the kit's capacitor corners (see Charge gain at the kit's resistor and capacitor corners). phase_margin (at least 55 deg) is met at all three codes at every corner. Code 15 gives the lowest margin, 70.1 deg at ff, where its corner sits at 41 kHz and the loop crosses at 289 kHz. The loop unity gain at the best code is 156 kHz at ss, under the plan's floor of 200 kHz (ten times f0). That floor is a stretch row of the ``ota_ac`` bench, which misses it at ss and sf with ideal feedback too. The stretch row cm_overshoot (at most 20 %) is met at every corner, with 19.1 % at ss. In the same run the planted fault cf_trimmed, which shrinks both MIM capacitors to 2.53 x 2.53 um so that the loop sees about 20 fF, read +24.1 % to +26.5 % and failed charge_gain.
+   * - Corner
+     - Best code
+     - Charge gain error (%)
+     - Phase margin, best code (deg)
+     - Phase margin, code 0 (deg)
+     - Phase margin, code 15 (deg)
+     - Loop unity gain, best code (kHz)
+     - Common-mode loop peak (dB)
+     - Common-mode overshoot (%)
+   * - tt, 3.3 V, 27 C
+     - 5
+     - -0.55
+     - 81.1
+     - 81.9
+     - 72.9
+     - 184
+     - -35.0
+     - 17.2
+   * - ss, 3.0 V, 85 C
+     - 8
+     - -2.04
+     - 79.8
+     - 80.9
+     - 75.8
+     - 156
+     - -34.9
+     - 19.1
+   * - ff, 3.6 V, -40 C
+     - 3
+     - -1.06
+     - 83.5
+     - 84.3
+     - 70.1
+     - 234
+     - -34.4
+     - 11.8
+   * - sf, 3.3 V, 27 C
+     - 4
+     - -1.76
+     - 80.8
+     - 81.7
+     - 69.8
+     - 183
+     - -34.9
+     - 18.5
+   * - fs, 3.3 V, 27 C
+     - 7
+     - -0.66
+     - 81.1
+     - 82.0
+     - 75.7
+     - 185
+     - -35.5
+     - 16.8
+
+charge_gain (within 5 %) is met at the five corners of the specification, closest at ss with -2.04 %, and the error follows the feedback capacitance that the hp bench reads. Those corners use the kit's typical resistors and capacitors, and the gain misses at the kit's capacitor corners (see Charge gain at the kit's resistor and capacitor corners). phase_margin (at least 55 deg) is met at all three codes at every corner. Code 15 gives the lowest margins: 69.8 deg at sf, where the loop crosses at 200 kHz, and 70.1 deg at ff, where its corner sits at 41 kHz and the loop crosses at 289 kHz. At sf the operating point at code 15 needs gmin stepping, and the margin depends on the operating points solved before it: the same deck with code 15 alone reads 70.2 deg and 210 kHz, as the sign-off of commit 97b20c4 read after the other codes. The loop unity gain at the best code is 156 kHz at ss, under the plan's floor of 200 kHz (ten times f0). That floor is a stretch row of the ``ota_ac`` bench, which misses it at ss and sf with ideal feedback too. The stretch row cm_overshoot (at most 20 %) is met at every corner, with 19.1 % at ss. In the same run the planted fault cf_trimmed, which shrinks both MIM capacitors to 2.53 x 2.53 um so that the loop sees about 20 fF, read +24.1 % to +26.5 % and failed charge_gain.
 
 Charge gain at the kit's resistor and capacitor corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -642,73 +703,82 @@ charge_gain (within 5 %) misses by more than twice its limit wherever the capaci
 Noise of the block
 ~~~~~~~~~~~~~~~~~~
 
-The next table comes from the ``noise`` bench of the same run. The total, Bmin and the pseudo-resistors' share are referred to the sensor, and the NEF uses en and the block's current.
+The next table comes from the ``noise`` bench of the same run. The totals and the pseudo-resistors' shares are referred to the sensor. The model's columns are the kit's ``.noise``, printed for comparison, and the total and Bmin replace the model's share of the pseudo-resistors with 4kT Re(Y11) (see Benches of the block). The NEF uses en and the block's current.
+
+.. list-table::
+   :header-rows: 1
 
    * - Corner
      - Best code
-     - Charge gain error (%)
-     - Phase margin, best code (deg)
-     - Phase margin, code 0 (deg)
-     - Phase margin, code 15 (deg)
-     - Loop unity gain, best code (kHz)
-     - Common-mode loop peak (dB)
-     - Common-mode overshoot (%)
+     - en (nV/rtHz)
+     - Re(Y11) at 20 kHz, each half (1e-10 S)
+     - Pseudo-resistors, 4kT Re(Y11) (nV/rtHz)
+     - Pseudo-resistors, model (nV/rtHz)
+     - Total, model (nV/rtHz)
+     - Total (nV/rtHz)
+     - Bmin (uT)
+     - NEF
    * - tt, 3.3 V, 27 C
      - 5
-     - -0.55
-     - 81.1
-     - 81.9
-     - 72.9
-     - 184
-     - -35.0
-     - 17.2
+     - 17.37
+     - 8.02
+     - 68.0
+     - 48.2
+     - 55.9
+     - 73.7
+     - 0.390
+     - 3.09
    * - ss, 3.0 V, 85 C
      - 8
-     - -2.04
-     - 79.8
-     - 80.9
-     - 75.8
-     - 156
-     - -34.9
-     - 19.1
+     - 20.21
+     - 8.46
+     - 75.2
+     - 53.9
+     - 63.0
+     - 81.9
+     - 0.433
+     - 3.00
    * - ff, 3.6 V, -40 C
      - 3
-     - -1.06
-     - 83.5
-     - 84.3
-     - 70.1
-     - 234
-     - -34.4
-     - 11.8
+     - 14.20
+     - 9.58
+     - 65.2
+     - 46.4
+     - 51.9
+     - 69.2
+     - 0.366
+     - 3.28
    * - sf, 3.3 V, 27 C
      - 4
-     - -1.76
-     - 80.8
-     - 81.7
-     - 70.2
-     - 183
-     - -34.2
-     - 18.5
+     - 17.38
+     - 9.12
+     - 71.7
+     - 51.4
+     - 58.6
+     - 77.0
+     - 0.407
+     - 3.08
    * - fs, 3.3 V, 27 C
      - 7
-     - -0.66
-     - 81.0
-     - 82.0
-     - 75.7
-     - 185
-     - -35.5
-     - 16.8
+     - 17.35
+     - 8.46
+     - 69.8
+     - 49.6
+     - 57.2
+     - 75.3
+     - 0.399
+     - 3.09
 
-The stretch rows total_noise (at most 25 nV/rtHz) and bmin (at most 0.1 uT) are missed at every corner, by more than twice, and nef (at most 3.0) is met only at ss. The pseudo-resistors give most of the noise. At tt the OTA's part is about 28 nV/rtHz (the root of the difference of squares), en times about 1.6 for the input capacitance and wiring, and the pseudo-resistors give 48 nV/rtHz.
+The binding row feedback_noise (at most 30 nV/rtHz) is missed at every corner, with 65.2 nV/rtHz to 75.2 nV/rtHz, and stands in ``signoff/pending``. The stretch rows total_noise (at most 25 nV/rtHz) and bmin (at most 0.1 uT) are missed at every corner by about three times, and nef (at most 3.0) is met only at ss. The pseudo-resistors give most of the noise. At tt the OTA's part is about 28 nV/rtHz (the root of the difference of squares), en times about 1.6 for the input capacitance and wiring, and the pseudo-resistors give 68.0 nV/rtHz.
 
-Part of this is set by the specification. Two pseudo-resistors of conductance G with the full thermal noise 4kTG, at the hp_window's 500 Hz (G = 2 pi 500 Hz x 25 fF), give sqrt(2 x 4kTG) / (2 pi f0 CM) = 21.4 nV/rtHz at 27 C, which leaves 12.9 nV/rtHz of the 25 nV/rtHz for the OTA. The stack of 16 devices more than doubles it. Its inner nets make it a distributed RC line, whose real admittance rises with frequency: at tt it is 8.0e-10 S at 20 kHz against 8.9e-11 S at 1 kHz, for each half. The kit's model gives the stack about half of 4kT Re(Y) at 20 kHz, which yields the 48 nV/rtHz above. Both readings of Re(Y) and of the model's noise factor come from runs outside the sign-off. A pseudo-resistor with less capacitance on its inner nets would lower the share, and is not tried here.
+Part of this is set by the specification. Two pseudo-resistors of conductance G with the full thermal noise 4kTG, at the hp_window's 500 Hz (G = 2 pi 500 Hz x 25 fF), give sqrt(2 x 4kTG) / (2 pi f0 CM) = 21.4 nV/rtHz at 27 C, which leaves 12.9 nV/rtHz of the 25 nV/rtHz for the OTA. The stack of 16 devices gives about three times that floor. Its inner nets make it a distributed RC line, whose real admittance rises with frequency: at tt it is 8.02e-10 S at 20 kHz against 8.90e-11 S at 1 kHz (the search's value at code 5), for each half. The kit's model gives the stack about half of 4kT Re(Y11) in power (48.2 nV/rtHz against 68.0 nV/rtHz at tt), as the Tool notes (section The kit's thermal noise at zero drain-source voltage) found for one stack, so a bench that took the share from ``.noise`` would read about 30 % low. A pseudo-resistor with less capacitance on its inner nets would lower the share, and the feedback path is to be redesigned for it.
 
-tests/test_block_noise.py reruns the tt deck of the sign-off with vg held by an ideal source at the level that the tune path gave. It must read the same total noise within 1 %, and it passed in the same CI run, so no switch of the tune path reaches the figure with the kit's negative noise.
+tests/test_block_noise.py reruns the tt deck of the sign-off with vg held by an ideal source at the level that the tune path gave. It must read the same total noise within 1 %, so no switch of the tune path reaches the figure with the kit's negative noise. A second run with the source 20 mV higher must move the total by more than 5 %, which shows that the source took hold: on the deck of commit 97b20c4 the two runs read 55.93 nV/rtHz, as the sign-off did, and 50.37 nV/rtHz, with the model's share in the total as that commit took it. Both tests passed in the two-core run of ``.ci/run`` at commit d1ae447.
 
 Offset
 ~~~~~~
 
-The ``offset`` bench of the same run reads V(outp) - V(outn) in the 40 mismatch samples at tt, each at its own best code. The mean is -0.22 mV and the standard deviation 0.78 mV, so the row offset (3 sigma about the mean within 30 mV) reads -2.56 mV to +2.12 mV. The samples kept codes 4 to 7, most of them code 5. At DC the pseudo-resistors close the loop at unity gain, so the output offset is the OTA's input offset. The output common mode of the samples lies between -7.4 mV and +16.6 mV from vcm.
+The ``offset`` bench of the same run reads V(outp) - V(outn) in the 40 mismatch samples at tt, each at its own best code. The mean is -0.22 mV and the standard deviation 0.78 mV, so the row offset (3 sigma about the mean within 30 mV) reads -2.57 mV to +2.12 mV. The samples kept codes 4 to 7, most of them code 5. At DC the pseudo-resistors close the loop at unity gain, so the output offset is the OTA's input offset. The output common mode of the samples lies between -7.4 mV and +16.6 mV from vcm.
 
 Area
 ~~~~
@@ -721,7 +791,9 @@ Known limits
 - The hp bench's closed-loop corners cannot show one low half, because the injected current divides between both halves. The search judges each half instead (see Best code).
 - The code search reads a copy of chargeamp_fb in the bench. Under mismatch the copy draws devices of its own, so the code of each offset sample is chosen on pseudo-resistors that differ from the block's. To bound this, the offset deck was run with the applied code fixed at 0 and at 15 for seeds 1 to 200 at tt, at commit 97b20c4. ``signoff sim signoff/chargeamp.toml offset --samples 200`` wrote the decks, and in each sample's folder ``sed 's/^let k = $search_best$/let k = 0/' run.sp > code0.sp`` and ``SPICE_USERINIT_DIR=../../../spice ngspice -b code0.sp`` ran code 0, and the same with 15 ran code 15. From code 0 to code 15 a sample's offset moved by 0.05 mV in the median, by at most 0.17 mV over seeds 1 to 40 (the sign-off's) and by at most 0.31 mV over all 200. Over seeds 1 to 40, 3 sigma about the mean reads -2.48 mV to +2.04 mV at code 0, -2.58 mV to +2.13 mV at code 15 and -2.56 mV to +2.12 mV at each sample's best code, so the choice of code moves the offset row by about 0.1 mV against its 30 mV. These runs replace an earlier figure, under 0.05 mV in two samples, whose run was not recorded. Only 97 of the 200 seeds moved by under 0.05 mV.
 - The 40 fixed seeds draw a narrow set of input-pair mismatch for this netlist. ``signoff sim signoff/chargeamp.toml offset --samples 200`` at commit 97b20c4 ran seeds 1 to 200 at tt, each at its own best code, outside the sign-off. Its first 40 samples read the same as the sign-off's to the printed digit. The offset's standard deviation over the 200 seeds is 1.39 mV (1.49 mV over seeds 41 to 200), against 0.78 mV over seeds 1 to 40, and 3 sigma about the mean reads -4.03 mV to +4.31 mV, still far inside 30 mV. With the code fixed at 0 (the runs of the item above), the same seeds give 1.35 mV (1.45 mV over seeds 41 to 200).
-- The ``startup`` bench still runs chargeamp_ota with two bench pseudo-resistors whose gate is a fixed source, not the whole block. On the whole block, the code search needs gmin stepping for every code at -40 C, and a run took 770 s to 840 s at ss and tt, 3.0 V and -40 C. With 25 runs for the rows startup and stepdown, and as many again for the fault startup_clamp_removed, that does not fit the CI budget. Those runs, outside CI, used the block bench of commit 0b2d74c with the rotor step at 200 us and a 10 us time step. The block recovered although vg was still 360 mV to 410 mV above its settled level at the step at -40 C: +2.3 mV to +2.6 mV after the step up and +2.0 mV to +2.4 mV after the step down at ss and tt, 3.0 V and -40 C, and +6.1 mV and +4.0 mV to +4.8 mV at ff, 3.6 V and 85 C.
+- The ``startup`` bench still runs chargeamp_ota with two bench pseudo-resistors whose gate is a fixed source, not the whole block. On the whole block, the code search needs gmin stepping for every code at -40 C, and a run took 770 s to 840 s at ss and tt, 3.0 V and -40 C. With 25 runs for the rows startup and stepdown, and as many again for the fault startup_clamp_removed, that does not fit the CI budget. Those runs, outside CI, used the block bench of commit 0b2d74c with the rotor step at 200 us and a 10 us time step. The block recovered although vg was still 360 mV to 410 mV above its settled level at the step at -40 C: +2.3 mV to +2.6 mV after the step up and +2.0 mV to +2.4 mV after the step down at ss and tt, 3.0 V and -40 C, and +6.1 mV and +4.0 mV to +4.8 mV at ff, 3.6 V and 85 C. The move stands in ``signoff/pending`` as ``bench:startup_on_block``.
 - The ``loop`` bench adds the top cell's wiring as fixed capacitors, which ``tests/test_loop_wiring.py`` holds to the extraction within 20 %.
+- At sf the operating point at code 15 needs gmin stepping, and each AC sweep of the ``loop`` bench solves its own operating point from the one before. The margin at code 15 therefore depends on what ran before it: 69.8 deg after the search and the other two codes, and 70.2 deg with code 15 alone in the same deck (Closed loop). No guard in the bench can see which operating point an AC sweep used.
 - The sign-off runs every corner with the kit's typical resistors and capacitors. At the kit's capacitor corners the charge gain misses its 5 % (Charge gain at the kit's resistor and capacitor corners).
 - The pseudo-resistors set most of the block's noise (Noise of the block).
+- The ``noise`` bench measures the block only at the five corners, so the row feedback_noise_mismatch reads no value in the 40 mismatch samples. It stands in ``signoff/pending`` with feedback_noise, which the 16-device stack misses at every corner.

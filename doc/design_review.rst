@@ -1,7 +1,7 @@
 Design review of the charge amplifier
 =====================================
 
-The design review of the plan worked through three kinds of failure before any cell was drawn: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification again and raised two more cases, building the OTA showed a third, a Monte Carlo draw beyond the sign-off's samples showed a fourth, and building the tune path showed three more, and the block's noise bench a ninth. This page keeps one row for each finding: the failing case, its severity, what was changed, and the test or run that covers it. Where that test or run does not exist yet, the row names the entry of ``signoff/pending`` that holds it.
+The design review of the plan worked through three kinds of failure before any cell was drawn: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification again and raised two more cases, building the OTA showed a third, a Monte Carlo draw beyond the sign-off's samples showed a fourth, and building the tune path showed three more, and the block's noise bench a ninth. A review of the block benches, their tests and the documents raised three more. This page keeps one row for each finding: the failing case, its severity, what was changed, and the test or run that covers it. Where that test or run does not exist yet, the row names the entry of ``signoff/pending`` that holds it.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - The input noise was taken from a source in series with the OTA pins in the closed loop, so it carried the noise gain of the OTA's own input capacitance and the pseudo-resistor noise, read 1.75 to 1.9 times the OTA noise, and fell when the pair was halved.
      - high
      - ``noise.en_nv`` is the gate-referred noise of the OTA alone, with its DC held by ideal inductors. The sensor-referred figure is ``noise.total_nv``, with ``noise.bmin_ut``.
-     - The ``noise`` bench, judged at all five corners on the extracted OTA. ``tests/test_noise_bench.py`` runs the same deck on an ideal OTA with a 10 kOhm input resistor (reads sqrt(4kTR) within 5 %) and with 40 kOhm (reads double). The same bench measures ``noise.total_nv`` and ``noise.bmin_ut`` on the whole extracted block at every corner: 51.9 to 63.0 nV/rtHz and 0.27 to 0.33 uT in the sign-off run of ``.ci/run`` at commit b04fa02, both over their stretch limits (case S9). ``tests/test_noise_bench.py`` checks them on a block stand-in with a known output noise, and ``tests/test_block_noise.py`` repeats the tt run with vg held by an ideal source and reads the same total within 1 %.
+     - The ``noise`` bench, judged at all five corners on the extracted OTA. ``tests/test_noise_bench.py`` runs the same deck on an ideal OTA with a 10 kOhm input resistor (reads sqrt(4kTR) within 5 %) and with 40 kOhm (reads double). The same bench measures ``noise.total_nv`` and ``noise.bmin_ut`` on the whole extracted block at every corner: 69.2 to 81.9 nV/rtHz and 0.366 to 0.433 uT in ``signoff run signoff/chargeamp.toml`` at commit 895d643, both over their stretch limits (cases S9 and S12). ``tests/test_noise_bench.py`` checks them on a block stand-in with a known output noise, and ``tests/test_block_noise.py`` repeats the tt run with vg held by an ideal source and reads the same total within 1 %.
    * - R2
      - The sensor injected Vbias d(dC)/dt into each side, so the gain read +100 % with an ideal OTA.
      - high
@@ -34,7 +34,7 @@ Findings of the first review
      - A fixed gate ladder put code 15 past the loop crossover and codes 0 to 3 on the simulator's gmin floor.
      - high
      - A replica of the pseudo-resistor sets the gate through a current-steered ladder. gmin is set in ``[spice] options``. Phase margin is judged at codes 0 and 15.
-     - ``chargeamp_tune`` and the ``hp`` bench, which prints every code's corner at every corner of the specification. In the sign-off run at commit 0284192 every code's value lies between 119 Hz (code 0, fs) and 41.1 kHz (code 15, ff) (The charge amplifier, section Figures). The ``loop`` bench judges the phase margin at the best code and at codes 0 and 15: at least 70.1 deg (ff, code 15) in the sign-off run of ``.ci/run`` at commit b04fa02.
+     - ``chargeamp_tune`` and the ``hp`` bench, which prints every code's corner at every corner of the specification. In the sign-off run at commit 0284192 every code's value lies between 119 Hz (code 0, fs) and 41.1 kHz (code 15, ff) (The charge amplifier, section Figures). The ``loop`` bench judges the phase margin at the best code and at codes 0 and 15: at least 69.8 deg (sf, code 15) in ``signoff run signoff/chargeamp.toml`` at commit 895d643.
    * - R5
      - The noise budget did not close at ss, 3.0 V and 85 C: the NMOS loads gave as much noise as the pair, and a 6 uA tail put the loop unity gain under 200 kHz.
      - high
@@ -97,7 +97,7 @@ Cases of the second review, of the build and of later draws
      - Found while building the tune path: the code search first read its copy of chargeamp_fb with every terminal at vcm, while the block's inputs and outputs sat about 4 mV above vcm. The pseudo-resistors' conductance follows their source voltage, so the block's own halves conducted about 10 % more than the copy, and under mismatch, with the output common mode some millivolts off, the error would grow.
      - medium
      - The copy's terminals follow the block's own DC levels of inp, inn, outp and outn.
-     - The ``hp`` bench on the extracted block (The charge amplifier, section Figures). The test of the stand-in search (``tests/test_hp_bench.py``) runs the real fragment.
+     - The ``hp`` bench on the extracted block (The charge amplifier, section Figures). ``tests/test_best_code.py`` gives the tabled stand-in a conductance that grows by exp(10/V x (v(inp) - 1.3 V)) and holds the block's levels 30 mV above and below 1.3 V. The search must read the block's own conductance within 0.5 %, and the same search with the fix undone by a deliberate test bug (``tests/cases/search_at_vcm.patch``) reads the table's value instead, 26 % off.
    * - S7
      - Found while building the tune path: the 16-device pseudo-resistor stack behaves as a distributed RC line at 20 kHz. With the first 3.4 x 3.4 um MIM capacitor the feedback capacitance seen at 20 kHz was 29.1 fF on the schematic at tt, the charge gain 14 % low, and the closed-loop corner 11 % under the search's Re(Y) / (2 pi Cf), so a code just over 500 Hz on the search fell under 500 Hz in the loop.
      - high
@@ -107,9 +107,24 @@ Cases of the second review, of the build and of later draws
      - Found while building the tune path: the block's operating point failed to converge at some codes (ss, codes 1 and 2), and ngspice's transient fallback ended in a latched state, which the search read as a corner of 4.8 MHz.
      - high
      - The search starts every operating point from nodesets on the inputs, outputs and the OTA's inner nodes, and refuses any code whose operating point puts more than 0.2 V across the pseudo-resistors, so such a run prints no code_steps_wrong and tune_monotonic fails. A first limit of 20 mV also refused the true DC solution of the planted fault pr_gate_shorted, where about 30 mV of leakage falls across the cut-off half.
-     - The DC guard cases of ``tests/test_hp_bench.py`` (0.19 V accepted, 0.21 V refused).
+     - The DC guard cases of ``tests/test_hp_bench.py``, ``tests/test_offset_bench.py`` and ``tests/test_noise_bench.py`` (0.19 V accepted, 0.21 V refused), and case S10.
    * - S9
-     - Found by the block's noise bench: the pseudo-resistors give 46 to 54 nV/rtHz of the block's 52 to 63 nV/rtHz, referred to the sensor, so total_noise and bmin miss their stretch limits by more than twice. Two halves at the hp_window's 500 Hz give 21.4 nV/rtHz even as ideal conductances, and the 16-device stack's real admittance at 20 kHz is about nine times that at 1 kHz.
-     - medium
-     - None in this release. Both rows are stretch rows, and a pseudo-resistor with less capacitance on its inner nets is not tried here.
+     - Found by the block's noise bench: the pseudo-resistors give 65.2 nV/rtHz to 75.2 nV/rtHz of the block's 69.2 nV/rtHz to 81.9 nV/rtHz, referred to the sensor and taken from 4kT Re(Y11) (case S12), in ``signoff run signoff/chargeamp.toml`` at commit 895d643. The binding row feedback_noise (30 nV/rtHz) is missed at every corner, and total_noise and bmin miss their stretch limits by about three times. Two halves at the hp_window's 500 Hz give 21.4 nV/rtHz even as ideal conductances, and the 16-device stack's real admittance at 20 kHz is about nine times that at 1 kHz (8.02e-10 S against 8.90e-11 S at tt). The kit's model gives the stack about half of that noise power (46.4 nV/rtHz to 53.9 nV/rtHz).
+     - high
+     - None in this release. A pseudo-resistor with less capacitance on its inner nets is not tried here. feedback_noise and feedback_noise_mismatch stand in ``signoff/pending``.
      - The ``noise`` bench at every corner (The charge amplifier, section Noise of the block).
+   * - S10
+     - Found by a review of the block benches at commit e5569a6: the ``op`` and ``ac`` benches printed their figures although the search had refused every code for want of a DC solution. On the tabled stand-in with 0.5 V or 1.5 V held across the pseudo-resistors, the ``op`` bench still printed 10.5 uA, so a latched block that draws under 15 uA would have passed supply_current.
+     - high
+     - The search never keeps a refused code, and when it refuses every code it ends the run, so no bench prints a figure after it. A latched block with both outputs at a rail can pass the search's guard, so the ``op`` and ``offset`` benches also print nothing when the outputs' common mode sits more than 200 mV from vcm.
+     - ``tests/test_best_code.py`` runs all seven block benches on the stand-in with 0.5 V and 1.5 V across the pseudo-resistors, and requires the refusal and no figure after it. ``tests/test_op_bench.py`` holds the common-mode guard at 190 mV (judged) and 210 mV (refused) each way.
+   * - S11
+     - Found by the same review: the ``ac`` bench's signal sources were live during the code search, and the search's copy followed the block's nodes through controlled sources that pass AC as well as DC. At tt its search read 407.786 Hz and 408.198 Hz where every other bench read 407.955 Hz for both halves, and on the tabled stand-in the ``ac`` bench kept code 5 where the ``hp`` bench kept code 4.
+     - medium
+     - Independent sources hold the copy's terminals and gate. After each operating point the search sets them to the block's DC levels, so no signal of a bench reaches the copy.
+     - ``tests/test_best_code.py`` runs the search of the ``ac``, ``noise``, ``loop``, ``cmfb``, ``offset`` and ``op`` benches on one stand-in and requires the same search lines as the ``hp`` bench, to the printed digit, and the same code.
+   * - S12
+     - Found by the same review: the kit's model gives a pseudo-resistor at zero drain-source voltage too little thermal noise (below 1 nS it falls as the square of the conductance), so ``noise.en_fb_nv``, ``noise.total_nv`` and ``noise.bmin_ut`` rested on a figure that is wrong by up to a factor of two in power, and a shorter element would have looked quieter than it is.
+     - high
+     - The pseudo-resistors' share is 4kT Re(Y11) at 20 kHz of each half of the noise copy, weighted by the block's own transfer. total_nv and bmin_ut replace the model's share with it. nef uses the OTA's en, which holds no share of the pseudo-resistors.
+     - ``tests/test_noise_bench.py`` runs the same arithmetic on stand-ins whose halves are 12.73 GOhm resistors, where it reads 21.40 nV/rtHz against 21.40 nV/rtHz by the test's own calculation, and 16-section RC ladders, where 4kT Re(Y11) and ``.noise`` agree within 0.01 % and Re(Y11) agrees with the ladder's admittance worked out in the test. The block's figures are in case S9.

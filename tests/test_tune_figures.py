@@ -124,7 +124,8 @@ def test_agreement_refuses_a_swapped_step():
     assert not agree(1 / 1.43, 1.44)
 
 
-# The sign-off run at tt of commit 97b20c4 read a ratio of 1.4135 from code 5 to 6 for a step of 18.04 mV
+# The sign-off run at tt of commit 97b20c4 read a ratio of 1.4135 from code 5 to 6 for a step of 18.04 mV,
+# and the slope run of test_code_step_matches_slope gives n = 1.958 at code 5's gate
 @pytest.mark.parametrize(
     "scale_n, scale_step, scale_thermal, agrees",
     [
