@@ -84,6 +84,16 @@ def parse_figure(stdout, name):
     return numbers[0]
 
 
+def without_figure(stdout, name):
+    """Drop every 'name = value' line from a bench's output."""
+    return re.sub(rf"^{re.escape(name)} = .*\n", "", stdout, flags=re.M)
+
+
+def with_garbled_figure(stdout, name, garbled):
+    """Replace the value of the first 'name = value' line with garbled text."""
+    return re.sub(rf"^{re.escape(name)} = .*$", f"{name} = {garbled}", stdout, count=1, flags=re.M)
+
+
 def check_judged(stdout, name, judged, refusal):
     """Read a figure the bench judged, or check that it printed its refusal and no figure."""
     if judged:

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from ngspice_deck import CASES, ROOT, compose, parse_figure, run_ngspice
+from ngspice_deck import CASES, ROOT, compose, parse_figure, run_ngspice, with_garbled_figure, without_figure
 
 BENCH = ROOT / "benches" / "chargeamp" / "ac.sp"
 STANDIN = CASES / "chargeamp_ideal_standin.sp"
@@ -119,7 +119,7 @@ def plain_output(tmp_path_factory):
 
 
 def test_missing_figure_raises(plain_output):
-    text = re.sub(r"^gain_error_pct = .*\n", "", plain_output, flags=re.M)
+    text = without_figure(plain_output, "gain_error_pct")
     print("gain_error_pct line removed")
     with pytest.raises(ValueError, match="no 'gain_error_pct = ' line"):
         parse_figure(text, "gain_error_pct")
@@ -127,7 +127,7 @@ def test_missing_figure_raises(plain_output):
 
 @pytest.mark.parametrize("garbled", ["nan", "-5.5e-01,1.2e-02", "", "-0.55 %", "inf"])
 def test_garbled_figure_raises(plain_output, garbled):
-    text = re.sub(r"^gain_error_pct = .*$", f"gain_error_pct = {garbled}", plain_output, flags=re.M)
+    text = with_garbled_figure(plain_output, "gain_error_pct", garbled)
     print(f"gain_error_pct printed as '{garbled}'")
     with pytest.raises(ValueError):
         parse_figure(text, "gain_error_pct")

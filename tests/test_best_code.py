@@ -17,6 +17,7 @@ OTA_PARAMETERS = {"rnoise": 10e3, "MC_MM_SWITCH": 0}
 SEARCH = re.compile(r"^search: code (\d+) half p (\S+) Hz half n (\S+) Hz gate (\S+) V\s*$", re.M)
 FIGURE = re.compile(r"^\s*\w+\s*=\s*\S+", re.M)
 REFUSED = "search: every code was refused"
+LEVEL_GAIN = 10.0
 
 
 def bench_path(name):
@@ -91,19 +92,17 @@ def level_corners(stdout, code):
     return float(line[1]), float(line[2])
 
 
+def run_level_case(folder, cm_offset, root=ROOT):
+    """Run the hp bench on a stand-in whose conductance grows by exp(10/V x (v(inp) - 1.3 V))."""
+    tables = [siemens(hz) for hz in CORNERS]
+    return run_bench(bench_path("hp"), folder, tables, tables, root=root, cm_offset=cm_offset, level_gain=LEVEL_GAIN)
+
+
 @pytest.mark.parametrize("cm_offset", [0.03, -0.03])
 def test_copy_follows_block_levels(tmp_path, cm_offset):
-    # The stand-in's conductance grows by exp(10/V x (v(inp) - 1.3 V)), and its inputs sit cm_offset above 1.3 V
-    gain = 10.0
-    factor = math.exp(gain * cm_offset)
-    stdout = run_bench(
-        bench_path("hp"),
-        tmp_path,
-        [siemens(hz) for hz in CORNERS],
-        [siemens(hz) for hz in CORNERS],
-        cm_offset=cm_offset,
-        level_gain=gain,
-    )
+    # The stand-in's inputs sit cm_offset above 1.3 V, so its halves conduct exp(10/V x cm_offset) times the table
+    factor = math.exp(LEVEL_GAIN * cm_offset)
+    stdout = run_level_case(tmp_path, cm_offset)
     for code in (0, 4, 15):
         measured = level_corners(stdout, code)
         expected = CORNERS[code] * factor
@@ -114,18 +113,10 @@ def test_copy_follows_block_levels(tmp_path, cm_offset):
 
 
 def test_copy_at_vcm_is_caught(tmp_path):
-    root = patched_root(tmp_path / "patched", "search_at_vcm.patch")
-    stdout = run_bench(
-        bench_path("hp"),
-        tmp_path,
-        [siemens(hz) for hz in CORNERS],
-        [siemens(hz) for hz in CORNERS],
-        root=root,
-        cm_offset=0.03,
-        level_gain=10.0,
-    )
+    stdout = run_level_case(tmp_path, 0.03, root=patched_root(tmp_path / "patched", "search_at_vcm.patch"))
     measured = level_corners(stdout, 4)
-    print(f"copy held at 1.3 V: code 4 reads {measured}, the block's own halves {CORNERS[4] * math.exp(0.3):.2f} Hz")
+    own = CORNERS[4] * math.exp(LEVEL_GAIN * 0.03)
+    print(f"copy held at 1.3 V: code 4 reads {measured}, the block's own halves {own:.2f} Hz")
     for value in measured:
         assert within(value, CORNERS[4], 0.005)
-        assert not within(value, CORNERS[4] * math.exp(0.3), 0.05)
+        assert not within(value, own, 0.05)

@@ -1,11 +1,10 @@
 """Block common-mode step bench checks against an ideal stand-in."""
 
 import math
-import re
 
 import pytest
 
-from ngspice_deck import CASES, ROOT, check_judged, compose, parse_figure, run_ngspice, within
+from ngspice_deck import CASES, ROOT, check_judged, compose, parse_figure, run_ngspice, with_garbled_figure, within
 
 BENCH = ROOT / "benches" / "chargeamp" / "cmfb.sp"
 STANDIN = CASES / "chargeamp_ideal_standin.sp"
@@ -69,7 +68,7 @@ def plain_output(tmp_path_factory):
 
 @pytest.mark.parametrize("garbled", ["nan", "1.6e+01,0.0e+00", "", "16.7 %"])
 def test_garbled_figure_raises(plain_output, garbled):
-    text = re.sub(r"^overshoot_pct = .*$", f"overshoot_pct = {garbled}", plain_output, flags=re.M)
+    text = with_garbled_figure(plain_output, "overshoot_pct", garbled)
     print(f"overshoot_pct printed as '{garbled}'")
     with pytest.raises(ValueError):
         parse_figure(text, "overshoot_pct")

@@ -1,11 +1,20 @@
 """Common-mode step bench check against a second-order stand-in."""
 
 import math
-import re
 
 import pytest
 
-from ngspice_deck import CASES, ROOT, check_judged, compose, parse_figure, run_ngspice, within
+from ngspice_deck import (
+    CASES,
+    ROOT,
+    check_judged,
+    compose,
+    parse_figure,
+    run_ngspice,
+    with_garbled_figure,
+    within,
+    without_figure,
+)
 
 BENCH = ROOT / "benches" / "chargeamp" / "cmstep.sp"
 STANDIN = CASES / "ota_cm_standin.sp"
@@ -76,7 +85,7 @@ def plain_output(tmp_path_factory):
 
 @pytest.mark.parametrize("name", ["ota_cm_overshoot_pct", "cm_settled_mv"])
 def test_missing_figure_raises(plain_output, name):
-    text = re.sub(rf"^{name} = .*\n", "", plain_output, flags=re.M)
+    text = without_figure(plain_output, name)
     print(f"{name} line removed")
     with pytest.raises(ValueError, match=f"no '{name} = ' line"):
         parse_figure(text, name)
@@ -85,7 +94,7 @@ def test_missing_figure_raises(plain_output, name):
 @pytest.mark.parametrize("name", ["ota_cm_overshoot_pct", "cm_settled_mv"])
 @pytest.mark.parametrize("garbled", ["nan", "1.6e+01,0.0e+00", "", "16.3 %", "inf"])
 def test_garbled_figure_raises(plain_output, name, garbled):
-    text = re.sub(rf"^{name} = .*$", f"{name} = {garbled}", plain_output, flags=re.M)
+    text = with_garbled_figure(plain_output, name, garbled)
     print(f"{name} printed as '{garbled}'")
     with pytest.raises(ValueError):
         parse_figure(text, name)

@@ -1,12 +1,11 @@
 """Best-code search and high-pass bench checks against a tabled stand-in."""
 
 import math
-import re
 
 import pytest
 
 from block_standin import FEEDBACK_CAP, run_bench, siemens
-from ngspice_deck import ROOT, parse_figure, parse_figures, within
+from ngspice_deck import ROOT, parse_figure, parse_figures, with_garbled_figure, within
 
 BENCH = ROOT / "benches" / "chargeamp" / "hp.sp"
 TOLERANCE = 0.05
@@ -157,7 +156,7 @@ def test_missing_corner_raises(tmp_path):
 def test_garbled_corner_raises(tmp_path, garbled):
     stdout = run_hp(tmp_path, ramp(300, 50), ramp(300, 50))
     assert len(parse_figures(stdout, "corner_hz")) == 2
-    text = re.sub(r"^corner_hz = .*$", f"corner_hz = {garbled}", stdout, count=1, flags=re.M)
+    text = with_garbled_figure(stdout, "corner_hz", garbled)
     print(f"corner_hz printed as '{garbled}'")
     with pytest.raises(ValueError):
         parse_figures(text, "corner_hz")

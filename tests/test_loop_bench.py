@@ -7,7 +7,7 @@ import re
 import pytest
 
 from loop_wiring import bench_wiring
-from ngspice_deck import CASES, ROOT, compose, parse_figure, parse_figures, run_ngspice
+from ngspice_deck import CASES, ROOT, compose, parse_figure, parse_figures, run_ngspice, with_garbled_figure
 
 BENCH = ROOT / "benches" / "chargeamp" / "loop.sp"
 STANDIN = CASES / "loop_standin.sp"
@@ -255,7 +255,7 @@ def test_undecided_margin_voids_run(tmp_path, changes, reason):
 def test_garbled_margin_fails(tmp_path, garbled):
     stdout = run_loop(tmp_path)
     assert len(parse_figures(stdout, "pm_deg")) == 3
-    text = re.sub(r"^pm_deg = .*$", f"pm_deg = {garbled}", stdout, count=1, flags=re.M)
+    text = with_garbled_figure(stdout, "pm_deg", garbled)
     print(f"pm_deg printed as '{garbled}'")
     with pytest.raises(ValueError):
         parse_figures(text, "pm_deg")

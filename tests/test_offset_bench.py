@@ -1,11 +1,10 @@
 """Offset bench checks against the tabled stand-in."""
 
-import re
 
 import pytest
 
 from block_standin import run_bench, siemens
-from ngspice_deck import ROOT, check_judged, parse_figure, within
+from ngspice_deck import ROOT, check_judged, parse_figure, with_garbled_figure, within, without_figure
 
 BENCH = ROOT / "benches" / "chargeamp" / "offset.sp"
 CORNERS = [siemens(300 + 50 * code) for code in range(16)]
@@ -82,7 +81,7 @@ def plain_output(tmp_path_factory):
 
 
 def test_missing_offset_raises(plain_output):
-    text = re.sub(r"^vos_mv = .*\n", "", plain_output, flags=re.M)
+    text = without_figure(plain_output, "vos_mv")
     print("vos_mv line removed from the output")
     with pytest.raises(ValueError, match="no 'vos_mv = ' line"):
         parse_figure(text, "vos_mv")
@@ -90,7 +89,7 @@ def test_missing_offset_raises(plain_output):
 
 @pytest.mark.parametrize("garbled", ["nan", "3.0e+00,0.0e+00", "", "3.0 mV", "inf"])
 def test_garbled_offset_raises(plain_output, garbled):
-    text = re.sub(r"^vos_mv = .*$", f"vos_mv = {garbled}", plain_output, count=1, flags=re.M)
+    text = with_garbled_figure(plain_output, "vos_mv", garbled)
     print(f"vos_mv printed as '{garbled}'")
     with pytest.raises(ValueError):
         parse_figure(text, "vos_mv")

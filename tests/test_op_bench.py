@@ -1,11 +1,10 @@
 """Supply current and output common-mode bench checks against a tabled stand-in."""
 
-import re
 
 import pytest
 
 from block_standin import run_bench, siemens
-from ngspice_deck import ROOT, check_judged, parse_figure
+from ngspice_deck import ROOT, check_judged, parse_figure, with_garbled_figure, without_figure
 
 BENCH = ROOT / "benches" / "chargeamp" / "op.sp"
 IBIAS_UA = 0.5
@@ -62,7 +61,7 @@ def plain_output(tmp_path_factory):
 
 @pytest.mark.parametrize("name", ["itotal_ua", "vocm_error_mv"])
 def test_missing_figure_raises(plain_output, name):
-    text = re.sub(rf"^{name} = .*\n", "", plain_output, flags=re.M)
+    text = without_figure(plain_output, name)
     print(f"{name} line removed")
     with pytest.raises(ValueError, match=f"no '{name} = ' line"):
         parse_figure(text, name)
@@ -71,7 +70,7 @@ def test_missing_figure_raises(plain_output, name):
 @pytest.mark.parametrize("name", ["itotal_ua", "vocm_error_mv"])
 @pytest.mark.parametrize("garbled", ["nan", "1.05e+01,0.0e+00", "", "10.5 uA", "inf"])
 def test_garbled_figure_raises(plain_output, name, garbled):
-    text = re.sub(rf"^{name} = .*$", f"{name} = {garbled}", plain_output, flags=re.M)
+    text = with_garbled_figure(plain_output, name, garbled)
     print(f"{name} printed as '{garbled}'")
     with pytest.raises(ValueError):
         parse_figure(text, name)

@@ -1,12 +1,11 @@
 """Start-up bench check against stand-ins with known outputs."""
 
 import os
-import re
 from pathlib import Path
 
 import pytest
 
-from ngspice_deck import CASES, ROOT, compose, parse_figures, run_ngspice
+from ngspice_deck import CASES, ROOT, compose, parse_figures, run_ngspice, with_garbled_figure, without_figure
 
 BENCH = ROOT / "benches" / "chargeamp" / "startup.sp"
 SUPPLY = 3.3
@@ -72,7 +71,7 @@ def plain_output(tmp_path_factory):
 
 @pytest.mark.parametrize("name", ["vout_error_mv", "down_error_mv"])
 def test_missing_figure_raises(plain_output, name):
-    text = re.sub(rf"^{name} = .*\n", "", plain_output, flags=re.M)
+    text = without_figure(plain_output, name)
     print(f"{name} lines removed")
     with pytest.raises(ValueError, match=f"no '{name} = ' line"):
         parse_figures(text, name)
@@ -81,7 +80,7 @@ def test_missing_figure_raises(plain_output, name):
 @pytest.mark.parametrize("name", ["vout_error_mv", "down_error_mv"])
 @pytest.mark.parametrize("garbled", ["nan", "2.0e+01,0.0e+00", "", "20 mV", "inf"])
 def test_garbled_figure_raises(plain_output, name, garbled):
-    text = re.sub(rf"^{name} = .*$", f"{name} = {garbled}", plain_output, count=1, flags=re.M)
+    text = with_garbled_figure(plain_output, name, garbled)
     print(f"{name} printed as '{garbled}'")
     with pytest.raises(ValueError):
         parse_figures(text, name)

@@ -109,7 +109,8 @@ def test_code_step_matches_slope(tmp_path):
     expected = math.exp((gate - next_gate) / (n * thermal))
     for index, half in enumerate("pn"):
         ratio = codes[best + 1][index] / codes[best][index]
-        print(f"half {half}: step {1000 * (gate - next_gate):.2f} mV, n {n:.3f}, ratio {ratio:.4f}, hand {expected:.4f}")
+        step_mv = 1000 * (gate - next_gate)
+        print(f"half {half}: step {step_mv:.2f} mV, n {n:.3f}, ratio {ratio:.4f}, hand {expected:.4f}")
         assert step_agrees(ratio, gate - next_gate, n, thermal)
 
 
@@ -138,7 +139,16 @@ def test_agreement_refuses_a_swapped_step():
         (1, 1, 0.5, False),
         (1, -1, 1, False),
     ],
-    ids=["as measured", "n doubled", "n halved", "step doubled", "step halved", "UT doubled", "UT halved", "step swapped"],
+    ids=[
+        "as measured",
+        "n doubled",
+        "n halved",
+        "step doubled",
+        "step halved",
+        "UT doubled",
+        "UT halved",
+        "step swapped",
+    ],
 )
 def test_step_agreement_refuses_a_factor_of_two(scale_n, scale_step, scale_thermal, agrees):
     thermal = thermal_voltage(TEMPERATURE)
