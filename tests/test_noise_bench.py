@@ -327,3 +327,22 @@ def test_missing_figure_raises(tmp_path):
 def test_garbled_output_raises(name, text):
     with pytest.raises(ValueError):
         parse_figure(text.format(name=name), name)
+
+
+@pytest.mark.parametrize("margin, judged", [(0.98, True), (1.02, False)])
+def test_model_share_above_total(tmp_path, margin, judged):
+    # Weight the copy's .noise until its share just passes the block's whole output noise by .noise
+    output, halves, resistors = hand_block()
+    model_total = math.sqrt(output**2 - halves**2 + resistors**2)
+    scale = margin * model_total / resistors
+    text = BENCH.read_text()
+    assert text.count("alter hfbp gain = transfer") == 1 and text.count("alter hfbn gain = transfer") == 1
+    text = text.replace("alter hfbp gain = transfer", f"alter hfbp gain = {scale:.6f}*transfer")
+    text = text.replace("alter hfbn gain = transfer", f"alter hfbn gain = {scale:.6f}*transfer")
+    bench = tmp_path / "weighted_noise.sp"
+    bench.write_text(text)
+    stdout = run_noise(tmp_path, bench=bench)
+    print(f"model share weighted {scale:.4f} times, {margin} of the total: total judged {judged}")
+    parse_figure(stdout, "en_fb_nv")
+    for name in ["total_nv", "bmin_ut"]:
+        check_judged(stdout, name, judged, "the model's share of the pseudo-resistors exceeds")
