@@ -72,7 +72,7 @@ Cases of the second review, of the build and of later draws
      - At 3.0 V and -40 C the rotor-bias step lifts both inputs far enough to turn the PMOS pair off. The outputs rise to vdd, the pseudo-resistors pull the inputs after them, and the CMFB cannot recover because it acts on the first stage, which has no current. Every row is measured at the wanted operating point, so none saw it. The schematic showed the latch at all five process corners at 3.0 V and -40 C: both outputs stayed at 3.0 V.
      - high
      - A clamp pair (m7a and m7b, gate at vcm, source on the tail) takes the tail current into the first-stage outputs once the pair turns off. With its body on the tail it carried about 5 % of the tail current in normal operation, which raised en by about 4 % (case S4). Its body is now on vdd.
-     - The ``startup`` bench and the project's row ``startup`` (outputs within 150 mV of vcm 2.8 ms after a supply ramp and a rotor-bias step), at all five corners and at -40 C and 85 C with 3.0 V and 3.6 V. Without the clamp the schematic read +1700 mV at every corner at 3.0 V and -40 C. The planted fault ``startup_clamp_removed`` takes the clamp out of schematic and layout, and the sign-off catches it (+1700 mV at ss, 3.0 V, -40 C on the extracted cell). With the clamp, the extracted cell read +2.3 mV to +6.6 mV in all 20 cases (commit caf2c4a).
+     - The ``startup`` bench and the project's row ``startup`` (outputs within 150 mV of vcm 2.8 ms after a supply ramp and a rotor-bias step), at all five corners and at -40 C and 85 C with 3.0 V and 3.6 V. The schematic without the clamp, in the runs that found the case, read +1700 mV at every corner at 3.0 V and -40 C, and no command for those runs was recorded. The planted fault ``startup_clamp_removed`` takes the clamp out of schematic and layout, and the sign-off catches it: in ``signoff run signoff/chargeamp.toml`` at commit 97b20c4 the extracted cell read +1700 mV at ss and sf with 3.0 V and -40 C, and recovered to +2.7 mV to +3.1 mV at tt, ff and fs there. With the clamp, the extracted cell read +2.3 mV to +6.6 mV in all 20 cases (commit caf2c4a).
    * - S2
      - The crossing study was to run only the shortest bench, which shows supply current and common mode but none of the binding failures that the crossings can cause, such as no tune code in the window at ss and -40 C.
      - medium
