@@ -433,7 +433,7 @@ The gate line vg couples to the outputs far more than to the inputs. The next fi
 Figures
 -------
 
-The figures below come from ``signoff run signoff/chargeamp.toml`` on a clean clone at commit 895d643, on the extracted block. Every figure of the ``op``, ``hp``, ``ac``, ``loop``, ``cmfb`` and ``offset`` benches reads the same to the printed digit as in the two-core run of ``.ci/run`` at commit d1ae447. The sign-off runs the five corners of the specification, which set the process, the supply and the temperature. None of them sets the kit's resistor or capacitor corner, so every run uses the kit's typical resistors and capacitors, as signoff notes in its report. The current is op.itotal_ua, from vdd, vcm and ibias together, and the output common mode is op.vocm_error_mv, both at the best code. The search reads the same value for half p and half n at every corner to the printed digit, because the copy of chargeamp_fb is symmetric.
+The figures below come from ``signoff run signoff/chargeamp.toml`` on a clone at commit 895d643, on the extracted block. Every figure of the ``op``, ``hp``, ``ac``, ``loop``, ``cmfb`` and ``offset`` benches reads the same to the printed digit as in the two-core run of ``.ci/run`` at commit d1ae447. The sign-off runs the five corners of the specification, which set the process, the supply and the temperature. None of them sets the kit's resistor or capacitor corner, so every run uses the kit's typical resistors and capacitors, as signoff notes in its report. The current is op.itotal_ua, from vdd, vcm and ibias together, and the output common mode is op.vocm_error_mv, both at the best code. The search reads the same value for half p and half n at every corner to the printed digit, because the copy of chargeamp_fb is symmetric.
 
 .. list-table::
    :header-rows: 1

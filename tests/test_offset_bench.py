@@ -1,6 +1,5 @@
 """Offset bench checks against the tabled stand-in."""
 
-
 import pytest
 
 from block_standin import run_bench, siemens

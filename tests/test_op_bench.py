@@ -1,6 +1,5 @@
 """Supply current and output common-mode bench checks against a tabled stand-in."""
 
-
 import pytest
 
 from block_standin import run_bench, siemens
