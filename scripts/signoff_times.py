@@ -27,6 +27,15 @@ def bench_times(spec):
     return {bench: (totals[bench], counts[bench], *longest[bench]) for bench in totals}
 
 
+def bench_lines(spec, prefix):
+    """Give one line for each bench under a spec folder, longest first."""
+    times = sorted(bench_times(spec).items(), key=lambda item: -item[1][0])
+    return [
+        f"{prefix}bench {bench}: {total:.0f} s in {count} runs, longest {most:.0f} s ({run})"
+        for bench, (total, count, most, run) in times
+    ]
+
+
 def fault_seconds(folder):
     """Give a fault's time, from its patch log to the last file it wrote."""
     patch = folder / "patch.log"
@@ -37,7 +46,7 @@ def fault_seconds(folder):
 
 
 def report(build):
-    """Print the times and return the lines."""
+    """Give the report's lines."""
     report_file = build / "report.json"
     if not report_file.is_file():
         raise ValueError(f"{report_file} is missing")
@@ -54,14 +63,12 @@ def report(build):
     spec = build / "spec"
     if not spec.is_dir():
         raise ValueError(f"{spec} is missing")
-    for bench, (total, count, most, run) in sorted(bench_times(spec).items(), key=lambda item: -item[1][0]):
-        lines.append(f"bench {bench}: {total:.0f} s in {count} runs, longest {most:.0f} s ({run})")
+    lines += bench_lines(spec, "")
 
     # Give each fault with its benches
     for folder in sorted(path for path in (build / "faults").glob("*") if path.is_dir()):
         lines.append(f"fault {folder.name}: {fault_seconds(folder):.0f} s")
-        for bench, (total, count, most, run) in sorted(bench_times(folder / "run" / "spec").items()):
-            lines.append(f"fault {folder.name} bench {bench}: {total:.0f} s in {count} runs, longest {most:.0f} s ({run})")
+        lines += bench_lines(folder / "run" / "spec", f"fault {folder.name} ")
     return lines
 
 
