@@ -3,6 +3,8 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
+VENV := build/venv
+SKILTA := $(VENV)/bin/skilta
 
 SIZES := designs/chargeamp/sizes.json
 SUBCELLS := chargeamp_ota chargeamp_fb chargeamp_tune
@@ -10,9 +12,25 @@ CELLS := $(SUBCELLS) chargeamp
 SPICE := $(CELLS:%=designs/chargeamp/%.spice)
 GDS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard $(CELLS:%=layout/%.tcl)))
 
-.PHONY: all netlist layout chargeamp test clean
+.PHONY: all venv lut bench-lut netlist layout chargeamp test clean
 
-all: netlist layout
+all: venv netlist layout
+
+# Install skilta and its test tools into a virtual environment
+venv: $(SKILTA)
+
+$(SKILTA): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+# Characterise both devices at three lengths and every corner
+lut: $(SKILTA)
+	$(SKILTA) lut --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --L 1,2,4 --out build/lut
+
+# Time the full build against one ngspice run for each point
+bench-lut: $(SKILTA)
+	$(VENV)/bin/python scripts/bench_lut.py
 
 # Render the schematic netlists from the sizes
 netlist: $(SPICE)

@@ -13,12 +13,9 @@ stage() {
   echo "== $name took $(( $(date +%s) - begin )) s"
 }
 
-# Install the test tools into a virtual environment
-setup_python() {
-  if [ ! -x build/venv/bin/pytest ]; then
-    python3 -m venv build/venv
-    build/venv/bin/pip install --quiet --disable-pip-version-check pytest==9.2.0
-  fi
+# Build the table slice that the tests read: one device, one corner, one length
+build_lut_slice() {
+  build/venv/bin/skilta lut --dev pfet_g5v0d10v5 --L 1 --corners tt --jobs 1 --out build/lut
 }
 
 # Check the committed netlists against a fresh render
@@ -48,7 +45,8 @@ run_signoff() {
 
 echo "cores: $(nproc)"
 mkdir -p build
-stage "python environment" setup_python
+stage "python environment" make venv
+stage "lut slice" build_lut_slice
 stage "netlist" check_netlist
 stage "layout" make layout
 stage "signoff" run_signoff

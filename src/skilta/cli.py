@@ -1,0 +1,93 @@
+"""The skilta command"""
+
+import argparse
+import os
+import sys
+import time
+
+from rich.console import Console
+from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
+
+from . import kit, lut
+
+
+def numbers(text):
+    try:
+        values = [float(item) for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of numbers") from None
+    if not values or any(value <= 0 for value in values):
+        raise argparse.ArgumentTypeError(f"{text!r} must list positive numbers")
+    return values
+
+
+def names(text):
+    values = [item.strip() for item in text.split(",") if item.strip()]
+    if not values:
+        raise argparse.ArgumentTypeError("the list is empty")
+    return values
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="skilta", description="A noise budget down to transistor widths on SKY130.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    table = commands.add_parser("lut", help="characterise a MOSFET into gm/ID tables for each corner")
+    table.add_argument("--dev", type=names, required=True, help="device, e.g. pfet_g5v0d10v5 (a comma list for several)")
+    table.add_argument("--L", dest="lengths", type=numbers, required=True, help="lengths in um, e.g. 1,2,4")
+    table.add_argument("--corners", type=names, help="corners of the specification (default: all of them)")
+    table.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once (default: the core count)")
+    table.add_argument("--out", default="build/lut", help="output folder (default: build/lut)")
+    table.add_argument("--limits", default="signoff/chargeamp.limits.toml", help="specification that names the corners")
+    table.add_argument("--pdk", default=None, help="kit name (default: $PDK or sky130A)")
+    table.add_argument("--pdk-root", default=None, help="kit folder (default: $PDK_ROOT)")
+    table.add_argument("--vgs-step", type=float, default=0.025, help="gate step in V (default: 0.025)")
+    table.add_argument("--vds-step", type=float, default=0.05, help="drain step in V (default: 0.05)")
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    console = Console(stderr=True)
+    try:
+        return lut_command(arguments, console)
+    except kit.KitError as error:
+        console.print(f"skilta {arguments.command}: {error}", markup=False)
+        return 2
+
+
+def lut_command(arguments, console):
+    if arguments.jobs < 1:
+        raise kit.KitError("--jobs must be at least 1")
+    library = kit.library(arguments.pdk_root, arguments.pdk)
+    devices = [kit.device(name, library) for name in arguments.dev]
+    all_corners = kit.corners(arguments.limits)
+    corners = kit.corners(arguments.limits, arguments.corners) if arguments.corners else all_corners
+    sweep = lut.grid(max(corner.vdd for corner in all_corners), arguments.vgs_step, arguments.vds_step)
+    runs = len(devices) * len(corners) * len(arguments.lengths)
+    print(
+        f"skilta lut: {runs} ngspice runs on {arguments.jobs} of {os.cpu_count()} cores, "
+        f"{sweep.vgs.count} x {sweep.vds.count} x {sweep.vsb.count} points each, library {library}",
+        flush=True,
+    )
+
+    begin = time.monotonic()
+    with Progress(
+        TextColumn("lut"), BarColumn(), MofNCompleteColumn(), TimeElapsedColumn(), console=console, transient=False
+    ) as progress:
+        task = progress.add_task("runs", total=runs)
+
+        def report(job, outcome):
+            progress.console.print(f"{job.label}: {outcome}", markup=False)
+            progress.advance(task)
+
+        written, failures = lut.build(devices, corners, arguments.lengths, arguments.out, arguments.jobs, library, sweep, report)
+
+    for path in written:
+        print(f"wrote {path}")
+    print(f"skilta lut: {runs - len(failures)} of {runs} runs done in {time.monotonic() - begin:.0f} s", flush=True)
+    if failures:
+        for failure in failures:
+            print(f"skilta lut: {failure}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,72 @@
+* skilta lut: {{ model }} L={{ length }} W={{ width }} at {{ corner.name }}, {{ corner.temp }} C
+.lib "{{ library }}" {{ corner.process }}
+.temp {{ corner.temp }}
+.option noinit
+
+* Terminal voltages carry the device's sign, so that a pfet sees the same magnitudes
+vg g 0 0 ac 1
+vd d 0 0
+vb b 0 0
+xm d g 0 b {{ model }} w={{ width }} l={{ length }}
+
+* Drain current into a voltage, for the noise analysis
+hsense out 0 vd 1
+
+.save {% for name in parameters %}@{{ instance }}[{{ name }}] {% endfor %}onoise_spectrum
+
+.control
+set noaskquit
+set num_threads=1
+set sqrnoise
+set filetype=binary
+set appendwrite
+setplot const
+let ngs = {{ vgs.count }}
+let nds = {{ vds.count }}
+let nsb = {{ vsb.count }}
+let row1 = vector(ngs)
+let row2 = vector(ngs)
+let row3 = vector(ngs)
+
+* Sweep the gate in a dc analysis for each drain and bulk voltage, then take the noise point by point
+let isb = 0
+while isb < nsb
+  alter vb dc = {{ -polarity }}*({{ vsb.start }} + isb*{{ vsb.step }})
+  let ids = 0
+  while ids < nds
+    alter vd dc = {{ polarity }}*({{ vds.start }} + ids*{{ vds.step }})
+    dc vg {{ polarity * vgs.start }} {{ polarity * vgs.stop }} {{ polarity * vgs.step }}
+    set dcplot = "$curplot"
+    setplot const
+    let igs = 0
+    while igs < ngs
+      alter vg dc = {{ polarity }}*({{ vgs.start }} + igs*{{ vgs.step }})
+      noise v(out) vg dec {{ noise.per_decade }} {{ noise.start }} {{ noise.stop }}
+      set totalplot = "$curplot"
+      setplot previous
+      set specplot = "$curplot"
+      let const.row1[igs] = onoise_spectrum[0]
+      let const.row2[igs] = onoise_spectrum[{{ noise.middle }}]
+      let const.row3[igs] = onoise_spectrum[{{ noise.last }}]
+      setplot const
+      destroy $specplot $totalplot
+      let igs = igs + 1
+    end
+
+    * Append the row to the raw file with its drain and bulk voltages
+    setplot $dcplot
+    let s1 = const.row1
+    let s2 = const.row2
+    let s3 = const.row3
+    let vds = 0*s1 + {{ vds.start }} + const.ids*{{ vds.step }}
+    let vsb = 0*s1 + {{ vsb.start }} + const.isb*{{ vsb.step }}
+    write sweep.raw
+    setplot const
+    destroy $dcplot
+    let ids = ids + 1
+  end
+  let isb = isb + 1
+end
+echo "skilta lut: sweep done"
+.endc
+.end

@@ -1,0 +1,161 @@
+"""Parts of the table builder that need no simulator: the noise split, raw files, the kit and the comparisons."""
+
+import math
+
+import numpy as np
+import pytest
+
+import lut_synthetic as synthetic
+from skilta import checks, kit, lookup, lut, rawfile
+
+from ngspice_deck import ROOT
+
+LIMITS = ROOT / "signoff" / "chargeamp.limits.toml"
+
+
+def test_noise_split_recovers_white_and_flicker():
+    noise = lut.Noise()
+    frequencies = noise.start * noise.ratio ** np.arange(3)
+    white, flicker, exponent = 3e-24, 2e-19, 0.88
+    s1, s2, s3 = white + flicker / (frequencies / noise.start) ** exponent
+    found = lut.split_noise(s1, s2, s3, noise.ratio)
+    assert np.allclose(found, (white, flicker, exponent), rtol=1e-6)
+
+
+def test_noise_split_of_a_rising_spectrum_is_nan():
+    # A device that is off shows capacitive noise that rises with frequency
+    found = lut.split_noise(np.array([1e-40, 3e-40]), np.array([2e-40, 2e-38]), np.array([4e-40, 2e-36]), 316.2)
+    assert np.all(np.isnan(found))
+
+
+def test_noise_frequencies_are_points_of_the_dec_sweep():
+    noise = lut.Noise()
+    assert (noise.middle, noise.last) == (5, 10)
+    assert math.isclose(noise.start * noise.ratio**2, noise.stop)
+
+
+def test_default_grid():
+    grid = lut.grid(3.6)
+    assert (grid.vgs.count, grid.vds.count, grid.vsb.count) == (145, 72, 3)
+    assert math.isclose(grid.vgs.stop, 3.6) and math.isclose(grid.vds.stop, 3.6)
+    assert grid.vds.start > 0
+
+
+def raw_plot(names, values, points):
+    header = [
+        "Title: test",
+        "Plotname: DC transfer characteristic",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {points}",
+        "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    header.append("Binary:")
+    return ("\n".join(header) + "\n").encode() + np.asarray(values, dtype="<f8").tobytes()
+
+
+def test_raw_file_with_two_plots(tmp_path):
+    path = tmp_path / "two.raw"
+    first = np.array([[0.0, 1.0], [0.5, 2.0], [1.0, 3.0]])
+    path.write_bytes(raw_plot(["v(v-sweep)", "x"], first, 3) + raw_plot(["v(v-sweep)", "x"], 2 * first, 3))
+    plots = rawfile.read(path)
+    assert len(plots) == 2
+    assert list(plots[1]["x"]) == [2.0, 4.0, 6.0]
+
+
+@pytest.mark.parametrize(
+    "content, message",
+    [
+        (b"", "empty"),
+        (b"Title: test\nPlotname: x\n", "ends inside a header"),
+        (b"Title: t\nFlags: real\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tx\tv\nValues:\n 0 1.0\n", "ASCII"),
+    ],
+)
+def test_raw_file_garbled(tmp_path, content, message):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(content)
+    with pytest.raises(rawfile.RawError, match=message):
+        rawfile.read(path)
+
+
+def test_raw_file_cut_short_or_miscounted(tmp_path):
+    good = raw_plot(["v(v-sweep)", "x"], np.zeros((3, 2)), 3)
+    path = tmp_path / "short.raw"
+    path.write_bytes(good[:-8])
+    with pytest.raises(rawfile.RawError, match="ends inside the data"):
+        rawfile.read(path)
+    path.write_bytes(good.replace(b"No. Variables: 2", b"No. Variables: 3"))
+    with pytest.raises(rawfile.RawError, match="2 variables listed, 3 declared"):
+        rawfile.read(path)
+    path.write_bytes(good.replace(b"No. Points: 3", b"No. Points: x"))
+    with pytest.raises(rawfile.RawError, match="no variable or point count"):
+        rawfile.read(path)
+
+
+def test_corners_of_the_specification():
+    corners = kit.corners(LIMITS)
+    assert [corner.name for corner in corners] == ["tt", "ss", "ff", "sf", "fs"]
+    assert [corner.temp for corner in corners] == [27, 85, -40, 27, 27]
+    assert [corner.name for corner in kit.corners(LIMITS, ["ff", "tt"])] == ["ff", "tt"]
+
+
+def test_unknown_corner_and_bad_specifications(tmp_path):
+    with pytest.raises(kit.KitError, match="corner xx is not in"):
+        kit.corners(LIMITS, ["tt", "xx"])
+    with pytest.raises(kit.KitError, match="is missing"):
+        kit.corners(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(kit.KitError, match="can't be read"):
+        kit.corners(garbled)
+    incomplete = tmp_path / "incomplete.toml"
+    incomplete.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\n')
+    with pytest.raises(kit.KitError, match="without name, process, vdd or temp"):
+        kit.corners(incomplete)
+
+
+def test_wrong_kit_and_device(tmp_path):
+    with pytest.raises(kit.KitError, match="kit nokit is not under"):
+        kit.library(pdk="nokit")
+    (tmp_path / "sky130A").mkdir()
+    with pytest.raises(kit.KitError, match="no combined model library"):
+        kit.library(pdk_root=tmp_path, pdk="sky130A")
+    library = kit.library()
+    with pytest.raises(kit.KitError, match="not an nfet or a pfet"):
+        kit.device("res_xhigh_po_0p35", library)
+    with pytest.raises(kit.KitError, match="not defined"):
+        kit.device("pfet_g9v9d10v5", library)
+    assert kit.device("sky130_fd_pr__pfet_g5v0d10v5", library) == kit.Device("pfet_g5v0d10v5", -1)
+    assert kit.device("nfet_g5v0d10v5", library).polarity == 1
+
+
+@pytest.mark.parametrize("tolerance", [checks.OPERATING_POINT, checks.NOISE])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comparison_just_inside_and_just_past_its_tolerance(tolerance, sign):
+    inside = checks.Comparison("x", 2.0 * (1 + sign * 0.99 * tolerance), 2.0, tolerance)
+    past = checks.Comparison("x", 2.0 * (1 + sign * 1.01 * tolerance), 2.0, tolerance)
+    assert inside.ok and not past.ok
+    assert "MISS" in str(past)
+
+
+def test_comparison_of_nan_fails():
+    assert not checks.Comparison("x", float("nan"), 1.0, 0.05).ok
+
+
+def test_compare_needs_the_reference_quantity():
+    table = lookup.Table(synthetic.table())
+    reference = {"GM_ID": table.at("GM_ID", 1.0, 0.8, 1.0)}
+    (comparison,) = checks.compare(table, 1.0, 0.8, 1.0, 0.0, reference, ["GM_ID"], 0.02)
+    assert comparison.ok and comparison.error == 0
+    with pytest.raises(KeyError, match="GAMMA"):
+        checks.compare(table, 1.0, 0.8, 1.0, 0.0, reference, ["GAMMA"], 0.05)
+
+
+def test_slope_factor_of_the_synthetic_device():
+    table = lookup.Table(synthetic.table())
+    assert math.isclose(checks.slope_factor(table, 1.0, 0.2, 1.0), synthetic.SLOPE, rel_tol=0.01)
+    with pytest.raises(ValueError, match="not an inner point"):
+        checks.slope_factor(table, 1.0, 0.2125, 1.0)
+    with pytest.raises(ValueError, match="not an inner point"):
+        checks.slope_factor(table, 1.0, 0.0, 1.0)
