@@ -2,7 +2,6 @@
 
 import argparse
 import itertools
-import os
 import sys
 import time
 from pathlib import Path
@@ -33,7 +32,7 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/chargeamp.limits.toml")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
-    cores = os.cpu_count()
+    cores = cli.cores()
 
     # Build both devices at three lengths and every corner
     begin = time.monotonic()

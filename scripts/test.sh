@@ -15,7 +15,7 @@ stage() {
 
 # Build the table slice that the tests read: one device, one corner, one length
 build_lut_slice() {
-  build/venv/bin/skilta lut --dev pfet_g5v0d10v5 --L 1 --corners tt --jobs 1 --out build/lut
+  build/venv/bin/skilta lut --dev pfet_g5v0d10v5 --L 1 --corners tt --jobs 1 --out build/lut-slice
 }
 
 # Check the committed netlists against a fresh render

@@ -8,10 +8,10 @@ import pytest
 
 from skilta import checks, cli, kit, lookup, lut
 
-from ngspice_deck import ROOT
+from ngspice_deck import CASES, ROOT
 
 LIMITS = ROOT / "signoff" / "chargeamp.limits.toml"
-SLICE = ROOT / "build" / "lut"
+SLICE = ROOT / "build" / "lut-slice"
 DEVICE = "pfet_g5v0d10v5"
 
 # One bias of the pair's kind, off the grid in VGS and VDS, in weak inversion
@@ -45,7 +45,7 @@ def shifted(table, name, factor):
     """Return a copy of a table with one quantity scaled, derived quantities following."""
     data = dict(table.data)
     data[name] = data[name] * factor
-    if name in lut.MEASURED:
+    if name in lookup.MEASURED:
         lut.derive(data, table.temp)
     return lookup.Table(data, f"{table.source} with {name} x {factor:g}")
 
@@ -173,9 +173,8 @@ def test_failed_run_keeps_the_tables_that_succeeded(tmp_path, capsys):
     # A kit whose ss section is garbled and whose tt section reads the real library
     combined = tmp_path / "kit" / "sky130A" / "libs.tech" / "combined"
     combined.mkdir(parents=True)
-    (combined / "sky130.lib.spice").write_text(
-        f'* test library\n.lib tt\n.lib "{kit.library()}" tt\n.endl tt\n\n.lib ss\n.model garbled nmos level = = 54\n.endl ss\n'
-    )
+    text = (CASES / "lut_garbled_ss.lib.spice").read_text()
+    (combined / "sky130.lib.spice").write_text(text.replace("{library}", str(kit.library())))
     out = tmp_path / "out"
     status, output = run_cli(
         ["--dev", DEVICE, "--L", "1", "--corners", "tt,ss", "--jobs", "2", "--pdk-root", str(tmp_path / "kit"), "--out", str(out), *COARSE],
@@ -189,3 +188,4 @@ def test_failed_run_keeps_the_tables_that_succeeded(tmp_path, capsys):
     coarse = lookup.Table.load(out / f"{DEVICE}_tt.npz")
     assert coarse.axes[1].size == 13 and coarse.axes[2].size == 4
     assert np.all(np.isfinite(coarse.data["GM"]))
+

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import lut_synthetic as synthetic
-from skilta import checks, kit, lookup, lut, rawfile
+from skilta import checks, cli, kit, lookup, lut, rawfile
 
 from ngspice_deck import ROOT
 
@@ -159,3 +159,45 @@ def test_slope_factor_of_the_synthetic_device():
         checks.slope_factor(table, 1.0, 0.2125, 1.0)
     with pytest.raises(ValueError, match="not an inner point"):
         checks.slope_factor(table, 1.0, 0.0, 1.0)
+
+
+def test_summary_of_a_table_short_of_its_biases_fails(tmp_path):
+    # A gate sweep that stops at 0.3 V never reaches gm/ID = 10
+    data = synthetic.table()
+    keep = data["VGS"] <= 0.3
+    for name in lookup.ARRAYS:
+        data[name] = data[name][:, keep]
+    data["VGS"] = data["VGS"][keep]
+    np.savez(tmp_path / "short.npz", **data)
+    with pytest.raises(lut.LutError, match="no summary of .*short.npz"):
+        lut.write_summary(tmp_path)
+    assert not (tmp_path / "summary.csv").exists()
+
+
+def test_summary_file(tmp_path):
+    np.savez(tmp_path / "synthetic.npz", **synthetic.table())
+    lut.write_summary(tmp_path)
+    lines = (tmp_path / "summary.csv").read_text().splitlines()
+    assert lines[0].split(",")[:5] == ["device", "corner", "temp_c", "l_um", "vds_v"]
+    assert [line.split(",")[3] for line in lines[1:]] == ["1", "2", "4"]
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ["--L", "1"],
+        ["--dev", "pfet_g5v0d10v5", "--L", "1,x"],
+        ["--dev", "pfet_g5v0d10v5", "--L", "0"],
+        ["--dev", "pfet_g5v0d10v5", "--L", "1", "--vgs-step", "0"],
+        ["--dev", ",", "--L", "1"],
+    ],
+)
+def test_bad_command_lines_are_refused(arguments):
+    with pytest.raises(SystemExit) as exit:
+        cli.main(["lut", *arguments])
+    assert exit.value.code == 2
+
+
+def test_zero_jobs_is_refused(capsys):
+    assert cli.main(["lut", "--dev", "pfet_g5v0d10v5", "--L", "1", "--jobs", "0", "--limits", str(LIMITS)]) == 2
+    assert "--jobs must be at least 1" in capsys.readouterr().err

@@ -21,11 +21,26 @@ def numbers(text):
     return values
 
 
+def step(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} must be positive")
+    return value
+
+
 def names(text):
     values = [item.strip() for item in text.split(",") if item.strip()]
     if not values:
         raise argparse.ArgumentTypeError("the list is empty")
     return values
+
+
+def cores():
+    """Count the cores that this process may run on."""
+    return len(os.sched_getaffinity(0))
 
 
 def parser():
@@ -36,13 +51,13 @@ def parser():
     table.add_argument("--dev", type=names, required=True, help="device, e.g. pfet_g5v0d10v5 (a comma list for several)")
     table.add_argument("--L", dest="lengths", type=numbers, required=True, help="lengths in um, e.g. 1,2,4")
     table.add_argument("--corners", type=names, help="corners of the specification (default: all of them)")
-    table.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once (default: the core count)")
+    table.add_argument("--jobs", type=int, default=cores(), help="ngspice runs at once (default: the core count)")
     table.add_argument("--out", default="build/lut", help="output folder (default: build/lut)")
     table.add_argument("--limits", default="signoff/chargeamp.limits.toml", help="specification that names the corners")
     table.add_argument("--pdk", default=None, help="kit name (default: $PDK or sky130A)")
     table.add_argument("--pdk-root", default=None, help="kit folder (default: $PDK_ROOT)")
-    table.add_argument("--vgs-step", type=float, default=0.025, help="gate step in V (default: 0.025)")
-    table.add_argument("--vds-step", type=float, default=0.05, help="drain step in V (default: 0.05)")
+    table.add_argument("--vgs-step", type=step, default=0.025, help="gate step in V (default: 0.025)")
+    table.add_argument("--vds-step", type=step, default=0.05, help="drain step in V (default: 0.05)")
     return top
 
 
@@ -54,6 +69,9 @@ def main(argv=None):
     except kit.KitError as error:
         console.print(f"skilta {arguments.command}: {error}", markup=False)
         return 2
+    except lut.LutError as error:
+        console.print(f"skilta {arguments.command}: {error}", markup=False)
+        return 1
 
 
 def lut_command(arguments, console):
@@ -62,11 +80,11 @@ def lut_command(arguments, console):
     library = kit.library(arguments.pdk_root, arguments.pdk)
     devices = [kit.device(name, library) for name in arguments.dev]
     all_corners = kit.corners(arguments.limits)
-    corners = kit.corners(arguments.limits, arguments.corners) if arguments.corners else all_corners
+    corners = kit.corners(arguments.limits, arguments.corners)
     sweep = lut.grid(max(corner.vdd for corner in all_corners), arguments.vgs_step, arguments.vds_step)
     runs = len(devices) * len(corners) * len(arguments.lengths)
     print(
-        f"skilta lut: {runs} ngspice runs on {arguments.jobs} of {os.cpu_count()} cores, "
+        f"skilta lut: {runs} ngspice runs, {arguments.jobs} at once on {cores()} cores, "
         f"{sweep.vgs.count} x {sweep.vds.count} x {sweep.vsb.count} points each, library {library}",
         flush=True,
     )

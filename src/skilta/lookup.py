@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
+# Arrays of a table over the axes: those simulated, then those that lut.derive() adds
 AXES = ("L", "VGS", "VDS", "VSB")
-ARRAYS = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "VT", "STH", "SFL", "EF",
-          "GM_ID", "GM_GDS", "ID_W", "N", "FT", "GAMMA", "FCO")
+MEASURED = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "VT", "STH", "SFL", "EF")
+ARRAYS = (*MEASURED, "GM_ID", "GM_GDS", "ID_W", "N", "FT", "GAMMA", "FCO")
 REQUIRED = (*ARRAYS, *AXES, "W", "TEMP", "DEVICE", "CORNER")
 
 # Quantities that span decades are interpolated as logarithms
@@ -64,7 +65,7 @@ class Table:
     def at(self, name, l, vgs, vds, vsb=0.0):
         """Interpolate a quantity at a bias; vgs may be an array."""
         name = name.upper()
-        if name not in self.data or name in AXES:
+        if name not in ARRAYS:
             raise KeyError(f"{self.source} has no quantity {name}")
         point = [l, vgs, vds, vsb]
         fixed = []

@@ -25,9 +25,6 @@ WIDTH = 10.0
 # Operating-point parameters saved at every point, as the device reports them
 PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vth")
 
-# Arrays of a table that come from the simulation, each over (L, VGS, VDS, VSB); derive() adds the rest
-MEASURED = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "VT", "STH", "SFL", "EF")
-
 
 class LutError(Exception):
     """A table that can't be built."""
@@ -377,7 +374,10 @@ def write_summary(out):
     """Summarise every table in a folder at one bias in a CSV file."""
     rows = []
     for path in sorted(Path(out).glob("*.npz")):
-        rows += lookup.Table.load(path).summary()
+        try:
+            rows += lookup.Table.load(path).summary()
+        except ValueError as error:
+            raise LutError(f"no summary of {path}: {error}") from None
     header = list(rows[0])
     lines = [",".join(header)]
     lines += [",".join(_cell(row[name]) for name in header) for row in rows]

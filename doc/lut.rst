@@ -1,0 +1,196 @@
+Device tables
+=============
+
+``skilta lut`` characterises a MOSFET of the kit the way the gm/ID method needs it, so that you can choose gm/ID and L for each device without a simulation for each guess. For each corner of the specification it sweeps the device in ngspice at that corner's temperature and writes a table over L, VGS, VDS and VSB:
+
+.. code-block:: console
+
+   $ build/venv/bin/skilta lut --dev pfet_g5v0d10v5 --L 1,2,4
+   $ make lut
+
+``make lut`` builds both 3.3 V devices, sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5, at L = 1, 2 and 4 um and every corner, into ``build/lut``. ``make venv`` installs the package into ``build/venv``, and ``make`` does it too.
+
+Options
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``--dev``
+     - (required)
+     - Device name without the ``sky130_fd_pr__`` prefix, or a comma list. It must be an nfet or a pfet whose subcircuit the kit's combined library defines.
+   * - ``--L``
+     - (required)
+     - Lengths in um, a comma list
+   * - ``--corners``
+     - every corner
+     - Corners of the specification (``signoff/chargeamp.limits.toml``), whose process and temperature the sweep takes
+   * - ``--jobs``
+     - the core count
+     - ngspice runs at once
+   * - ``--out``
+     - ``build/lut``
+     - Output folder
+   * - ``--pdk``, ``--pdk-root``
+     - ``$PDK``, ``$PDK_ROOT``
+     - The kit. A kit that is not under PDK_ROOT, or has no ``libs.tech/combined/sky130.lib.spice``, is refused.
+   * - ``--vgs-step``, ``--vds-step``
+     - 25 mV, 50 mV
+     - Grid steps
+
+The tool runs one ngspice process for each device, corner and length, with one thread, in a folder of its own under ``out/runs``, and spreads the runs over the cores with a progress bar. A run that fails is reported with the end of its log and the command exits with status 1. The tables of the runs that succeeded are still written, each corner from the lengths whose runs succeeded. A wrong kit, device, corner or option gives status 2 before anything runs.
+
+The sweep
+---------
+
+The device is 10 um wide with one finger. VGS runs from 0 to the highest supply of the specification (3.6 V) in 25 mV steps, VDS from 50 mV to 3.6 V in 50 mV steps, and VSB takes 0, 0.5 and 1.0 V: 31,320 points for each length. Every voltage and current is a magnitude, so a pfet table reads like an nfet table. For each VDS and VSB, one dc analysis sweeps the gate and saves the device's own operating-point parameters, and a noise analysis at each gate point gives the drain current noise at 1 Hz, 316 Hz and 100 kHz. That noise is split into a white part and a flicker part A/f^ef, which three points fix exactly. A device that is off has a noise that rises with frequency, through its junction capacitances, and its noise quantities are NaN.
+
+Tables
+------
+
+Each table holds these arrays over (L, VGS, VDS, VSB), in SI units except that W and L are in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Contents
+   * - ID, GM, GDS, GMB
+     - Drain current and the three conductances
+   * - CGG, CGS, CGD, VT
+     - Gate capacitances as magnitudes, and the threshold voltage
+   * - STH
+     - White drain current noise density, A^2/Hz
+   * - SFL, EF
+     - Flicker drain current noise density at 1 Hz, A^2/Hz, and its exponent
+   * - GM_ID, GM_GDS, ID_W
+     - gm/ID, the intrinsic gain and the current density in A/um
+   * - N
+     - Slope factor ID / (gm UT), with UT at the corner's temperature. In weak inversion this is the subthreshold slope factor, and at any bias it is the n that gm = ID / (n UT) needs.
+   * - FT
+     - gm / (2 pi CGG)
+   * - GAMMA
+     - Thermal-noise factor STH / (4kT gm), so that the input noise is 4kT GAMMA / gm
+   * - FCO
+     - Flicker corner frequency, where the flicker part meets STH
+
+For each device and corner the folder holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``DEVICE_CORNER.npz``
+     - The table as a NumPy archive
+   * - ``DEVICE_CORNER.pkl``
+     - The same data in the layout that pygmid's ``Lookup`` reads, with TEMP in kelvin
+   * - ``DEVICE_CORNER_gmid.png``, ``DEVICE_CORNER_gain.png``
+     - gm/ID against ID/W, and gm/gds against gm/ID, at VDS = 1.8 V and VSB = 0
+   * - ``summary.csv``
+     - For every table in the folder, each length at VDS = 1.8 V and VSB = 0, in weak inversion (ID/W = 10 nA/um) and at gm/ID = 10 S/A
+
+Lookup
+------
+
+``skilta.lookup.Table`` reads a table and interpolates it, linearly and in the logarithm for the quantities that span decades:
+
+.. code-block:: python
+
+   from skilta.lookup import Table
+
+   pair = Table.load("build/lut/pfet_g5v0d10v5_ss.npz")
+   pair.at("GAMMA", 1.0, 0.9, 1.2)              # L, VGS, VDS (VSB = 0)
+   pair.vgs_for_gm_id(15.0, 1.0, 1.2)           # VGS on the strong-inversion side
+   pair.size(15.0, 5e-6, 1.0, 1.2)              # VGS, W and the small-signal figures at 5 uA
+
+A bias outside the table, or a gm/ID that the device does not reach, raises ``ValueError``.
+
+Checks
+------
+
+The tests hold the table to second simulations of the same device. ``skilta.lut.point`` runs one bias in a deck of its own: a plain operating point, and a noise analysis whose thermal and flicker parts are read from ngspice's own contributions of each noise generator instead of being fitted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Tolerance
+     - Result
+   * - gm/ID, gm/gds and n at L = 1 um, VGS = 0.9125 V, VDS = 1.225 V, VSB = 0 (off the grid), against the operating point
+     - 2 %
+     - +0.00 %, +0.08 %, +0.00 %
+   * - n at VGS = 0.6 V, VDS = 1.8 V against the subthreshold slope of the table's own ID
+     - 2 %
+     - -0.01 %
+   * - GAMMA and SFL at the first bias against the noise by generator
+     - 5 %
+     - +0.25 %, -0.29 %
+   * - GAMMA with STH doubled
+     - must fail
+     - +100.51 %
+
+Each comparison also has a case just inside and one just past its tolerance, above and below. The figures are from ``pytest -s tests/test_lut_build.py`` at commit 632f15b on the slice that CI builds: pfet_g5v0d10v5 at tt and L = 1 um. ``tests/test_lut_build.py`` also checks that pygmid reads the ``.pkl`` file to the same gm/ID and GAMMA, and that a wrong kit (``nokit``), an unknown device, a missing model library, a garbled corner of the library and a garbled sweep output are refused.
+
+The kit's devices
+-----------------
+
+The tables of ``make bench-lut`` at commit 632f15b give, at L = 1 um, VDS = 1.8 V and VSB = 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nfet n at 10 nA/um
+     - nfet GAMMA at 10 nA/um
+     - nfet GAMMA at gm/ID = 10
+     - pfet n at 10 nA/um
+     - pfet GAMMA at 10 nA/um
+     - pfet GAMMA at gm/ID = 10
+   * - tt, 27 C
+     - 2.148
+     - 0.730
+     - 1.421
+     - 1.933
+     - 0.337
+     - 0.610
+   * - ss, 85 C
+     - 2.149
+     - 0.741
+     - 1.424
+     - 1.915
+     - 0.339
+     - 0.619
+   * - ff, -40 C
+     - 2.149
+     - 0.717
+     - 1.392
+     - 1.976
+     - 0.331
+     - 0.576
+   * - sf, 27 C
+     - 2.148
+     - 0.729
+     - 1.421
+     - 1.934
+     - 0.337
+     - 0.611
+   * - fs, 27 C
+     - 2.148
+     - 0.730
+     - 1.421
+     - 1.932
+     - 0.336
+     - 0.609
+
+Note that the kit's thermal noise in weak inversion is not the n/2 that 8kT n^2 UT / I assumes: the pfet gives about 0.34 where n/2 is 0.97, and the nfet about 0.73 where n/2 is 1.07. A budget must therefore take GAMMA from the tables. Note also that the kit's sf section makes these nfets faster and these pfets slower than tt (VGS at 10 nA/um is 0.567 V against 0.643 V for the nfet, and 0.997 V against 0.909 V for the pfet), the reverse of what the library's header says of sf.
+
+Run time
+--------
+
+``make bench-lut`` builds both devices at three lengths and every corner, 30 runs and 939,600 points, and then runs six points of the pfet at tt one ngspice run each, one after another. At commit 632f15b on 8 cores the build took 138 s. The serial points took 5.3 s each, mostly the library's load, so the build's points one run each would take about 5.0 million seconds, 36,000 times as long.
+
+CI builds only the slice that the tests read, into ``build/lut-slice``, in one ngspice run. On a clean clone at commit 632f15b restricted to 2 cores, that run took 28 s.
