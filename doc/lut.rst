@@ -107,7 +107,7 @@ Lookup
    pair.vgs_for_gm_id(15.0, 1.0, 1.2)           # VGS on the strong-inversion side
    pair.size(15.0, 5e-6, 1.0, 1.2)              # VGS, W and the small-signal figures at 5 uA
 
-A bias outside the table, or a gm/ID that the device does not reach, raises ``ValueError``.
+A bias outside the table, or a gm/ID that the device does not reach, raises ``ValueError``. Between two lengths the interpolation is linear in L, which is coarse at 1, 2 and 4 um, so choose L from the table's own lengths.
 
 Checks
 ------

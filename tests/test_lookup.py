@@ -145,3 +145,12 @@ def test_summary_rows(table):
     assert math.isclose(synthetic.current(weak, 1.0, 1.0) / lut.WIDTH, lookup.WEAK_ID_W, rel_tol=0.005)
     exact = synthetic.current(weak, 1.0, 1.0) / (synthetic.transconductance(weak, 1.0, 1.0) * lut.thermal_voltage(synthetic.TEMP))
     assert math.isclose(rows[0]["weak_n"], exact, rel_tol=0.005)
+
+
+def test_current_density_that_does_not_rise_is_refused():
+    data = synthetic.table()
+    data["ID_W"] = data["ID_W"].copy()
+    data["ID_W"][:, 40] = data["ID_W"][:, 38]
+    table = lookup.Table(data)
+    with pytest.raises(ValueError, match="does not rise"):
+        table.vgs_for_id_w(1e-8, 1.0, 1.0)

@@ -1,4 +1,4 @@
-"""The process kit and the specification's corners."""
+"""The process kit and the specification's corners"""
 
 import os
 import re
