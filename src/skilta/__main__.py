@@ -1,3 +1,5 @@
+"""python -m skilta"""
+
 from .cli import main
 
 raise SystemExit(main())
