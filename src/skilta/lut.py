@@ -109,10 +109,15 @@ def render(template, **values):
     return environment.get_template(template).render(parameters=PARAMETERS, width=f"{WIDTH:g}", **values)
 
 
+def instance(device):
+    """Name the MOSFET inside the kit's subcircuit as ngspice flattens it."""
+    return f"m.xm.m{device.model}"
+
+
 def device_values(device, corner, length, library):
     return dict(
         model=device.model,
-        instance=f"m.xm.m{device.model}",
+        instance=instance(device),
         polarity=device.polarity,
         length=f"{length:g}",
         corner=corner,
@@ -185,7 +190,7 @@ def point(device, corner, length, vgs, vds, vsb, library, folder):
         spectra = rawfile.read(Path(folder) / "point.raw")[-1]
     except (OSError, rawfile.RawError) as error:
         raise LutError(f"{label}: {error}") from None
-    prefix = f"onoise.m.xm.m{device.model}."
+    prefix = f"onoise.{instance(device)}."
     generators = {name[len(prefix):]: values_ for name, values_ in spectra.items() if name.startswith(prefix)}
     if "1overf" not in generators or "id" not in generators:
         raise LutError(f"{label}: point.raw has no flicker or channel noise of the device")
