@@ -12,7 +12,7 @@ CELLS := $(SUBCELLS) chargeamp
 SPICE := $(CELLS:%=designs/chargeamp/%.spice)
 GDS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard $(CELLS:%=layout/%.tcl)))
 
-.PHONY: all venv lut bench-lut netlist layout chargeamp test clean
+.PHONY: all venv lut bench-lut derive netlist layout chargeamp test clean
 
 all: venv netlist layout
 
@@ -27,6 +27,10 @@ $(SKILTA): pyproject.toml
 # Characterise both devices at three lengths and every corner
 lut: $(SKILTA)
 	$(SKILTA) lut --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --L 1,2,4 --out build/lut
+
+# Work through the first stage's budget chain with the tables
+derive: $(SKILTA)
+	$(SKILTA) derive specs/chargeamp.toml --tables build/lut
 
 # Time the full build against one ngspice run for each point
 bench-lut: $(SKILTA)

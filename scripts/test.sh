@@ -13,9 +13,15 @@ stage() {
   echo "== $name took $(( $(date +%s) - begin )) s"
 }
 
-# Build the table slice that the tests read: one device, one corner, one length
+# Build the table slice that the tests read: one device at one length, at tt and at the ss corner that derive reads
 build_lut_slice() {
-  build/venv/bin/skilta lut --dev pfet_g5v0d10v5 --L 1 --corners tt --jobs 1 --out build/lut-slice
+  build/venv/bin/skilta lut --dev pfet_g5v0d10v5 --L 1 --corners tt,ss --out build/lut-slice
+}
+
+# Print the budget chain of the thesis case and of the block
+run_derive() {
+  build/venv/bin/skilta derive tests/cases/derive_thesis.toml --n 1.45
+  build/venv/bin/skilta derive specs/chargeamp.toml --tables build/lut-slice
 }
 
 # Check the committed netlists against a fresh render
@@ -47,6 +53,7 @@ echo "cores: $(nproc)"
 mkdir -p build
 stage "python environment" make venv
 stage "lut slice" build_lut_slice
+stage "derive" run_derive
 stage "netlist" check_netlist
 stage "layout" make layout
 stage "signoff" run_signoff

@@ -8,11 +8,8 @@ import pytest
 
 from skilta import checks, cli, kit, lookup, lut
 
-from ngspice_deck import CASES, ROOT
-
-LIMITS = ROOT / "signoff" / "chargeamp.limits.toml"
-SLICE = ROOT / "build" / "lut-slice"
-DEVICE = "pfet_g5v0d10v5"
+from lut_slice import DEVICE, LIMITS, SLICE, slice_table
+from ngspice_deck import CASES
 
 # One bias of the pair's kind, off the grid in VGS and VDS, in weak inversion
 BIAS = (1.0, 0.9125, 1.225, 0.0)
@@ -25,12 +22,7 @@ COARSE = ["--vgs-step", "0.3", "--vds-step", "0.9"]
 
 @pytest.fixture(scope="module")
 def table():
-    """Build the CI slice unless make test has built it already."""
-    path = SLICE / f"{DEVICE}_tt.npz"
-    if not path.exists():
-        assert cli.main(["lut", "--dev", DEVICE, "--L", "1", "--corners", "tt", "--jobs", "1", "--out", str(SLICE),
-                         "--limits", str(LIMITS)]) == 0
-    return lookup.Table.load(path)
+    return lookup.Table.load(slice_table("tt"))
 
 
 @pytest.fixture(scope="module")

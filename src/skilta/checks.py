@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .lut import thermal_voltage
+from .equations import thermal_voltage
 
 # Tolerances of the table against a plain operating point, and against a .noise run
 OPERATING_POINT = 0.02

@@ -1,6 +1,7 @@
 """The skilta command"""
 
 import argparse
+import json
 import os
 import sys
 import time
@@ -8,7 +9,7 @@ import time
 from rich.console import Console
 from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
 
-from . import kit, lut
+from . import derive, kit, lut, spec
 
 
 def numbers(text):
@@ -26,6 +27,13 @@ def step(text):
     if len(values) != 1:
         raise argparse.ArgumentTypeError(f"{text!r} is not one number")
     return values[0]
+
+
+def slope(text):
+    value = step(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"a slope factor of {value:g} is below 1")
+    return value
 
 
 def names(text):
@@ -55,19 +63,26 @@ def parser():
     table.add_argument("--pdk-root", default=None, help="kit folder (default: $PDK_ROOT)")
     table.add_argument("--vgs-step", type=step, default=0.025, help="gate step in V (default: 0.025)")
     table.add_argument("--vds-step", type=step, default=0.05, help="drain step in V (default: 0.05)")
+
+    chain = commands.add_parser("derive", help="work through the first stage's budget chain, step by step")
+    chain.add_argument("file", help="design inputs, e.g. specs/chargeamp.toml")
+    chain.add_argument("--n", type=slope, help="slope factor of the input pair in weak inversion, in place of the tables")
+    chain.add_argument("--tables", default="build/lut", help="folder of skilta lut's tables (default: build/lut)")
+    chain.add_argument("--json", action="store_true", help="print one JSON object in place of the steps")
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
     console = Console(stderr=True)
+    command = {"lut": lut_command, "derive": derive_command}[arguments.command]
     try:
-        return lut_command(arguments, console)
-    except kit.KitError as error:
-        console.print(f"skilta {arguments.command}: {error}", markup=False)
+        return command(arguments, console)
+    except (kit.KitError, spec.SpecError) as error:
+        console.print(f"skilta {arguments.command}: {error}", markup=False, soft_wrap=True)
         return 2
-    except lut.LutError as error:
-        console.print(f"skilta {arguments.command}: {error}", markup=False)
+    except (lut.LutError, derive.DeriveError) as error:
+        console.print(f"skilta {arguments.command}: {error}", markup=False, soft_wrap=True)
         return 1
 
 
@@ -105,4 +120,19 @@ def lut_command(arguments, console):
         for failure in failures:
             print(f"skilta lut: {failure}", file=sys.stderr)
         return 1
+    return 0
+
+
+def derive_command(arguments, console):
+    design = spec.load(arguments.file)
+    try:
+        chain = derive.run(design, arguments.n, arguments.tables)
+    except derive.DeriveError as error:
+        if not arguments.json:
+            print("\n".join(derive.report(error.chain, design)), flush=True)
+        raise
+    if arguments.json:
+        print(json.dumps({**chain.results, "references": chain.references, "limits": chain.limits}, indent=2))
+    else:
+        print("\n".join(derive.report(chain, design)))
     return 0

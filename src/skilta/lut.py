@@ -15,9 +15,7 @@ import jinja2
 import numpy as np
 
 from . import kit, lookup, plots, rawfile
-
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
+from .equations import BOLTZMANN, kelvin, thermal_voltage
 
 # Width of the characterised device in um, one finger
 WIDTH = 10.0
@@ -93,10 +91,6 @@ class Job:
     @property
     def label(self):
         return f"{self.device.name} {self.corner.name} L={self.length:g}"
-
-
-def thermal_voltage(temp):
-    return BOLTZMANN * (temp + 273.15) / CHARGE
 
 
 def render(template, **values):
@@ -308,7 +302,7 @@ def derive(data, temp):
         data["ID_W"] = data["ID"] / WIDTH
         data["N"] = 1 / (thermal_voltage(temp) * data["GM_ID"])
         data["FT"] = data["GM"] / (2 * math.pi * data["CGG"])
-        data["GAMMA"] = data["STH"] / (4 * BOLTZMANN * (temp + 273.15) * data["GM"])
+        data["GAMMA"] = data["STH"] / (4 * BOLTZMANN * kelvin(temp) * data["GM"])
         data["FCO"] = (data["SFL"] / data["STH"]) ** (1 / data["EF"])
 
 
@@ -316,7 +310,7 @@ def pygmid(data):
     """Return a table in the layout that pygmid's Lookup reads from a .pkl file."""
     names = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "VT", "STH", "SFL", "L", "VGS", "VDS", "VSB", "W")
     converted = {name: np.array(data[name]) for name in names}
-    converted["TEMP"] = np.array(float(data["TEMP"]) + 273.15)
+    converted["TEMP"] = np.array(kelvin(float(data["TEMP"])))
     converted["NFING"] = np.array(1.0)
     converted["CORNER"] = str(data["CORNER"])
     converted["INFO"] = f"skilta lut, {data['DEVICE']}, W and L in um, magnitudes of voltages and currents"
