@@ -53,8 +53,8 @@ Findings of the first review
    * - R8
      - derive reproduced the thesis's 5.5 uA only for n from 1.38 to 1.52, and the bandwidth floor left out Cin.
      - low
-     - The thesis case runs with n = 1.45 and Cpar = 0, printed. For SKY130 derive takes gm/ID from the tables and counts Cin.
-     - Not built yet (``skilta:derive``).
+     - The thesis case runs with n = 1.45 and Cpar = 0, printed. For SKY130 derive takes gm/ID and the thermal-noise factor from the tables and counts Cin in the noise gain and in the bandwidth floor.
+     - ``tests/test_derive.py``: the thesis case at n = 1.45 lands within 10 % (18.14 nV/rtHz and 5.476 uA), and at n = 1.8 misses 5.5 uA (8.44 uA). On the SKY130 tables at ss and 85 C, with the drawn pair's density, the pair's Cin of 223.6 fF sets the tail for the noise at 12.36 uA, and the bandwidth floor, Cin counted, is 2.287 uA for each input device (``skilta derive`` at commit 5f47179, The budget chain).
 
 Cases of the second review, of the build and of later draws
 -------------------------------------------------------------
