@@ -103,7 +103,7 @@ The chain
    * - Smallest field
      - Bmin = Vnoise Cf / (G Vbias S) with G = 1, from the pair's output noise alone and with the feedback resistors
 
-Cin depends on the tail, and the noise gain on Cin, so the tail current for the noise is the least root of a quadratic. The chain prints Cin, the noise gain, En and Ibias at that root, and checks that Ibias from En gives the same current. No current meets the budget once the least noise, which is reached where Cin equals Cf + CM + Cpar, still exceeds it. The bandwidth floor likewise has no solution when the device's fT is under b f0 CC / Cf.
+Cin depends on the tail, and the noise gain on Cin, so the tail current for the noise is the least root of a quadratic. The chain prints Cin, the noise gain and En at that root, and Ibias from En, which is the root again. No current meets the budget once the least noise, which is reached where Cin equals Cf + CM + Cpar, still exceeds it. The bandwidth floor likewise has no solution when the device's fT is under b f0 CC / Cf. When the bandwidth floor sets the tail, the larger Cin that comes with it raises the noise gain, and derive stops if the pair's output noise then exceeds the budget.
 
 The Bmin input is the smallest field, and the OTA's white noise takes all of it, as in the thesis. The last step then shows what the feedback resistors add. They are counted as ideal resistors, so en_fb is a floor for the pseudo-resistors, whose real part at 20 kHz is several times that at the corner (The charge amplifier, section Feedback capacitance). The pair's noise counts the pair alone, without the loads.
 
@@ -176,4 +176,4 @@ The pair's own Cin raises the noise gain from 27.71 (``--n 1.964`` on the same f
 Tests
 -----
 
-``tests/test_derive.py`` runs in ``make test``. It runs the thesis case at n = 1.45, which must land within 10 % of 18 nV/rtHz and 5.5 uA, and at n = 1.8, which must miss 5.5 uA by more than 10 %. A hand calculation written out in the test checks every figure of the thesis case to 1e-9. On a table of a closed-form device, the pair's noise at the derived tail, times the noise gain with its Cin, must meet the budget, 1 % less current must not, and the bandwidth floor must hold with the device's own Cin. The block runs on the CI slice. Further cases give a missing key, a wrong unit, a negative capacitance, a garbled file, a missing table and a table at another temperature, and put the reference tolerance, each limit of the specification and the reach of both quadratics just inside and just past their edges. ``.ci/run`` prints both chains in its ``derive`` stage.
+``tests/test_derive.py`` runs in ``make test``. It runs the thesis case at n = 1.45, which must land within 10 % of 18 nV/rtHz and 5.5 uA, and at n = 1.8, which must miss 5.5 uA by more than 10 %. A hand calculation written out in the test checks every figure of the thesis case to 1e-9. On a table of a closed-form device, the pair's noise at the derived tail, times the noise gain with its Cin, must meet the budget, 1 % less current must not, and the bandwidth floor must hold with the device's own Cin. The block runs on the CI slice. Further cases give a missing key, a wrong unit, a negative capacitance, a garbled file, a missing table and a table at another temperature, and put the reference tolerance, each limit of the specification, the reach of the noise budget and of the bandwidth floor, and a tail set by the bandwidth floor at the noise budget's far edge, just inside and just past those edges. ``.ci/run`` prints both chains in its ``derive`` stage.

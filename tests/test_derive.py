@@ -4,6 +4,7 @@ import copy
 import json
 import math
 import re
+import tomllib
 
 import numpy as np
 import pytest
@@ -170,7 +171,7 @@ def test_no_slope_factor_and_no_pair_is_refused(capsys):
     assert status == 2 and "give --n" in err
 
 
-def test_a_table_at_another_temperature_is_refused(capsys, synthetic_tables):
+def test_a_table_at_another_temperature_is_refused(synthetic_tables):
     design = spec.load(TABLES_CASE)
     design.values["temperature"] = 85.0
     with pytest.raises(spec.SpecError, match="at 27 C, the design inputs at 85 C"):
@@ -192,6 +193,16 @@ def test_bad_design_inputs_are_refused(capsys, case, message):
     assert re.search(message, err), err
 
 
+@pytest.mark.parametrize("count, accepted", [(1, True), (2, True), (0.999, False), (1.5, False), (0, False)])
+def test_the_resistor_count_is_a_whole_number(count, accepted):
+    stage = tomllib.loads(THESIS.read_text())["stage"] | {"feedback_resistors": count}
+    if accepted:
+        assert spec.section(THESIS, "stage", stage, spec.SECTIONS["stage"])["feedback_resistors"] == count
+    else:
+        with pytest.raises(spec.SpecError, match="must be a whole number from 1"):
+            spec.section(THESIS, "stage", stage, spec.SECTIONS["stage"])
+
+
 def test_a_missing_file_is_refused(capsys, tmp_path):
     status, _, err = run_cli(capsys, str(tmp_path / "none.toml"), "--n", "1.45")
     assert status == 2 and "is missing" in err
@@ -207,7 +218,7 @@ def test_quantities_are_read_in_si_units(text, unit, value):
 
 
 @pytest.mark.parametrize("text, unit", [("600 fV", "F"), ("600", "F"), (600, "F"), ("six fF", "F"), ("600 xF", "F"),
-                                        ("24 G", "T"), ("40 Hz", ""), (True, "")])
+                                        ("24 G", "T"), ("40 Hz", ""), (True, ""), (math.inf, ""), ("1e999 fF", "F")])
 def test_quantities_with_a_wrong_or_missing_unit_are_refused(text, unit):
     with pytest.raises(ValueError):
         spec.quantity(text, unit)
@@ -298,3 +309,24 @@ def test_a_budget_without_a_solution_keeps_the_steps_before_it(synthetic_tables)
     with pytest.raises(derive.DeriveError, match="no tail current") as error:
         derive.run(design, tables=synthetic_tables)
     assert [step.title for step in error.value.chain.steps][-1] == "Greatest Cf for the feedback resistors' noise"
+
+
+@pytest.mark.parametrize("margin, solvable", [(0.999, True), (1.001, False)])
+def test_a_bandwidth_tail_just_past_the_noise_budget(synthetic_tables, margin, solvable):
+    # Past the quadratic's upper root the pair's Cin costs more noise gain than its gm wins back
+    design = spec.load(TABLES_CASE)
+    result = derive.run(design, tables=synthetic_tables).results
+    cm, cpar, cf, cc, w0 = 600e-15, 67.8e-15, 25e-15, 1e-12, 2 * math.pi * 20e3
+    lower = result["ibias_ua"] * 1e-6
+    cgg_id = result["cin_ff"] * 1e-15 / (lower / 2)
+    upper = ((cf + cm + cpar) / (cgg_id / 2)) ** 2 / lower
+    device = upper * margin / 2
+    scale = device / (cm + cpar + device * cgg_id)
+    design.values["loop_ratio"] = scale * cf * result["gm_id"] / (w0 * cc)
+    if solvable:
+        chain = derive.run(design, tables=synthetic_tables)
+        assert chain.results["binding"] == "the bandwidth floor"
+        assert math.isclose(chain.results["tail_ua"], upper * margin * 1e6, rel_tol=1e-6)
+    else:
+        with pytest.raises(derive.DeriveError, match="makes Cin so large"):
+            derive.run(design, tables=synthetic_tables)

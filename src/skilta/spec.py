@@ -1,5 +1,6 @@
 """Design inputs of a block, with units"""
 
+import math
 import os
 import re
 import tomllib
@@ -14,7 +15,7 @@ PLAIN = ("C", "%")
 NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(\S*)\s*$")
 
 # Each key's unit and the least value it may take; an empty unit is a plain number
-POSITIVE, NONNEGATIVE, CELSIUS = "positive", "non-negative", "above absolute zero"
+POSITIVE, NONNEGATIVE, CELSIUS, COUNT = "positive", "non-negative", "above absolute zero", "a whole number from 1"
 SECTIONS = {
     "sensor": {
         "cm": ("F", POSITIVE),
@@ -34,7 +35,7 @@ SECTIONS = {
         "swing": ("V", POSITIVE),
         "corner_ratio": ("", POSITIVE),
         "loop_ratio": ("", POSITIVE),
-        "feedback_resistors": ("", POSITIVE),
+        "feedback_resistors": ("", COUNT),
         "temperature": ("C", CELSIUS),
     },
 }
@@ -87,16 +88,20 @@ def quantity(text, unit):
     if unit == "":
         if isinstance(text, bool) or not isinstance(text, (int, float)):
             raise ValueError(f"{text!r} is not a plain number")
-        return float(text)
-    if not isinstance(text, str):
-        raise ValueError(f"{text!r} has no unit, expected one of {unit}")
-    match = NUMBER.match(text)
-    if not match:
-        raise ValueError(f"{text!r} is not a number with a unit")
-    base, scale = unit_scale(match.group(2))
-    if base != unit:
-        raise ValueError(f"{text!r} is in {base or 'no unit'}, expected {unit}")
-    return float(match.group(1)) * scale
+        value = float(text)
+    else:
+        if not isinstance(text, str):
+            raise ValueError(f"{text!r} has no unit, expected a value in {unit}")
+        match = NUMBER.match(text)
+        if not match:
+            raise ValueError(f"{text!r} is not a number with a unit")
+        base, scale = unit_scale(match.group(2))
+        if base != unit:
+            raise ValueError(f"{text!r} is in {base or 'no unit'}, expected {unit}")
+        value = float(match.group(1)) * scale
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is not finite")
+    return value
 
 
 def _bounded(value, bound):
@@ -106,6 +111,8 @@ def _bounded(value, bound):
         return value >= 0
     if bound == CELSIUS:
         return value > -273.15
+    if bound == COUNT:
+        return value >= 1 and value == int(value)
     return True
 
 
@@ -118,7 +125,8 @@ class Design:
     limits: Path | None
 
 
-def _section(path, name, entries, schema):
+def section(path, name, entries, schema):
+    """Read one table of a design input file against its schema."""
     if not isinstance(entries, dict):
         raise SpecError(f"{path}: [{name}] is not a table")
     unknown = sorted(set(entries) - set(schema))
@@ -159,8 +167,8 @@ def load(path):
     for name, schema in SECTIONS.items():
         if name not in document:
             raise SpecError(f"{path} lacks the section [{name}]")
-        values.update(_section(path, name, document[name], schema))
-    optional = {name: _section(path, name, document[name], schema) if name in document else None
+        values.update(section(path, name, document[name], schema))
+    optional = {name: section(path, name, document[name], schema) if name in document else None
                 for name, schema in OPTIONAL.items()}
 
     limits = document.get("limits")
