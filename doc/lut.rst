@@ -133,7 +133,7 @@ The tests hold the table to second simulations of the same device. ``skilta.lut.
      - must fail
      - +100.51 %
 
-Each comparison also has a case just inside and one just past its tolerance, above and below. The figures are from ``pytest -s tests/test_lut_build.py`` at commit 632f15b on the slice that CI builds: pfet_g5v0d10v5 at tt and L = 1 um. ``tests/test_lut_build.py`` also checks that pygmid reads the ``.pkl`` file to the same gm/ID and GAMMA, and that a wrong kit (``nokit``), an unknown device, a missing model library, a garbled corner of the library and a garbled sweep output are refused.
+Each comparison also has a case just inside and one just past its tolerance, above and below. The figures are from ``pytest -s tests/test_lut_build.py`` at commit 632f15b on the tt table of the slice that CI builds: pfet_g5v0d10v5 at L = 1 um. ``tests/test_lut_build.py`` also checks that pygmid reads the ``.pkl`` file to the same gm/ID and GAMMA, and that a wrong kit (``nokit``), an unknown device, a missing model library, a garbled corner of the library and a garbled sweep output are refused.
 
 The kit's devices
 -----------------
@@ -193,4 +193,4 @@ Run time
 
 ``make bench-lut`` builds both devices at three lengths and every corner, 30 runs and 939,600 points, and then runs six points of the pfet at tt one ngspice run each, one after another. At commit 632f15b on 8 cores the build took 138 s. The serial points took 5.3 s each, mostly the library's load, so the build's points one run each would take about 5.0 million seconds, 36,000 times as long.
 
-CI builds only the slice that the tests read, into ``build/lut-slice``, in one ngspice run. On a clean clone at commit 632f15b restricted to 2 cores, that run took 28 s.
+CI builds only the slice that the tests and ``skilta derive`` read, into ``build/lut-slice``: the pfet at L = 1 um, at tt and at ss, in two ngspice runs at once. On a clean clone at commit 9713f94 restricted to 2 cores, the runs took 28 s and 30 s and the stage 33 s.
