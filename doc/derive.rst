@@ -33,7 +33,7 @@ Options
      - off
      - Print one JSON object in place of the steps
 
-A missing or unreadable file, a missing or unknown key, a value with the wrong unit and a negative capacitance give status 2 with a message that names the key. So do a missing table, which names the ``skilta lut`` command that builds it, and a table at another temperature than the file's. A budget that no current can meet gives status 1 after the steps worked before it.
+A missing or unreadable file, a missing or unknown key, a value with the wrong unit, a value that is not finite, a negative capacitance and a resistor count that is not a whole number give status 2 with a message that names the key. So do a missing table, which names the ``skilta lut`` command that builds it, and a table at another temperature than the file's. A budget that no current can meet gives status 1 after the steps worked before it.
 
 Design inputs
 -------------
@@ -105,7 +105,7 @@ The chain
 
 Cin depends on the tail, and the noise gain on Cin, so the tail current for the noise is the least root of a quadratic. The chain prints Cin, the noise gain and En at that root, and Ibias from En, which is the root again. No current meets the budget once the least noise, which is reached where Cin equals Cf + CM + Cpar, still exceeds it. The bandwidth floor likewise has no solution when the device's fT is under b f0 CC / Cf. When the bandwidth floor sets the tail, the larger Cin that comes with it raises the noise gain, and derive stops if the pair's output noise then exceeds the budget.
 
-The Bmin input is the smallest field, and the OTA's white noise takes all of it, as in the thesis. The last step then shows what the feedback resistors add. They are counted as ideal resistors, so en_fb is a floor for the pseudo-resistors, whose real part at 20 kHz is several times that at the corner (The charge amplifier, section Feedback capacitance). The pair's noise counts the pair alone, without the loads.
+The Bmin input is the smallest field, and the OTA's white noise takes all of it, as in the thesis. The last step then shows what the feedback resistors add. They are counted as ideal resistors, so en_fb is a floor for the pseudo-resistors, whose real part at 20 kHz is about nine times that at 1 kHz (The charge amplifier, section Feedback capacitance). The pair's noise counts the pair alone, without the loads.
 
 With a ``limits`` entry, derive sets its predictions against every row of that specification that judges the same figure once, without mismatch samples, and says whether each lies inside. These are predictions of the chain, not sign-off figures.
 
