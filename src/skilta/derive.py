@@ -61,7 +61,6 @@ class Point:
     gm_id: float
     gamma: float
     cgg_id: float
-    cgg_w: float
     vgs: float
     table: Path
 
@@ -80,13 +79,13 @@ def operating_point(pair, tables, temp):
         raise SpecError(str(error)) from None
     if abs(table.temp - temp) > 0.01:
         raise SpecError(f"{path} is at {table.temp:g} C, the design inputs at {temp:g} C")
-    bias = (pair["l"] * 1e6, pair["vds"], pair["vsb"])
+    length, vds, vsb = pair["l"] * 1e6, pair["vds"], pair["vsb"]
     try:
-        vgs = table.vgs_for_id_w(pair["id_w"] * 1e-6, bias[0], bias[1], bias[2])
-        figures = {name: table.at(name, bias[0], vgs, bias[1], bias[2]) for name in ("GM_ID", "GAMMA", "CGG", "ID")}
+        vgs = table.vgs_for_id_w(pair["id_w"] * 1e-6, length, vds, vsb)
+        figures = {name: table.at(name, length, vgs, vds, vsb) for name in ("GM_ID", "GAMMA", "CGG", "ID")}
     except ValueError as error:
         raise SpecError(f"the input pair's bias: {error}") from None
-    return Point(figures["GM_ID"], figures["GAMMA"], figures["CGG"] / figures["ID"], figures["CGG"] / (table.width * 1e-6), vgs, path)
+    return Point(figures["GM_ID"], figures["GAMMA"], figures["CGG"] / figures["ID"], vgs, path)
 
 
 def run(design, n=None, tables="build/lut"):
@@ -207,7 +206,7 @@ def _run(chain, design, n, tables):
     # Tail current of the stage and the pair's noise at it
     tail = max(ibias, 2 * i1)
     binding = "the noise" if ibias >= 2 * i1 else "the bandwidth floor"
-    en_pair = math.sqrt(16 * kt * gamma / (gm_id * tail))
+    en_pair = equations.pair_noise(tail, temp, gm_id, gamma)
     cin_tail = cgg_id * tail / 2
     gain_tail = equations.noise_gain(v["cm"], v["cpar"] + cin_tail, v["cf"])
     if en_pair * gain_tail > en * gain * (1 + 1e-9):

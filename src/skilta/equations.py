@@ -58,6 +58,11 @@ def pair_current(en, temp, gm_id, gamma):
     return 16 * BOLTZMANN * kelvin(temp) * gamma / (gm_id * en**2)
 
 
+def pair_noise(tail, temp, gm_id, gamma):
+    """Thermal noise of the input pair, 8kT gamma / gm for the two devices, with gm = gm/ID tail / 2."""
+    return math.sqrt(16 * BOLTZMANN * kelvin(temp) * gamma / (gm_id * tail))
+
+
 def pair_current_with_cin(vbias, sensitivity, bmin, cf, bandwidth, cm, cpar, temp, gm_id, gamma, cgg_id):
     """Least tail current at which the pair's noise meets the Bmin budget, with the noise gain counting the pair's own Cin.
 
@@ -68,7 +73,7 @@ def pair_current_with_cin(vbias, sensitivity, bmin, cf, bandwidth, cm, cpar, tem
     output = vbias * sensitivity * bmin / band_noise(1.0, bandwidth)
     fixed = cf + cm + cpar
     slope = cgg_id / 2
-    reach = output**2 * gm_id / (16 * BOLTZMANN * kelvin(temp) * gamma)
+    reach = 1 / pair_current(output, temp, gm_id, gamma)
     if slope == 0:
         return fixed**2 / reach
     middle = reach - 2 * fixed * slope
