@@ -1,29 +1,41 @@
 """Benchmark of the table builder"""
 
 import argparse
-import itertools
 import sys
 import time
 from pathlib import Path
 
-from skilta import cli, kit, lut
+import numpy as np
 
-DEVICES = "nfet_g5v0d10v5,pfet_g5v0d10v5"
-LENGTHS = "1,2,4"
+from skilta import cli, kit, lookup, lut
 
-# Sub-grid of the serial sweep: one ngspice run for each point
-SERIAL_DEVICE = "pfet_g5v0d10v5"
-SERIAL_VGS = (0.6, 0.9, 1.2)
-SERIAL_VDS = (0.9, 1.8)
+DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
+LENGTHS = (1.0, 2.0, 4.0)
+
+# Arrays that must come out the same from both builds
+COMPARED = ("ID", "GM", "GDS", "CGG", "STH", "SFL")
 
 
-def ratio(batch_seconds, batch_points, serial_seconds, serial_points):
-    """Return the serial time per point, that time for every point of the batch, and its ratio to the batch."""
-    if min(batch_seconds, batch_points, serial_seconds, serial_points) <= 0:
-        raise ValueError("every time and point count of the benchmark must be positive")
-    per_point = serial_seconds / serial_points
-    extrapolated = per_point * batch_points
-    return per_point, extrapolated, extrapolated / batch_seconds
+def ratio(serial_seconds, parallel_seconds):
+    """Return how many times as fast the parallel build is."""
+    if min(serial_seconds, parallel_seconds) <= 0:
+        raise ValueError("both times of the benchmark must be positive")
+    return serial_seconds / parallel_seconds
+
+
+def largest_difference(first, second, names=COMPARED):
+    """Return the largest relative difference between two tables' arrays, over the points finite in both."""
+    worst = 0.0
+    for name in names:
+        a, b = np.asarray(first[name], dtype=float), np.asarray(second[name], dtype=float)
+        if a.shape != b.shape:
+            raise ValueError(f"{name} has shape {a.shape} in one table and {b.shape} in the other")
+        if not np.array_equal(np.isfinite(a), np.isfinite(b)):
+            raise ValueError(f"{name} is finite at other points in the two tables")
+        finite = np.isfinite(a) & (a != 0)
+        if np.any(finite):
+            worst = max(worst, float(np.max(abs(b[finite] / a[finite] - 1))))
+    return worst
 
 
 def main(argv=None):
@@ -33,35 +45,43 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     cores = cli.cores()
+    lengths = ",".join(f"{length:g}" for length in LENGTHS)
 
-    # Build both devices at three lengths and every corner
+    # Build both devices at three lengths and every corner, one run for each length, across the cores
     begin = time.monotonic()
-    status = cli.main(["lut", "--dev", DEVICES, "--L", LENGTHS, "--out", str(out), "--limits", arguments.limits])
-    batch_seconds = time.monotonic() - begin
+    status = cli.main(["lut", "--dev", ",".join(DEVICES), "--L", lengths, "--out", str(out / "parallel"), "--limits", arguments.limits])
+    parallel_seconds = time.monotonic() - begin
     if status != 0:
-        print(f"bench-lut: the build failed with status {status}")
+        print(f"bench-lut: the parallel build failed with status {status}")
         return 1
     corners = kit.corners(arguments.limits)
-    sweep = lut.grid(max(corner.vdd for corner in corners))
-    runs = len(DEVICES.split(",")) * len(LENGTHS.split(",")) * len(corners)
-    batch_points = runs * sweep.vgs.count * sweep.vds.count * sweep.vsb.count
-    print(f"bench-lut: batch build of {runs} runs, {batch_points} points, in {batch_seconds:.1f} s on {cores} cores", flush=True)
+    runs = len(DEVICES) * len(LENGTHS) * len(corners)
+    print(f"bench-lut: parallel build of {runs} runs in {parallel_seconds:.1f} s on {cores} cores", flush=True)
 
-    # Run the sub-grid one point per ngspice run, one after another
+    # Sweep the same grid with one ngspice process for each table, one after another
     library = kit.library()
-    device = kit.device(SERIAL_DEVICE, library)
-    corner = corners[0]
-    points = list(itertools.product(SERIAL_VGS, SERIAL_VDS))
-    begin = time.monotonic()
-    for index, (vgs, vds) in enumerate(points):
-        lut.point(device, corner, 1.0, vgs, vds, 0.0, library, out / "serial" / f"point{index}")
-        print(f"bench-lut: serial point {index + 1} of {len(points)}", flush=True)
-    serial_seconds = time.monotonic() - begin
+    sweep = lut.grid(max(corner.vdd for corner in corners))
+    jobs = lut.plan([kit.device(name, library) for name in DEVICES], corners, LENGTHS, out / "serial", together=True)
+    worst = 0.0
+    serial_seconds = 0.0
+    for index, job in enumerate(jobs, start=1):
+        begin = time.monotonic()
+        columns = lut.run(job, library, sweep)
+        seconds = time.monotonic() - begin
+        serial_seconds += seconds
+        serial = lut.table(job.device, job.corner, list(LENGTHS), columns, sweep)
+        parallel = lookup.Table.load(out / "parallel" / f"{job.device.name}_{job.corner.name}.npz").data
+        difference = largest_difference(parallel, serial)
+        worst = max(worst, difference)
+        print(f"bench-lut: serial table {index} of {len(jobs)}, {job.label}, in {seconds:.1f} s, "
+              f"largest difference from the parallel table {difference:.2g}", flush=True)
 
-    per_point, extrapolated, factor = ratio(batch_seconds, batch_points, serial_seconds, len(points))
-    print(f"bench-lut: serial sweep of {len(points)} points at {corner.name} in {serial_seconds:.1f} s, {per_point:.2f} s per point")
-    print(f"bench-lut: the batch build's points one run each, one after another, would take {extrapolated:.0f} s")
-    print(f"bench-lut: wall time {batch_seconds:.1f} s on {cores} cores; the serial sweep takes {factor:.0f} times as long")
+    print(f"bench-lut: serial sweep of {len(jobs)} tables in {serial_seconds:.1f} s, one ngspice process each")
+    print(f"bench-lut: parallel build {parallel_seconds:.1f} s on {cores} cores, "
+          f"{ratio(serial_seconds, parallel_seconds):.2f} times as fast as the serial sweep")
+    if worst > 1e-6:
+        print(f"bench-lut: the two builds differ by up to {worst:.2g}, so they did not sweep the same grid")
+        return 1
     return 0
 
 

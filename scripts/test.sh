@@ -13,9 +13,11 @@ stage() {
   echo "== $name took $(( $(date +%s) - begin )) s"
 }
 
-# Build the table slice that the tests read: one device at one length, at tt and at the ss corner that derive reads
+# Build the table slices that the tests read: the pair's device at one length at tt and at the ss corner
+# that derive reads, and both devices at every length at tt on a coarse drain axis
 build_lut_slice() {
   build/venv/bin/skilta lut --dev pfet_g5v0d10v5 --L 1 --corners tt,ss --out build/lut-slice
+  build/venv/bin/skilta lut --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --L 1,2,4 --corners tt --vds-step 0.3 --out build/lut-lengths
 }
 
 # Print the budget chain of the thesis case and of the block

@@ -1,7 +1,5 @@
 """A gm/ID table from a closed-form device, for tests that need no simulator."""
 
-import math
-
 import numpy as np
 
 from skilta import lut
@@ -30,8 +28,12 @@ def transconductance(vgs, vds, length):
     return specific * 2 * root / (1 + np.exp(-x)) / (2 * SLOPE * ut) * (1 + LAMBDA * vds)
 
 
-def table(lengths=(1.0, 2.0, 4.0), bump=False):
-    """Build a table's data on the default grid's gate axis; bump adds a dip in gm/ID in weak inversion."""
+def table(lengths=(1.0, 2.0, 4.0), bump=False, off_state=False):
+    """Build a table's data on the default grid's gate axis.
+
+    bump adds a dip in gm/ID in weak inversion, and off_state a rise below it past the peak above
+    the dip, as the kit's nfet shows at L = 2 and 4 um.
+    """
     vgs = np.arange(0, 2.0001, 0.025)
     vds = np.array([0.5, 1.0, 1.5, 2.0])
     vsb = np.array([0.0, 0.5])
@@ -41,6 +43,8 @@ def table(lengths=(1.0, 2.0, 4.0), bump=False):
     gm = transconductance(vgs_grid, vds_grid, l_grid)
     if bump:
         gm = gm * (1 - 0.03 * np.exp(-(((vgs_grid - 0.3) / 0.05) ** 2)))
+    if off_state:
+        gm = gm * (1 + 2 * np.exp(-vgs_grid / 0.05))
     kelvin = TEMP + 273.15
     data = {
         "ID": drain,
@@ -71,7 +75,3 @@ def table(lengths=(1.0, 2.0, 4.0), bump=False):
 
 def flat_index(values, value):
     return int(np.argmin(abs(np.asarray(values) - value)))
-
-
-def close(a, b, tolerance):
-    return math.isclose(a, b, rel_tol=tolerance)

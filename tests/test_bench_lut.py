@@ -2,6 +2,7 @@
 
 import sys
 
+import numpy as np
 import pytest
 
 from ngspice_deck import ROOT
@@ -10,12 +11,40 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import bench_lut  # noqa: E402
 
 
-def test_ratio_of_serial_to_batch():
-    per_point, extrapolated, factor = bench_lut.ratio(100.0, 1000, 12.0, 6)
-    assert (per_point, extrapolated, factor) == (2.0, 2000.0, 20.0)
+def test_ratio_of_serial_to_parallel():
+    assert bench_lut.ratio(600.0, 100.0) == 6.0
+    assert bench_lut.ratio(100.0, 600.0) == pytest.approx(1 / 6)
 
 
-@pytest.mark.parametrize("arguments", [(0.0, 1000, 12.0, 6), (100.0, 1000, 12.0, 0), (100.0, -1, 12.0, 6)])
+@pytest.mark.parametrize("arguments", [(0.0, 100.0), (100.0, 0.0), (-1.0, 100.0)])
 def test_ratio_refuses_empty_runs(arguments):
     with pytest.raises(ValueError):
         bench_lut.ratio(*arguments)
+
+
+def tables(**changes):
+    first = {name: np.array([[1.0, 2.0, np.nan], [4.0, 0.0, 8.0]]) for name in bench_lut.COMPARED}
+    second = {name: values.copy() for name, values in first.items()}
+    for name, (index, value) in changes.items():
+        second[name][index] = value
+    return first, second
+
+
+def test_largest_difference_in_either_order():
+    first, second = tables(GM=((0, 1), 2.2), STH=((1, 2), 8.08))
+    assert bench_lut.largest_difference(first, second) == pytest.approx(0.1)
+    assert bench_lut.largest_difference(second, first) == pytest.approx(0.2 / 2.2)
+    assert bench_lut.largest_difference(*tables()) == 0.0
+
+
+def test_largest_difference_refuses_tables_of_other_points():
+    first, second = tables(ID=((0, 2), 3.0))
+    with pytest.raises(ValueError, match="finite at other points"):
+        bench_lut.largest_difference(first, second)
+    first, second = tables()
+    second["GDS"] = second["GDS"][:, :2]
+    with pytest.raises(ValueError, match="shape"):
+        bench_lut.largest_difference(first, second)
+    del second["GDS"]
+    with pytest.raises(KeyError):
+        bench_lut.largest_difference(first, second)

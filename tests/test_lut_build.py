@@ -57,8 +57,13 @@ def test_slice_outputs(table):
     assert any(row.startswith(f"{DEVICE},tt,27,1,") for row in rows[1:])
 
 
+# The point's gm/ID and gm/gds are plain ratios of its own operating point, so they don't pass through lut.derive
+OPERATING_POINT = ["ID", "GM", "GDS", "CGG", "GM_ID", "GM_GDS"]
+NOISE = ["STH", "SFL", "EF"]
+
+
 def test_operating_point_agrees(table, reference):
-    comparisons = checks.compare(table, *BIAS, reference, ["GM_ID", "GM_GDS", "N"], checks.OPERATING_POINT)
+    comparisons = checks.compare(table, *BIAS, reference, OPERATING_POINT, checks.OPERATING_POINT)
     assert report(comparisons)
 
 
@@ -69,21 +74,20 @@ def test_slope_factor_agrees_with_the_subthreshold_slope(table):
 
 
 def test_noise_agrees(table, reference):
-    comparisons = checks.compare(table, *BIAS, reference, ["GAMMA", "SFL"], checks.NOISE)
+    comparisons = checks.compare(table, *BIAS, reference, NOISE, checks.NOISE)
     assert report(comparisons)
 
 
 def test_doubled_thermal_noise_fails(table, reference):
     doubled = shifted(table, "STH", 2.0)
-    (comparison,) = checks.compare(doubled, *BIAS, reference, ["GAMMA"], checks.NOISE)
+    (comparison,) = checks.compare(doubled, *BIAS, reference, ["STH"], checks.NOISE)
     print(comparison)
     assert not comparison.ok
 
 
 @pytest.mark.parametrize(
     "name, tolerance",
-    [("GM_ID", checks.OPERATING_POINT), ("GM_GDS", checks.OPERATING_POINT), ("N", checks.OPERATING_POINT),
-     ("GAMMA", checks.NOISE), ("SFL", checks.NOISE)],
+    [(name, checks.OPERATING_POINT) for name in OPERATING_POINT] + [(name, checks.NOISE) for name in NOISE],
 )
 @pytest.mark.parametrize("sign", [1, -1])
 def test_each_comparison_just_past_its_tolerance(table, reference, name, tolerance, sign):
@@ -121,8 +125,13 @@ def test_garbled_sweeps_are_refused(table, tmp_path):
     library = kit.library()
     corner = kit.corners(LIMITS, ["tt"])[0]
     sweep = lut.grid(3.6)
-    job = lut.Job(kit.device(DEVICE, library), corner, 1.0, tmp_path)
-    assert lut.collect(raw, job, sweep)["gm"].shape == (145, 72, 3)
+    device = kit.device(DEVICE, library)
+    job = lut.Job(device, corner, (1.0,), tmp_path)
+    assert lut.collect(raw, job, sweep)[1.0]["gm"].shape == (145, 72, 3)
+    with pytest.raises(lut.LutError, match="not at L = 2 um"):
+        lut.collect(raw, lut.Job(device, corner, (2.0,), tmp_path), sweep)
+    with pytest.raises(lut.LutError, match="rows, expected"):
+        lut.collect(raw, lut.Job(device, corner, (1.0, 2.0), tmp_path), sweep)
 
     cut = tmp_path / "cut.raw"
     cut.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2 + 100])
@@ -180,4 +189,19 @@ def test_failed_run_keeps_the_tables_that_succeeded(tmp_path, capsys):
     coarse = lookup.Table.load(out / f"{DEVICE}_tt.npz")
     assert coarse.axes[1].size == 13 and coarse.axes[2].size == 4
     assert np.all(np.isfinite(coarse.data["GM"]))
+
+
+def test_table_short_of_a_length_is_not_written(tmp_path, capsys):
+    # L = 0.1 um is under the device's least length, so its run fails while L = 1 runs
+    out = tmp_path / "out"
+    out.mkdir()
+    stale = out / f"{DEVICE}_tt.npz"
+    stale.write_bytes(b"an older table")
+    status, output = run_cli(["--dev", DEVICE, "--L", "1,0.1", "--corners", "tt", "--jobs", "2", "--out", str(out), *COARSE], capsys)
+    print(output)
+    assert status == 1
+    assert "pfet_g5v0d10v5 tt L=0.1: ngspice run failed" in output
+    assert "pfet_g5v0d10v5 tt: no table written, L = 0.1 did not run" in output
+    assert "1 of 2 runs done" in output
+    assert not list(out.glob(f"{DEVICE}_tt*"))
 

@@ -1,6 +1,10 @@
 """Parts of the table builder that need no simulator: the noise split, raw files, the kit and the comparisons."""
 
 import math
+import os
+import pickle
+import time
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -182,22 +186,135 @@ def test_summary_file(tmp_path):
     assert [line.split(",")[3] for line in lines[1:]] == ["1", "2", "4"]
 
 
+def test_derived_quantities_follow_the_closed_forms():
+    # Each reference comes from the device's own formulas, not from the arrays that derive() reads
+    data = synthetic.table()
+    l, vgs, vds, _ = np.meshgrid(data["L"], data["VGS"], data["VDS"], data["VSB"], indexing="ij")
+    current = synthetic.current(vgs, vds, l)
+    gm = synthetic.transconductance(vgs, vds, l)
+    kelvin = synthetic.TEMP + 273.15
+    thermal = 4 * lut.BOLTZMANN * kelvin * 0.7 * gm
+    expected = {
+        "GM_ID": gm / current,
+        "GM_GDS": gm * (1 + synthetic.LAMBDA * vds) / (synthetic.LAMBDA * current),
+        "ID_W": current / lut.WIDTH,
+        "N": current / (gm * lut.thermal_voltage(synthetic.TEMP)),
+        "FT": gm / (2 * math.pi * 1e-14 * l),
+        "GAMMA": 0.7 + 0 * gm,
+        "FCO": (1e-18 * current / l / thermal) ** (1 / 0.9),
+    }
+    for name, values in expected.items():
+        assert np.allclose(data[name], values, rtol=1e-9), name
+
+
 @pytest.mark.parametrize(
     "arguments",
     [
         ["--L", "1"],
         ["--dev", "pfet_g5v0d10v5", "--L", "1,x"],
         ["--dev", "pfet_g5v0d10v5", "--L", "0"],
+        ["--dev", "pfet_g5v0d10v5", "--L", "nan"],
+        ["--dev", "pfet_g5v0d10v5", "--L", "inf"],
+        ["--dev", "pfet_g5v0d10v5", "--L", "1,1"],
+        ["--dev", "pfet_g5v0d10v5,pfet_g5v0d10v5", "--L", "1"],
+        ["--dev", "pfet_g5v0d10v5", "--L", "1", "--corners", "tt,tt"],
         ["--dev", "pfet_g5v0d10v5", "--L", "1", "--vgs-step", "0"],
+        ["--dev", "pfet_g5v0d10v5", "--L", "1", "--vgs-step", "nan"],
         ["--dev", ",", "--L", "1"],
     ],
 )
-def test_bad_command_lines_are_refused(arguments):
+def test_bad_command_lines_are_refused(arguments, capsys):
     with pytest.raises(SystemExit) as exit:
         cli.main(["lut", *arguments])
     assert exit.value.code == 2
+    assert "error:" in capsys.readouterr().err
 
 
-def test_zero_jobs_is_refused(capsys):
-    assert cli.main(["lut", "--dev", "pfet_g5v0d10v5", "--L", "1", "--jobs", "0", "--limits", str(LIMITS)]) == 2
-    assert "--jobs must be at least 1" in capsys.readouterr().err
+def test_step_just_inside_and_just_past_two_steps():
+    # 3.6 V in steps of 2.39 V rounds to two steps, in steps of 2.41 V to one
+    cli.check_step("--vds-step", 2.39, 3.6)
+    with pytest.raises(cli.UsageError, match="fewer than two steps"):
+        cli.check_step("--vds-step", 2.41, 3.6)
+
+
+def test_lengths_are_sorted():
+    arguments = cli.parser().parse_args(["lut", "--dev", "pfet_g5v0d10v5", "--L", "4,1,2"])
+    assert arguments.lengths == [1.0, 2.0, 4.0]
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (["--jobs", "0"], "--jobs must be at least 1"),
+        (["--dev", "pfet_g5v0d10v5,sky130_fd_pr__pfet_g5v0d10v5"], "names a device twice"),
+        (["--vds-step", "2.5"], "--vds-step 2.5 leaves fewer than two steps up to 3.6 V"),
+        (["--vgs-step", "2.5"], "--vgs-step 2.5 leaves fewer than two steps up to 3.6 V"),
+    ],
+)
+def test_refusals_before_any_run(tmp_path, capsys, arguments, message):
+    out = tmp_path / "out"
+    command = ["lut", "--dev", "pfet_g5v0d10v5", "--L", "1", "--out", str(out), "--limits", str(LIMITS)]
+    assert cli.main(command + arguments) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_output_that_is_a_file_is_refused(tmp_path, capsys):
+    out = tmp_path / "table"
+    out.write_text("not a folder\n")
+    assert cli.main(["lut", "--dev", "pfet_g5v0d10v5", "--L", "1", "--out", str(out), "--limits", str(LIMITS)]) == 2
+    assert f"--out {out} is not a folder" in capsys.readouterr().err
+    assert out.read_text() == "not a folder\n"
+
+
+def test_hung_ngspice_is_stopped(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nsleep 30\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    monkeypatch.setattr(lut, "SECONDS_AT_LEAST", 1.0)
+    begin = time.monotonic()
+    with pytest.raises(lut.LutError, match="did not finish within 1 s and was stopped"):
+        lut.run_deck(tmp_path / "run", "* hung\n.end\n", "hung deck")
+    assert time.monotonic() - begin < 10
+
+
+def test_time_out_follows_the_points(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_run(*arguments, timeout, **keywords):
+        seen["timeout"] = timeout
+        raise lut.subprocess.TimeoutExpired("ngspice", timeout)
+
+    monkeypatch.setattr(lut.subprocess, "run", fake_run)
+    with pytest.raises(lut.LutError):
+        lut.run_deck(tmp_path / "run", "* deck\n.end\n", "deck", points=100000)
+    assert seen["timeout"] == 100000 * lut.SECONDS_PER_POINT
+    with pytest.raises(lut.LutError):
+        lut.run_deck(tmp_path / "run", "* deck\n.end\n", "deck", points=10)
+    assert seen["timeout"] == lut.SECONDS_AT_LEAST
+
+
+def test_stopped_write_keeps_the_old_pair(tmp_path, monkeypatch):
+    stem = tmp_path / "nfet_synthetic_tt"
+    first = synthetic.table()
+    lut.write(first, stem)
+    old = {suffix: Path(f"{stem}{suffix}").read_bytes() for suffix in lut.OUTPUTS}
+
+    # Stop the next write after its archive, before its pygmid file
+    def stop(data):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(lut, "pygmid", stop)
+    with pytest.raises(KeyboardInterrupt):
+        lut.write(synthetic.table(lengths=(1.0, 2.0)), stem)
+    for suffix, content in old.items():
+        assert Path(f"{stem}{suffix}").read_bytes() == content, suffix
+    monkeypatch.undo()
+
+    lut.write(synthetic.table(lengths=(1.0, 2.0)), stem)
+    assert lookup.Table.load(f"{stem}.npz").axes[0].tolist() == [1.0, 2.0]
+    with open(f"{stem}.pkl", "rb") as handle:
+        assert pickle.load(handle)["L"].tolist() == [1.0, 2.0]
+    assert not [path.name for path in tmp_path.iterdir() if ".partial" in path.name and not path.name.endswith(".npz")]

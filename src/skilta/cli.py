@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 import time
@@ -12,14 +13,25 @@ from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, T
 from . import derive, kit, lut, spec
 
 
+class UsageError(Exception):
+    """A command line that names something that can't be used."""
+
+
 def numbers(text):
     try:
         values = [float(item) for item in text.split(",") if item.strip()]
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of numbers") from None
-    if not values or any(value <= 0 for value in values):
-        raise argparse.ArgumentTypeError(f"{text!r} must list positive numbers")
+    if not values or not all(math.isfinite(value) and value > 0 for value in values):
+        raise argparse.ArgumentTypeError(f"{text!r} must list positive finite numbers")
     return values
+
+
+def lengths(text):
+    values = numbers(text)
+    if len(set(values)) != len(values):
+        raise argparse.ArgumentTypeError(f"{text!r} names a length twice")
+    return sorted(values)
 
 
 def step(text):
@@ -40,6 +52,8 @@ def names(text):
     values = [item.strip() for item in text.split(",") if item.strip()]
     if not values:
         raise argparse.ArgumentTypeError("the list is empty")
+    if len(set(values)) != len(values):
+        raise argparse.ArgumentTypeError(f"{text!r} names an entry twice")
     return values
 
 
@@ -54,7 +68,7 @@ def parser():
 
     table = commands.add_parser("lut", help="characterise a MOSFET into gm/ID tables for each corner")
     table.add_argument("--dev", type=names, required=True, help="device, e.g. pfet_g5v0d10v5 (a comma list for several)")
-    table.add_argument("--L", dest="lengths", type=numbers, required=True, help="lengths in um, e.g. 1,2,4")
+    table.add_argument("--L", dest="lengths", type=lengths, required=True, help="lengths in um, e.g. 1,2,4")
     table.add_argument("--corners", type=names, help="corners of the specification (default: all of them)")
     table.add_argument("--jobs", type=int, default=cores(), help="ngspice runs at once (default: the core count)")
     table.add_argument("--out", default="build/lut", help="output folder (default: build/lut)")
@@ -78,7 +92,7 @@ def main(argv=None):
     command = {"lut": lut_command, "derive": derive_command}[arguments.command]
     try:
         return command(arguments, console)
-    except (kit.KitError, spec.SpecError) as error:
+    except (UsageError, kit.KitError, spec.SpecError) as error:
         console.print(f"skilta {arguments.command}: {error}", markup=False, soft_wrap=True)
         return 2
     except (lut.LutError, derive.DeriveError) as error:
@@ -86,14 +100,27 @@ def main(argv=None):
         return 1
 
 
+def check_step(option, step, vmax):
+    """Refuse a grid step that leaves fewer than two steps of the sweep up to the highest supply."""
+    if round(vmax / step) < 2:
+        raise UsageError(f"{option} {step:g} leaves fewer than two steps up to {vmax:g} V")
+
+
 def lut_command(arguments, console):
     if arguments.jobs < 1:
-        raise kit.KitError("--jobs must be at least 1")
+        raise UsageError("--jobs must be at least 1")
+    if os.path.exists(arguments.out) and not os.path.isdir(arguments.out):
+        raise UsageError(f"--out {arguments.out} is not a folder")
     library = kit.library(arguments.pdk_root, arguments.pdk)
     devices = [kit.device(name, library) for name in arguments.dev]
+    if len(set(devices)) != len(devices):
+        raise UsageError(f"--dev {','.join(arguments.dev)} names a device twice")
     all_corners = kit.corners(arguments.limits)
     corners = kit.corners(arguments.limits, arguments.corners)
-    sweep = lut.grid(max(corner.vdd for corner in all_corners), arguments.vgs_step, arguments.vds_step)
+    vmax = max(corner.vdd for corner in all_corners)
+    check_step("--vgs-step", arguments.vgs_step, vmax)
+    check_step("--vds-step", arguments.vds_step, vmax)
+    sweep = lut.grid(vmax, arguments.vgs_step, arguments.vds_step)
     runs = len(devices) * len(corners) * len(arguments.lengths)
     print(
         f"skilta lut: {runs} ngspice runs, {arguments.jobs} at once on {cores()} cores, "
@@ -102,6 +129,7 @@ def lut_command(arguments, console):
     )
 
     begin = time.monotonic()
+    failed = []
     with Progress(
         TextColumn("lut"), BarColumn(), MofNCompleteColumn(), TimeElapsedColumn(), console=console, transient=False
     ) as progress:
@@ -110,12 +138,14 @@ def lut_command(arguments, console):
         def report(job, outcome):
             progress.console.print(f"{job.label}: {outcome}", markup=False)
             progress.advance(task)
+            if outcome == "failed":
+                failed.append(job)
 
         written, failures = lut.build(devices, corners, arguments.lengths, arguments.out, arguments.jobs, library, sweep, report)
 
     for path in written:
         print(f"wrote {path}")
-    print(f"skilta lut: {runs - len(failures)} of {runs} runs done in {time.monotonic() - begin:.0f} s", flush=True)
+    print(f"skilta lut: {runs - len(failed)} of {runs} runs done in {time.monotonic() - begin:.0f} s", flush=True)
     if failures:
         for failure in failures:
             print(f"skilta lut: {failure}", file=sys.stderr)

@@ -21,7 +21,15 @@ from .equations import BOLTZMANN, kelvin, thermal_voltage
 WIDTH = 10.0
 
 # Operating-point parameters saved at every point, as the device reports them
-PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vth")
+PARAMETERS = ("id", "gm", "gmbs", "cgg", "cgs", "cgd", "vth")
+
+# Drain steps either side of each bias for gds: the sweep's, and the point check's own
+DRAIN_STEP = 0.005
+POINT_DRAIN_STEP = 0.01
+
+# Guard against a hung ngspice, scaled to the points of a run
+SECONDS_PER_POINT = 0.02
+SECONDS_AT_LEAST = 120.0
 
 
 class LutError(Exception):
@@ -71,6 +79,10 @@ class Grid:
     vsb: Axis
     noise: Noise = Noise()
 
+    @property
+    def points(self):
+        return self.vgs.count * self.vds.count * self.vsb.count
+
 
 def grid(vmax, vgs_step=0.025, vds_step=0.05, vsb=(0.0, 0.5, 3)):
     """Sweep gate and drain from zero to vmax, and a few bulk voltages."""
@@ -85,12 +97,12 @@ def grid(vmax, vgs_step=0.025, vds_step=0.05, vsb=(0.0, 0.5, 3)):
 class Job:
     device: kit.Device
     corner: kit.Corner
-    length: float
+    lengths: tuple
     folder: Path
 
     @property
     def label(self):
-        return f"{self.device.name} {self.corner.name} L={self.length:g}"
+        return f"{self.device.name} {self.corner.name} L={','.join(f'{length:g}' for length in self.lengths)}"
 
 
 def render(template, **values):
@@ -108,18 +120,11 @@ def instance(device):
     return f"m.xm.m{device.model}"
 
 
-def device_values(device, corner, length, library):
-    return dict(
-        model=device.model,
-        instance=instance(device),
-        polarity=device.polarity,
-        length=f"{length:g}",
-        corner=corner,
-        library=library,
-    )
+def device_values(device, corner, library):
+    return dict(model=device.model, instance=instance(device), polarity=device.polarity, corner=corner, library=library)
 
 
-def run_deck(folder, deck, label):
+def run_deck(folder, deck, label, points=1):
     """Run a deck in a fresh folder with one thread and return its log."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -131,15 +136,20 @@ def run_deck(folder, deck, label):
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        [ngspice, "-b", "-o", "ngspice.log", "deck.sp"],
-        cwd=folder,
-        env=environment,
-        stdout=subprocess.DEVNULL,
-        stderr=subprocess.PIPE,
-        text=True,
-    )
     log_path = folder / "ngspice.log"
+    timeout = max(SECONDS_AT_LEAST, SECONDS_PER_POINT * points)
+    try:
+        result = subprocess.run(
+            [ngspice, "-b", "-o", "ngspice.log", "deck.sp"],
+            cwd=folder,
+            env=environment,
+            stdout=subprocess.DEVNULL,
+            stderr=subprocess.PIPE,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise LutError(f"{label}: ngspice did not finish within {timeout:.0f} s and was stopped, see {log_path}") from None
     log = (log_path.read_text(errors="replace") if log_path.exists() else "") + result.stderr
     problems = [line for line in log.splitlines() if re.search(r"\berror\b|could not find|unknown", line, re.I)]
     if result.returncode != 0 or problems or not re.search(r"^skilta lut: \w+ done$", log, re.M):
@@ -149,34 +159,43 @@ def run_deck(folder, deck, label):
 
 
 def run(job, library, sweep):
-    """Run one sweep in its own folder and return its arrays over (VGS, VDS, VSB)."""
+    """Run one sweep of every length of a job in its own folder and return each length's arrays over (VGS, VDS, VSB)."""
     deck = render(
         "lut_sweep.sp",
-        **device_values(job.device, job.corner, job.length, library),
+        **device_values(job.device, job.corner, library),
+        lengths=[f"{length:g}" for length in job.lengths],
+        drain_step=DRAIN_STEP,
         vgs=sweep.vgs,
         vds=sweep.vds,
         vsb=sweep.vsb,
         noise=sweep.noise,
     )
-    run_deck(job.folder, deck, job.label)
+    run_deck(job.folder, deck, job.label, len(job.lengths) * sweep.points)
     return collect(job.folder / "sweep.raw", job, sweep)
 
 
 def point(device, corner, length, vgs, vds, vsb, library, folder):
     """Simulate one bias in a deck of its own: the operating point and the noise by generator.
 
-    Returns the table's quantities at that bias, the noise split as ngspice reports it for
-    each generator at 1 Hz rather than fitted.
+    Returns the table's measured quantities at that bias, the noise split as ngspice reports it for
+    each generator at 1 Hz rather than fitted, gm/ID and gm/gds as plain ratios, and the channel's
+    own gds as the model gives it (GDS_CHANNEL) beside the drain terminal's.
     """
     label = f"{device.name} {corner.name} L={length:g} at VGS={vgs:g} VDS={vds:g} VSB={vsb:g}"
     deck = render(
-        "lut_point.sp", **device_values(device, corner, length, library), vgs=float(vgs), vds=float(vds), vsb=float(vsb)
+        "lut_point.sp",
+        **device_values(device, corner, library),
+        length=f"{length:g}",
+        drain_step=POINT_DRAIN_STEP,
+        vgs=float(vgs),
+        vds=float(vds),
+        vsb=float(vsb),
     )
     log = run_deck(folder, deck, label)
 
     values = {}
-    for name in PARAMETERS:
-        match = re.search(rf"^@\S+\[{name}\]\s*=\s*(\S+)$", log, re.M)
+    for name in (*PARAMETERS, "gds", "gdst"):
+        match = re.search(rf"^(?:@\S+\[{name}\]|{name})\s*=\s*(\S+)$", log, re.M)
         if not match:
             raise LutError(f"{label}: the log has no value for {name}")
         values[name] = float(match.group(1))
@@ -192,13 +211,16 @@ def point(device, corner, length, vgs, vds, vsb, library, folder):
         raise LutError(f"{label}: point.raw is not at 1 Hz and 10 Hz")
     thermal = sum(density[0] for name, density in generators.items() if name != "1overf")
 
+    # Ratios of the gm/ID method, taken here directly so that the table's own derive() is checked
     data = operating_point(values)
     data.update(
         STH=thermal,
         SFL=generators["1overf"][0],
         EF=math.log10(generators["1overf"][0] / generators["1overf"][1]),
+        GM_ID=data["GM"] / data["ID"],
+        GM_GDS=data["GM"] / data["GDS"],
+        GDS_CHANNEL=values["gds"],
     )
-    derive(data, corner.temp)
     return data
 
 
@@ -207,7 +229,7 @@ def operating_point(values):
     return {
         "ID": abs(values["id"]),
         "GM": values["gm"],
-        "GDS": values["gds"],
+        "GDS": values["gdst"],
         "GMB": values["gmbs"],
         "CGG": values["cgg"],
         "CGS": -values["cgs"],
@@ -217,19 +239,24 @@ def operating_point(values):
 
 
 def collect(raw_path, job, sweep):
-    """Read the rows of a sweep back into arrays, checking every row's bias."""
+    """Read the rows of a sweep back into arrays for each length, checking every row's bias."""
     try:
         rows = rawfile.read(raw_path)
     except (OSError, rawfile.RawError) as error:
         raise LutError(f"{job.label}: {error}") from None
     shape = (sweep.vgs.count, sweep.vds.count, sweep.vsb.count)
-    if len(rows) != sweep.vds.count * sweep.vsb.count:
-        raise LutError(f"{job.label}: {raw_path} holds {len(rows)} rows, expected {sweep.vds.count * sweep.vsb.count}")
+    per_length = sweep.vds.count * sweep.vsb.count
+    if len(rows) != len(job.lengths) * per_length:
+        raise LutError(f"{job.label}: {raw_path} holds {len(rows)} rows, expected {len(job.lengths) * per_length}")
 
-    columns = {name: np.empty(shape) for name in (*PARAMETERS, "s1", "s2", "s3")}
+    names = (*PARAMETERS, "gdst", "s1", "s2", "s3")
+    arrays = {length: {name: np.empty(shape) for name in names} for length in job.lengths}
     vgs = sweep.vgs.values
     for index, row in enumerate(rows):
-        row_vsb, row_vds = divmod(index, sweep.vds.count)
+        row_length, rest = divmod(index, per_length)
+        row_vsb, row_vds = divmod(rest, sweep.vds.count)
+        length = job.lengths[row_length]
+        columns = arrays[length]
         found = {}
         for name, values in row.items():
             match = re.search(r"\[(\w+)\]", name)
@@ -242,16 +269,18 @@ def collect(raw_path, job, sweep):
         # Check the row's own bias against the grid
         if len(sweep_values) != sweep.vgs.count or not np.allclose(job.device.polarity * sweep_values, vgs, atol=1e-9):
             raise LutError(f"{job.label}: row {index} of {raw_path} has a gate sweep off the grid")
-        for name, expected in (("vds", sweep.vds.values[row_vds]), ("vsb", sweep.vsb.values[row_vsb])):
-            if name not in found or not np.allclose(found[name], expected, atol=1e-9):
-                raise LutError(f"{job.label}: row {index} of {raw_path} is not at {name} = {expected:g} V")
+        biases = (("lum", length, "L", "um"), ("vds", sweep.vds.values[row_vds], "vds", "V"), ("vsb", sweep.vsb.values[row_vsb], "vsb", "V"))
+        for column, expected, name, unit in biases:
+            if column not in found or not np.allclose(found[column], expected, atol=1e-9):
+                raise LutError(f"{job.label}: row {index} of {raw_path} is not at {name} = {expected:g} {unit}")
         for name in columns:
             columns[name][:, row_vds, row_vsb] = found[name]
 
-    for name in PARAMETERS:
-        if not np.all(np.isfinite(columns[name])):
-            raise LutError(f"{job.label}: {name} is not finite at every point of {raw_path}")
-    return columns
+    for length, columns in arrays.items():
+        for name in (*PARAMETERS, "gdst"):
+            if not np.all(np.isfinite(columns[name])):
+                raise LutError(f"{job.label}: {name} is not finite at every point of L = {length:g} in {raw_path}")
+    return arrays
 
 
 def split_noise(s1, s2, s3, ratio):
@@ -307,29 +336,56 @@ def derive(data, temp):
 
 
 def pygmid(data):
-    """Return a table in the layout that pygmid's Lookup reads from a .pkl file."""
+    """Return a table in the layout that pygmid's Lookup reads from a .pkl file.
+
+    pygmid takes the highest gm/ID of each gate sweep as the start of the branch that it reads by gm/ID.
+    Where the device is off, below the conducting branch, the kit's nfet reaches a higher gm/ID than on
+    that branch, so GM is left out (NaN) at those points.
+    """
     names = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "VT", "STH", "SFL", "L", "VGS", "VDS", "VSB", "W")
-    converted = {name: np.array(data[name]) for name in names}
+    converted = {name: np.array(data[name], dtype=float) for name in names}
+    converted["GM"][off_state(data["GM_ID"])] = np.nan
     converted["TEMP"] = np.array(kelvin(float(data["TEMP"])))
     converted["NFING"] = np.array(1.0)
     converted["CORNER"] = str(data["CORNER"])
-    converted["INFO"] = f"skilta lut, {data['DEVICE']}, W and L in um, magnitudes of voltages and currents"
+    converted["INFO"] = (
+        f"skilta lut, {data['DEVICE']}, W and L in um, magnitudes of voltages and currents, "
+        "GM left out where the device is off and its gm/ID exceeds the conducting branch's"
+    )
     return converted
 
 
-def build(devices, corners, lengths, out, jobs, library, sweep, report):
-    """Run every sweep, write each corner's table and return the failures."""
-    out = Path(out)
-    plan = [
-        Job(device, corner, length, out / "runs" / f"{device.name}_{corner.name}_L{length:g}")
+def off_state(gm_id):
+    """Mark the points below each gate sweep's conducting branch whose gm/ID exceeds the branch's peak."""
+    gm_id = np.asarray(gm_id, dtype=float)
+    mask = np.zeros(gm_id.shape, dtype=bool)
+    for index in np.ndindex(gm_id.shape[0], *gm_id.shape[2:]):
+        where = (index[0], slice(None), *index[1:])
+        curve = gm_id[where]
+        start = lookup.branch_start(curve)
+        mask[where] = (np.arange(len(curve)) < start) & (curve > curve[start])
+    return mask
+
+
+def plan(devices, corners, lengths, out, together=False):
+    """List the runs of a build: one for each length, or one for each table with every length in it."""
+    groups = [tuple(lengths)] if together else [(length,) for length in lengths]
+    return [
+        Job(device, corner, group, out / "runs" / f"{device.name}_{corner.name}_L{'_'.join(f'{length:g}' for length in group)}")
         for device in devices
         for corner in corners
-        for length in lengths
+        for group in groups
     ]
+
+
+def build(devices, corners, lengths, out, jobs, library, sweep, report, together=False):
+    """Run every sweep, write each table once all its lengths have run, and return the tables written and the failures."""
+    out = Path(out)
     results = {}
     failures = []
+    written = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        started = {pool.submit(_timed, run, job, library, sweep): job for job in plan}
+        started = {pool.submit(_timed, run, job, library, sweep): job for job in plan(devices, corners, lengths, out, together)}
         for future in as_completed(started):
             job = started[future]
             try:
@@ -338,17 +394,23 @@ def build(devices, corners, lengths, out, jobs, library, sweep, report):
                 failures.append(str(error))
                 report(job, "failed")
                 continue
-            results[job.device, job.corner, job.length] = columns
+            for length, arrays in columns.items():
+                results[job.device, job.corner, length] = arrays
             report(job, f"done in {seconds:.0f} s")
 
-    # Write each corner from the lengths whose runs succeeded
-    written = []
+            # Write the table while the other runs go on
+            if all((job.device, job.corner, length) in results for length in lengths):
+                columns = {length: results[job.device, job.corner, length] for length in lengths}
+                stem = out / f"{job.device.name}_{job.corner.name}"
+                written.append(write(table(job.device, job.corner, list(lengths), columns, sweep), stem))
+
+    # A table short of a length that was asked for is not written, and an older one of that name is removed
     for device in devices:
         for corner in corners:
-            done = [length for length in lengths if (device, corner, length) in results]
-            if done:
-                columns = {length: results[device, corner, length] for length in done}
-                written.append(write(table(device, corner, done, columns, sweep), out))
+            missing = [length for length in lengths if (device, corner, length) not in results]
+            if missing:
+                remove(out / f"{device.name}_{corner.name}")
+                failures.append(f"{device.name} {corner.name}: no table written, L = {', '.join(f'{length:g}' for length in missing)} did not run")
     if written:
         write_summary(out)
     return written, failures
@@ -359,13 +421,30 @@ def _timed(function, *arguments):
     return function(*arguments), time.monotonic() - begin
 
 
-def write(data, out):
-    """Write a table as a NumPy archive, a pygmid file and two plots."""
-    stem = Path(out) / f"{data['DEVICE']}_{data['CORNER']}"
-    np.savez_compressed(stem.with_suffix(".npz"), **data)
-    with open(stem.with_suffix(".pkl"), "wb") as handle:
+OUTPUTS = (".npz", ".pkl", "_gmid.png", "_gain.png")
+
+
+def remove(stem):
+    for suffix in OUTPUTS:
+        Path(f"{stem}{suffix}").unlink(missing_ok=True)
+
+
+def write(data, stem):
+    """Write a table as a NumPy archive, a pygmid file and two plots.
+
+    Every file goes through a temporary name. The old pair is removed before the new one takes its
+    names, and the archive comes last, so that a stopped run never leaves an archive and a pygmid
+    file from two builds.
+    """
+    stem = Path(stem)
+    temporary = stem.with_name(stem.name + ".partial")
+    np.savez_compressed(f"{temporary}.npz", **data)
+    with open(f"{temporary}.pkl", "wb") as handle:
         pickle.dump(pygmid(data), handle)
-    plots.draw(data, stem)
+    plots.draw(data, temporary)
+    remove(stem)
+    for suffix in reversed(OUTPUTS):
+        os.replace(f"{temporary}{suffix}", f"{stem}{suffix}")
     return stem.with_suffix(".npz")
 
 
@@ -380,7 +459,9 @@ def write_summary(out):
     header = list(rows[0])
     lines = [",".join(header)]
     lines += [",".join(_cell(row[name]) for name in header) for row in rows]
-    (Path(out) / "summary.csv").write_text("\n".join(lines) + "\n")
+    temporary = Path(out) / "summary.csv.partial"
+    temporary.write_text("\n".join(lines) + "\n")
+    os.replace(temporary, Path(out) / "summary.csv")
 
 
 def _cell(value):

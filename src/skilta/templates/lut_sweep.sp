@@ -1,18 +1,19 @@
-* skilta lut: {{ model }} L={{ length }} W={{ width }} at {{ corner.name }}, {{ corner.temp }} C
+* skilta lut: {{ model }} L={{ lengths|join(",") }} W={{ width }} at {{ corner.name }}, {{ corner.temp }} C
 .lib "{{ library }}" {{ corner.process }}
 .temp {{ corner.temp }}
 .option noinit
+.param length={{ lengths[0] }}
 
 * Terminal voltages carry the device's sign, so that a pfet sees the same magnitudes
 vg g 0 0 ac 1
 vd d 0 0
 vb b 0 0
-xm d g 0 b {{ model }} w={{ width }} l={{ length }}
+xm d g 0 b {{ model }} w={{ width }} l={length}
 
 * Drain current into a voltage, for the noise analysis
 hsense out 0 vd 1
 
-.save {% for name in parameters %}@{{ instance }}[{{ name }}] {% endfor %}onoise_spectrum
+.save {% for name in parameters %}@{{ instance }}[{{ name }}] {% endfor %}i(vd) onoise_spectrum
 
 .control
 set noaskquit
@@ -27,14 +28,39 @@ let nsb = {{ vsb.count }}
 let row1 = vector(ngs)
 let row2 = vector(ngs)
 let row3 = vector(ngs)
+let ihigh = vector(ngs)
+let ilow = vector(ngs)
+{% for length in lengths %}
 
-* Sweep the gate in a dc analysis for each drain and bulk voltage, then take the noise point by point
+* Size the device to L = {{ length }} um
+{% if not loop.first %}
+alterparam length={{ length }}
+reset
+setplot const
+{% endif %}
 let isb = 0
 while isb < nsb
   alter vb dc = {{ -polarity }}*({{ vsb.start }} + isb*{{ vsb.step }})
   let ids = 0
   while ids < nds
-    alter vd dc = {{ polarity }}*({{ vds.start }} + ids*{{ vds.step }})
+    let vdrain = {{ vds.start }} + ids*{{ vds.step }}
+
+    * Take gds from the drain terminal's current, which holds the current to the bulk as well
+    alter vd dc = {{ polarity }}*(vdrain + {{ drain_step }})
+    dc vg {{ polarity * vgs.start }} {{ polarity * vgs.stop }} {{ polarity * vgs.step }}
+    set stepplot = "$curplot"
+    let const.ihigh = i(vd)
+    setplot const
+    destroy $stepplot
+    alter vd dc = {{ polarity }}*(vdrain - {{ drain_step }})
+    dc vg {{ polarity * vgs.start }} {{ polarity * vgs.stop }} {{ polarity * vgs.step }}
+    set stepplot = "$curplot"
+    let const.ilow = i(vd)
+    setplot const
+    destroy $stepplot
+
+    * Sweep the gate in a dc analysis, then take the noise point by point
+    alter vd dc = {{ polarity }}*vdrain
     dc vg {{ polarity * vgs.start }} {{ polarity * vgs.stop }} {{ polarity * vgs.step }}
     set dcplot = "$curplot"
     setplot const
@@ -53,12 +79,14 @@ while isb < nsb
       let igs = igs + 1
     end
 
-    * Append the row to the raw file with its drain and bulk voltages
+    * Append the row to the raw file with its length, drain and bulk voltages
     setplot $dcplot
     let s1 = const.row1
     let s2 = const.row2
     let s3 = const.row3
-    let vds = 0*s1 + {{ vds.start }} + const.ids*{{ vds.step }}
+    let gdst = {{ -polarity }}*(const.ihigh - const.ilow)/(2*{{ drain_step }})
+    let lum = 0*s1 + {{ length }}
+    let vds = 0*s1 + const.vdrain
     let vsb = 0*s1 + {{ vsb.start }} + const.isb*{{ vsb.step }}
     write sweep.raw
     setplot const
@@ -67,6 +95,7 @@ while isb < nsb
   end
   let isb = isb + 1
 end
+{% endfor %}
 echo "skilta lut: sweep done"
 .endc
 .end
