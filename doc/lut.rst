@@ -24,7 +24,7 @@ Options
      - Device name without the ``sky130_fd_pr__`` prefix, or a comma list. It must be an nfet or a pfet whose subcircuit the kit's combined library defines.
    * - ``--L``
      - (required)
-     - Lengths in um, a comma list
+     - Lengths in um, a comma list, taken in rising order
    * - ``--corners``
      - every corner
      - Corners of the specification (``signoff/chargeamp.limits.toml``), whose process and temperature the sweep takes
@@ -33,7 +33,7 @@ Options
      - ngspice runs at once
    * - ``--out``
      - ``build/lut``
-     - Output folder
+     - Output folder, made if it does not exist
    * - ``--pdk``, ``--pdk-root``
      - ``$PDK``, ``$PDK_ROOT``
      - The kit. A kit that is not under PDK_ROOT, or has no ``libs.tech/combined/sky130.lib.spice``, is refused.
@@ -41,12 +41,18 @@ Options
      - 25 mV, 50 mV
      - Grid steps
 
-The tool runs one ngspice process for each device, corner and length, with one thread, in a folder of its own under ``out/runs``, and spreads the runs over the cores with a progress bar. A run that fails is reported with the end of its log and the command exits with status 1. The tables of the runs that succeeded are still written, each corner from the lengths whose runs succeeded. A wrong kit, device, corner or option gives status 2 before anything runs.
+The tool runs one ngspice process for each device, corner and length, with one thread, in a folder of its own under ``out/runs``, and spreads the runs over the cores with a progress bar. Each table is written as soon as the last of its lengths has run. A run that fails is reported with the end of its log and the command exits with status 1. The other tables are still written, but a table that lacks any of the lengths asked for is not, and an older table of the same name is removed, so that no table in the folder reads as holding lengths that it lacks. A run that has not finished after 20 ms for each point of its sweep (10 minutes for a full table of one length), or 2 minutes for a short one, is stopped and reported as failed, so that a hung ngspice cannot hold the command.
+
+Everything on the command line is checked before anything runs, and a refusal gives status 2 and writes nothing. That covers a wrong kit, device or corner, a length or step that is not a positive finite number, a device, corner or length named twice (also a device named with and without its ``sky130_fd_pr__`` prefix), a step that leaves fewer than two steps up to 3.6 V, and an ``--out`` that names a file.
 
 The sweep
 ---------
 
 The device is 10 um wide with one finger. VGS runs from 0 to the highest supply of the specification (3.6 V) in 25 mV steps, VDS from 50 mV to 3.6 V in 50 mV steps, and VSB takes 0, 0.5 and 1.0 V: 31,320 points for each length. Every voltage and current is a magnitude, so a pfet table reads like an nfet table. For each VDS and VSB, one dc analysis sweeps the gate and saves the device's own operating-point parameters, and a noise analysis at each gate point gives the drain current noise at 1 Hz, 316 Hz and 100 kHz. That noise is split into a white part and a flicker part A/f^ef, which three points fix exactly. A device that is off has a noise that rises with frequency, through its junction capacitances, and its noise quantities are NaN.
+
+GDS is not the model's own gds. That is the channel's conductance, and it leaves out the current that impact ionisation drives from the drain into the bulk, which the drain terminal carries as well. Two more gate sweeps at VDS 5 mV above and below each drain point give GDS as the difference of the drain terminal's current. For the nfet at tt, VGS = 1 V and VDS = 3.3 V this is 2.7 times the model's gds at L = 4 um and 1.3 times at L = 1 um. For the pfet the two differ by at most 2.5 %.
+
+One deck sweeps every length that a run is given, and sizes the device to the next length with ``alterparam`` and ``reset``, which keep the loaded library. ``skilta lut`` gives each run one length, so that the lengths run in parallel. The benchmark gives each run every length of a table, as one serial process for each table.
 
 Tables
 ------
@@ -59,7 +65,7 @@ Each table holds these arrays over (L, VGS, VDS, VSB), in SI units except that W
    * - Name
      - Contents
    * - ID, GM, GDS, GMB
-     - Drain current and the three conductances
+     - Drain current, gate and bulk transconductance as the model gives them, and the drain terminal's output conductance
    * - CGG, CGS, CGD, VT
      - Gate capacitances as magnitudes, and the threshold voltage
    * - STH
@@ -87,7 +93,7 @@ For each device and corner the folder holds:
    * - ``DEVICE_CORNER.npz``
      - The table as a NumPy archive
    * - ``DEVICE_CORNER.pkl``
-     - The same data in the layout that pygmid's ``Lookup`` reads, with TEMP in kelvin
+     - The same data in the layout that pygmid's ``Lookup`` reads, with TEMP in kelvin and GM left out (NaN) where the device is off (see Lookup)
    * - ``DEVICE_CORNER_gmid.png``, ``DEVICE_CORNER_gain.png``
      - gm/ID against ID/W, and gm/gds against gm/ID, at VDS = 1.8 V and VSB = 0
    * - ``summary.csv``
@@ -96,7 +102,7 @@ For each device and corner the folder holds:
 Lookup
 ------
 
-``skilta.lookup.Table`` reads a table and interpolates it, linearly and in the logarithm for the quantities that span decades:
+``skilta.lookup.Table`` reads a table and interpolates it over VGS, VDS and VSB, linearly and in the logarithm for the quantities that span decades:
 
 .. code-block:: python
 
@@ -104,10 +110,14 @@ Lookup
 
    pair = Table.load("build/lut/pfet_g5v0d10v5_ss.npz")
    pair.at("GAMMA", 1.0, 0.9, 1.2)              # L, VGS, VDS (VSB = 0)
-   pair.vgs_for_gm_id(15.0, 1.0, 1.2)           # VGS on the strong-inversion side
+   pair.vgs_for_gm_id(15.0, 1.0, 1.2)           # VGS on the conducting branch
    pair.size(15.0, 5e-6, 1.0, 1.2)              # VGS, W and the small-signal figures at 5 uA
 
-A bias outside the table, or a gm/ID that the device does not reach, raises ``ValueError``. Between two lengths the interpolation is linear in L, which is coarse at 1, 2 and 4 um, so choose L from the table's own lengths.
+L must be one of the table's own lengths. A lookup between lengths is refused with a message that lists them, because no interpolation in L holds the device within 2 % with lengths of 1, 2 and 4 um. Against fresh operating points at tt and VDS = 1.2 V, a linear interpolation put ID/W 5 % to 10 % high at L = 1.5 and 3 um and gm/gds up to 26 % low for the nfet at L = 1.5 um and VGS = 0.7 V. To size at another length, build the table at it (``--L 1,1.5,2,3,4``).
+
+A lookup by gm/ID reads only the conducting branch of the gate sweep. It starts at the highest gate voltage and runs down while gm/ID rises, and it ends at the first peak, in weak inversion. Below that peak the kit's nfet at L = 2 and 4 um climbs again to a gm/ID of 27 to 39 at VGS = 0, where it carries a few fA/um, so a gm/ID above the branch's peak (18.4 for the nfet at tt, L = 4 um, VDS = 1.8 V) is refused, not answered from the off device. Between two gate points ln ID is taken as the cubic whose slopes at both ends are the table's gm/ID, so gm/ID follows a parabola there and the returned VGS does not lag where gm/ID bends near the peak. ``size`` also refuses a figure that is not finite at the VGS it finds, such as the GAMMA of a device too far into weak inversion for its noise to be split. A bias outside the table raises ``ValueError`` as well.
+
+pygmid takes the highest gm/ID of each gate sweep as the start of the branch that it reads by gm/ID. In the ``.pkl`` file GM is therefore NaN at the points below the conducting branch whose gm/ID exceeds the branch's peak, so that pygmid's lookups by gm/ID land on the same branch. pygmid still interpolates between lengths, so ask it only for the table's own lengths.
 
 Checks
 ------
@@ -186,7 +196,7 @@ The tables of ``make bench-lut`` at commit 632f15b give, at L = 1 um, VDS = 1.8 
      - 0.336
      - 0.609
 
-Note that the kit's thermal noise in weak inversion is not the n/2 that 8kT n^2 UT / I assumes: the pfet gives about 0.34 where n/2 is 0.97, and the nfet about 0.73 where n/2 is 1.07. A budget must therefore take GAMMA from the tables. Note also that the kit's sf section makes these nfets faster and these pfets slower than tt (VGS at 10 nA/um is 0.567 V against 0.643 V for the nfet, and 0.997 V against 0.909 V for the pfet), the reverse of what the library's header says of sf.
+Note that the kit's thermal noise in weak inversion is well under the shot noise that long-channel theory gives there, GAMMA = n/2, which 8kT n^2 UT / I assumes: the pfet gives about 0.34 where n/2 is 0.97, and the nfet about 0.73 where n/2 is 1.07. The tables report the model as it is, so a budget that takes GAMMA from them rests on the model's figure, and a pair in weak inversion has less margin against shot noise than the model's noise shows. Note also that the kit's sf section makes these nfets faster and these pfets slower than tt (VGS at 10 nA/um is 0.567 V against 0.643 V for the nfet, and 0.997 V against 0.909 V for the pfet), the reverse of what the library's header says of sf.
 
 Run time
 --------

@@ -158,8 +158,8 @@ class Table:
         """Return the VGS at which gm/ID falls to gm_id on the conducting branch.
 
         Between two gate points ln ID is taken as the cubic whose slopes at both ends are the table's
-        gm/ID, so gm/ID follows a parabola there. Near the weak-inversion peak, where gm/ID bends
-        most, a straight line between the points put ID/W 3.5 % under a fresh sweep at 25 mV steps.
+        gm/ID, so gm/ID follows a parabola there. A straight line between the points lags where gm/ID
+        bends most, near the weak-inversion peak, and ID/W is steep there.
         """
         vgs, curve, log_id = self.conducting(l, vds, vsb)
         where = f"{self.source} at L={l:g}, VDS={vds:g}, VSB={vsb:g}"
