@@ -50,7 +50,7 @@ The sweep
 
 The device is 10 um wide with one finger. VGS runs from 0 to the highest supply of the specification (3.6 V) in 25 mV steps, VDS from 50 mV to 3.6 V in 50 mV steps, and VSB takes 0, 0.5 and 1.0 V: 31,320 points for each length. Every voltage and current is a magnitude, so a pfet table reads like an nfet table. For each VDS and VSB, one dc analysis sweeps the gate and saves the device's own operating-point parameters, and a noise analysis at each gate point gives the drain current noise at 1 Hz, 316 Hz and 100 kHz. That noise is split into a white part and a flicker part A/f^ef, which three points fix exactly. A device that is off has a noise that rises with frequency, through its junction capacitances, and its noise quantities are NaN.
 
-GDS is not the model's own gds. That is the channel's conductance, and it leaves out the current that impact ionisation drives from the drain into the bulk, which the drain terminal carries as well. Two more gate sweeps at VDS 5 mV above and below each drain point give GDS as the difference of the drain terminal's current. For the nfet at tt, VGS = 1 V and VDS = 3.3 V this is 2.7 times the model's gds at L = 4 um and 1.3 times at L = 1 um. For the pfet the two differ by at most 2.5 %.
+GDS is not the model's own gds. That is the channel's conductance, and it leaves out the current that impact ionisation drives from the drain into the bulk, which the drain terminal carries as well. Two more gate sweeps at VDS 5 mV above and below each drain point give GDS as the difference of the drain terminal's current. At tt and VDS = 3.3 V, above 1 nA/um, this is up to 2.73 times the model's gds for the nfet at L = 4 um, 2.61 times at L = 2 um and 1.33 times at L = 1 um. At VDS = 1.8 V the two agree within -1.1 % to +0.7 % for the nfet, and the pfet's agree within -1.9 % to +2.5 % at both drain voltages. These figures compare the tt tables of commit 1c0812e, which held the model's gds, with the lengths slice that ``make test`` builds at commit 2dd193e.
 
 One deck sweeps every length that a run is given, and sizes the device to the next length with ``alterparam`` and ``reset``, which keep the loaded library. ``skilta lut`` gives each run one length, so that the lengths run in parallel. The benchmark gives each run every length of a table, as one serial process for each table.
 
@@ -113,16 +113,16 @@ Lookup
    pair.vgs_for_gm_id(15.0, 1.0, 1.2)           # VGS on the conducting branch
    pair.size(15.0, 5e-6, 1.0, 1.2)              # VGS, W and the small-signal figures at 5 uA
 
-L must be one of the table's own lengths. A lookup between lengths is refused with a message that lists them, because no interpolation in L holds the device within 2 % with lengths of 1, 2 and 4 um. Against fresh operating points at tt and VDS = 1.2 V, a linear interpolation put ID/W 5 % to 10 % high at L = 1.5 and 3 um and gm/gds up to 26 % low for the nfet at L = 1.5 um and VGS = 0.7 V. To size at another length, build the table at it (``--L 1,1.5,2,3,4``).
+L must be one of the table's own lengths. A lookup between lengths is refused with a message that lists them, because no interpolation in L holds the device within 2 % with lengths of 1, 2 and 4 um. Against fresh operating points at tt and VDS = 1.2 V, a linear interpolation put ID/W 3.4 % to 14.7 % high at L = 1.5 and 3 um, gm/gds up to 26.2 % low (nfet, L = 1.5 um, VGS = 0.7 V) and gm/ID up to 2.3 % off. To size at another length, build the table at it (``--L 1,1.5,2,3,4``). The figures are from fresh ``skilta.lut.point`` runs against the tables and the lookup of commit 1c0812e, at VGS = 0.7, 0.9 and 1.2 V.
 
-A lookup by gm/ID reads only the conducting branch of the gate sweep. It starts at the highest gate voltage and runs down while gm/ID rises, and it ends at the first peak, in weak inversion. Below that peak the kit's nfet at L = 2 and 4 um climbs again to a gm/ID of 27 to 39 at VGS = 0, where it carries a few fA/um, so a gm/ID above the branch's peak (18.4 for the nfet at tt, L = 4 um, VDS = 1.8 V) is refused, not answered from the off device. Between two gate points ln ID is taken as the cubic whose slopes at both ends are the table's gm/ID, so gm/ID follows a parabola there and the returned VGS does not lag where gm/ID bends near the peak. ``size`` also refuses a figure that is not finite at the VGS it finds, such as the GAMMA of a device too far into weak inversion for its noise to be split. A bias outside the table raises ``ValueError`` as well.
+A lookup by gm/ID reads only the conducting branch of the gate sweep. It starts at the highest gate voltage and runs down while gm/ID rises, and it ends at the first peak, in weak inversion. Below that peak the kit's nfet at L = 2 and 4 um climbs again, to a gm/ID of 27.3 and 33.8 at VGS = 0 (tt, VDS = 1.8 V), where it carries 29 fA/um and 1.2 fA/um. A gm/ID above the branch's peak (18.38 for the nfet at tt, L = 4 um, VDS = 1.8 V) is therefore refused, not answered from the off device. The lookup of commit 1c0812e answered gm/ID = 25 there with VGS = 0.270 V and 2.4 pA/um, and ``size`` with a width of 0.42 m and a GAMMA of NaN. Between two gate points ln ID is taken as the cubic whose slopes at both ends are the table's gm/ID, so gm/ID follows a parabola there and the returned VGS does not lag where gm/ID bends near the peak. ``size`` also refuses a figure that is not finite at the VGS it finds, such as the GAMMA of a device too far into weak inversion for its noise to be split. A bias outside the table raises ``ValueError`` as well.
 
 pygmid takes the highest gm/ID of each gate sweep as the start of the branch that it reads by gm/ID. In the ``.pkl`` file GM is therefore NaN at the points below the conducting branch whose gm/ID exceeds the branch's peak, so that pygmid's lookups by gm/ID land on the same branch. pygmid still interpolates between lengths, so ask it only for the table's own lengths.
 
 Checks
 ------
 
-The tests hold the table to second simulations of the same device. ``skilta.lut.point`` runs one bias in a deck of its own: a plain operating point, and a noise analysis whose thermal and flicker parts are read from ngspice's own contributions of each noise generator instead of being fitted.
+The tests hold the table to second simulations of the same device. ``skilta.lut.point`` runs one bias in a deck of its own: a plain operating point, gds as the difference of the drain terminal's current 10 mV either side of VDS, and a noise analysis whose thermal and flicker parts are read from ngspice's own contributions of each noise generator instead of being fitted. Its gm/ID and gm/gds are plain ratios of that operating point, and it derives nothing else, so the table's own derived quantities are checked against closed forms of a synthetic device instead.
 
 .. list-table::
    :header-rows: 1
@@ -130,20 +130,38 @@ The tests hold the table to second simulations of the same device. ``skilta.lut.
    * - Check
      - Tolerance
      - Result
-   * - gm/ID, gm/gds and n at L = 1 um, VGS = 0.9125 V, VDS = 1.225 V, VSB = 0 (off the grid), against the operating point
+   * - ID, GM, GDS, CGG, gm/ID and gm/gds of the pfet at L = 1 um, VGS = 0.9125 V, VDS = 1.225 V, VSB = 0 (off the grid), against the operating point
      - 2 %
-     - +0.00 %, +0.08 %, +0.00 %
-   * - n at VGS = 0.6 V, VDS = 1.8 V against the subthreshold slope of the table's own ID
+     - -0.07 %, -0.07 %, -0.16 %, +0.03 %, +0.00 %, +0.08 %
+   * - n of the pfet at VGS = 0.6 V, VDS = 1.8 V against the subthreshold slope of the table's own ID
      - 2 %
      - -0.01 %
-   * - GAMMA and SFL at the first bias against the noise by generator
+   * - STH, SFL and EF at the first bias against the noise by generator
      - 5 %
-     - +0.25 %, -0.29 %
-   * - GAMMA with STH doubled
+     - +0.16 %, -0.30 %, +0.00 %
+   * - STH doubled
      - must fail
-     - +100.51 %
+     - +100.33 %
+   * - GDS of the nfet at L = 4 um, VGS = 1 V, VDS = 3.3 V against the drain terminal's difference
+     - 2 %
+     - -0.00 % (the model's own gds is 2.50e-8 S against 6.81e-8 S)
+   * - pygmid's ID/W and gm/gds by gm/ID of 8, 15 and 18 against the table's, both devices at L = 1, 2 and 4 um, VDS = 1.8 V
+     - 2 %
+     - -0.43 % to +1.22 %
+   * - Lookups at L = 1.5 and 3 um, both devices
+     - must be refused
+     - refused
+   * - gm/ID of 21 and 25 for the nfet at L = 4 um, VDS = 1.8 V, which only the off device reaches
+     - must be refused
+     - refused (the branch's peak is 18.38)
+   * - GM_ID, GM_GDS, ID_W, N, FT, GAMMA and FCO of the synthetic device against its closed forms
+     - 1e-9
+     - within 1e-9
+   * - gm/ID of the synthetic device at the VGS that ``vgs_for_gm_id`` returns, for 5, 10, 18 and 24
+     - 1e-4
+     - within 7.1e-6, where the straight line of the lookup at commit 1c0812e misses by 3.4e-4 to 4.9e-4 on the same table
 
-Each comparison also has a case just inside and one just past its tolerance, above and below. The figures are from ``pytest -s tests/test_lut_build.py`` at commit 632f15b on the tt table of the slice that CI builds: pfet_g5v0d10v5 at L = 1 um. ``tests/test_lut_build.py`` also checks that pygmid reads the ``.pkl`` file to the same gm/ID and GAMMA, and that a wrong kit (``nokit``), an unknown device, a missing model library, a garbled corner of the library and a garbled sweep output are refused.
+Each comparison against the operating point and the noise also has a case just inside and one just past its tolerance, above and below. The figures are from ``pytest -s tests/test_lut_build.py tests/test_lut_lengths.py tests/test_lookup.py`` at commit 2dd193e, on the two slices that CI builds: the pfet at L = 1 um at tt, and both devices at L = 1, 2 and 4 um at tt with drain steps of 0.3 V. The tests also check the refusals of the command line and of the lookup, just inside and just past each end of every axis, and that a wrong kit (``nokit``), an unknown device, a missing model library, a garbled corner of the library, a garbled sweep output, a failed length, a hung ngspice and a write stopped between the archive and the pygmid file leave no table that reads as good.
 
 The kit's devices
 -----------------

@@ -12,8 +12,12 @@ from skilta import cli, kit, lookup, lut
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 LENGTHS = (1.0, 2.0, 4.0)
 
-# Arrays that must come out the same from both builds
+# Arrays compared between the two builds, and how far apart they may be. The serial deck sizes the
+# device through a parameter, and at a bin edge such as L = 1 um the kit then picks the other model
+# bin, whose ss and ff deltas move ID by about 0.2 %.
 COMPARED = ("ID", "GM", "GDS", "CGG", "STH", "SFL")
+AXES = ("L", "VGS", "VDS", "VSB")
+APART = 0.01
 
 
 def ratio(serial_seconds, parallel_seconds):
@@ -25,6 +29,9 @@ def ratio(serial_seconds, parallel_seconds):
 
 def largest_difference(first, second, names=COMPARED):
     """Return the largest relative difference between two tables' arrays, over the points finite in both."""
+    for name in AXES:
+        if not np.array_equal(first[name], second[name]):
+            raise ValueError(f"the two tables have other {name} axes")
     worst = 0.0
     for name in names:
         a, b = np.asarray(first[name], dtype=float), np.asarray(second[name], dtype=float)
@@ -79,8 +86,8 @@ def main(argv=None):
     print(f"bench-lut: serial sweep of {len(jobs)} tables in {serial_seconds:.1f} s, one ngspice process each")
     print(f"bench-lut: parallel build {parallel_seconds:.1f} s on {cores} cores, "
           f"{ratio(serial_seconds, parallel_seconds):.2f} times as fast as the serial sweep")
-    if worst > 1e-6:
-        print(f"bench-lut: the two builds differ by up to {worst:.2g}, so they did not sweep the same grid")
+    if worst > APART:
+        print(f"bench-lut: the two builds differ by up to {worst:.2g}, more than a model bin explains")
         return 1
     return 0
 

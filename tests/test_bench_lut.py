@@ -24,6 +24,7 @@ def test_ratio_refuses_empty_runs(arguments):
 
 def tables(**changes):
     first = {name: np.array([[1.0, 2.0, np.nan], [4.0, 0.0, 8.0]]) for name in bench_lut.COMPARED}
+    first.update({name: np.array([0.0, 1.0]) for name in bench_lut.AXES})
     second = {name: values.copy() for name, values in first.items()}
     for name, (index, value) in changes.items():
         second[name][index] = value
@@ -47,4 +48,8 @@ def test_largest_difference_refuses_tables_of_other_points():
         bench_lut.largest_difference(first, second)
     del second["GDS"]
     with pytest.raises(KeyError):
+        bench_lut.largest_difference(first, second)
+    first, second = tables()
+    second["VDS"] = np.array([0.0, 1.1])
+    with pytest.raises(ValueError, match="other VDS axes"):
         bench_lut.largest_difference(first, second)

@@ -48,7 +48,7 @@ def test_vgs_for_gm_id_lands_on_the_device(table, gm_id):
     # The closed form at the returned VGS must give the target; a straight line between gate points misses by 3e-4 to 5e-4
     vgs = table.vgs_for_gm_id(gm_id, 1.0, 1.0)
     exact = synthetic.transconductance(vgs, 1.0, 1.0) / synthetic.current(vgs, 1.0, 1.0)
-    print(f"gm/ID {gm_id:g}: VGS {vgs:.5f} V, closed form {exact:.5f}")
+    print(f"gm/ID {gm_id:g}: VGS {vgs:.5f} V, closed form {exact:.5f}, off by {exact / gm_id - 1:+.2e}")
     assert math.isclose(exact, gm_id, rel_tol=1e-4)
 
 

@@ -48,7 +48,8 @@ def test_pygmid_reads_by_gm_id_as_the_table_does(table, length, gm_id):
     for name in ("ID_W", "GM_GDS"):
         ours = table.at(name, length, vgs, VDS)
         theirs = float(other.look_up(name, GM_ID=gm_id, L=length, VDS=VDS, VSB=0.0))
-        comparison = checks.Comparison(f"{table.device} L={length:g} gm/ID={gm_id:g} {name}", theirs, ours, checks.OPERATING_POINT)
+        label = f"{table.device} L={length:g} gm/ID={gm_id:g} {name}, pygmid as the table, skilta as the reference"
+        comparison = checks.Comparison(label, theirs, ours, checks.OPERATING_POINT)
         print(comparison)
         assert comparison.ok
 

@@ -2,13 +2,16 @@
 .lib "{{ library }}" {{ corner.process }}
 .temp {{ corner.temp }}
 .option noinit
-.param length={{ lengths[0] }}
+{% if lengths|length > 1 %}.param length={{ lengths[0] }}{% endif %}
 
 * Terminal voltages carry the device's sign, so that a pfet sees the same magnitudes
 vg g 0 0 ac 1
 vd d 0 0
 vb b 0 0
-xm d g 0 b {{ model }} w={{ width }} l={length}
+
+* A length given through a parameter, which alterparam needs, can pick the other model bin at a bin
+* edge such as L = 1 um, so one length is given as netlists give it
+xm d g 0 b {{ model }} w={{ width }} l={{ "{length}" if lengths|length > 1 else lengths[0] }}
 
 * Drain current into a voltage, for the noise analysis
 hsense out 0 vd 1
