@@ -12,11 +12,14 @@ from skilta import cli, kit, lookup, lut
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 LENGTHS = (1.0, 2.0, 4.0)
 
-# Arrays compared between the two builds, and how far apart they may be. The serial deck sizes the
-# device through a parameter, and at a bin edge such as L = 1 um the kit then picks the other model
-# bin, whose ss and ff deltas move ID by about 0.2 %.
+# Arrays compared between the two builds, where the device conducts, and how far apart they may be.
+# The serial deck sizes the device through a parameter, and at a bin edge such as L = 1 um the kit
+# then picks the other model bin, whose ss and ff deltas move ID by about 0.2 %. Below 100 pA/um the
+# drain terminal's difference over 10 mV nears the solver's resolution, and GDS of two runs parts by
+# up to 3 %.
 COMPARED = ("ID", "GM", "GDS", "CGG", "STH", "SFL")
 AXES = ("L", "VGS", "VDS", "VSB")
+CONDUCTING = 1e-10
 APART = 0.01
 
 
@@ -28,10 +31,11 @@ def ratio(serial_seconds, parallel_seconds):
 
 
 def largest_difference(first, second, names=COMPARED):
-    """Return the largest relative difference between two tables' arrays, over the points finite in both."""
+    """Return the largest relative difference between two tables' arrays where the first conducts."""
     for name in AXES:
         if not np.array_equal(first[name], second[name]):
             raise ValueError(f"the two tables have other {name} axes")
+    conducting = np.asarray(first["ID_W"], dtype=float) >= CONDUCTING
     worst = 0.0
     for name in names:
         a, b = np.asarray(first[name], dtype=float), np.asarray(second[name], dtype=float)
@@ -39,9 +43,9 @@ def largest_difference(first, second, names=COMPARED):
             raise ValueError(f"{name} has shape {a.shape} in one table and {b.shape} in the other")
         if not np.array_equal(np.isfinite(a), np.isfinite(b)):
             raise ValueError(f"{name} is finite at other points in the two tables")
-        finite = np.isfinite(a) & (a != 0)
-        if np.any(finite):
-            worst = max(worst, float(np.max(abs(b[finite] / a[finite] - 1))))
+        compared = conducting & np.isfinite(a) & (a != 0)
+        if np.any(compared):
+            worst = max(worst, float(np.max(abs(b[compared] / a[compared] - 1))))
     return worst
 
 

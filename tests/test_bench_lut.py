@@ -25,6 +25,7 @@ def test_ratio_refuses_empty_runs(arguments):
 def tables(**changes):
     first = {name: np.array([[1.0, 2.0, np.nan], [4.0, 0.0, 8.0]]) for name in bench_lut.COMPARED}
     first.update({name: np.array([0.0, 1.0]) for name in bench_lut.AXES})
+    first["ID_W"] = np.full((2, 3), 1e-9)
     second = {name: values.copy() for name, values in first.items()}
     for name, (index, value) in changes.items():
         second[name][index] = value
@@ -36,6 +37,15 @@ def test_largest_difference_in_either_order():
     assert bench_lut.largest_difference(first, second) == pytest.approx(0.1)
     assert bench_lut.largest_difference(second, first) == pytest.approx(0.2 / 2.2)
     assert bench_lut.largest_difference(*tables()) == 0.0
+
+
+def test_largest_difference_leaves_out_the_off_device():
+    first, second = tables(GDS=((1, 0), 8.0))
+    assert bench_lut.largest_difference(first, second) == pytest.approx(1.0)
+    first["ID_W"][1, 0] = 0.99 * bench_lut.CONDUCTING
+    assert bench_lut.largest_difference(first, second) == 0.0
+    first["ID_W"][1, 0] = 1.01 * bench_lut.CONDUCTING
+    assert bench_lut.largest_difference(first, second) == pytest.approx(1.0)
 
 
 def test_largest_difference_refuses_tables_of_other_points():

@@ -25,8 +25,7 @@ def branch_start(curve):
     """Find where the conducting branch of a gm/ID curve over VGS begins: the peak nearest the top of the sweep.
 
     gm/ID rises as VGS falls from strong into weak inversion, up to the first peak that this walk meets.
-    Below that peak the kit's nfet at L = 2 and 4 um climbs again, to nearly twice the peak at VGS = 0,
-    at a few fA/um where the device is off.
+    Below that peak the kit's nfet at L = 2 and 4 um climbs again, past the peak, where the device is off.
     """
     start = len(curve) - 1
     while start > 0 and curve[start - 1] >= curve[start]:
@@ -113,14 +112,11 @@ class Table:
                 fixed.append(index)
         interpolator = self._interpolator(name, length, tuple(fixed))
         grid = np.broadcast_arrays(*[np.asarray(value, dtype=float) for index, value in enumerate(point, start=1) if index not in fixed])
-        if grid:
-            values = interpolator(np.stack(grid, axis=-1))
-        else:
-            values = np.asarray(interpolator)
+        values = interpolator(np.stack(grid, axis=-1))
         if name in LOGARITHMIC:
             values = np.exp(values)
         if all(np.ndim(value) == 0 for value in point):
-            return float(np.asarray(values).reshape(()))
+            return float(values.reshape(()))
         return values
 
     def length_index(self, l):
@@ -144,7 +140,7 @@ class Table:
                     values = np.where(values > 0, np.log(values), np.nan)
             values = values[tuple(0 if index in fixed else slice(None) for index in range(1, 4))]
             axes = [axis for index, axis in enumerate(self.axes) if index and index not in fixed]
-            self._interpolators[key] = RegularGridInterpolator(axes, values) if axes else values
+            self._interpolators[key] = RegularGridInterpolator(axes, values)
         return self._interpolators[key]
 
     def conducting(self, l, vds, vsb=0.0):
