@@ -31,7 +31,11 @@ def ratio(serial_seconds, parallel_seconds):
 
 
 def largest_difference(first, second, names=COMPARED):
-    """Return the largest relative difference between two tables' arrays where the first conducts."""
+    """Return the largest relative difference between two tables' arrays where the first conducts.
+
+    The noise split fails at a few more or fewer points in one bin than in the other, so points where
+    either table is not finite are left out.
+    """
     for name in AXES:
         if not np.array_equal(first[name], second[name]):
             raise ValueError(f"the two tables have other {name} axes")
@@ -41,9 +45,7 @@ def largest_difference(first, second, names=COMPARED):
         a, b = np.asarray(first[name], dtype=float), np.asarray(second[name], dtype=float)
         if a.shape != b.shape:
             raise ValueError(f"{name} has shape {a.shape} in one table and {b.shape} in the other")
-        if not np.array_equal(np.isfinite(a), np.isfinite(b)):
-            raise ValueError(f"{name} is finite at other points in the two tables")
-        compared = conducting & np.isfinite(a) & (a != 0)
+        compared = conducting & np.isfinite(a) & np.isfinite(b) & (a != 0)
         if np.any(compared):
             worst = max(worst, float(np.max(abs(b[compared] / a[compared] - 1))))
     return worst

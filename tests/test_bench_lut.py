@@ -48,10 +48,13 @@ def test_largest_difference_leaves_out_the_off_device():
     assert bench_lut.largest_difference(first, second) == pytest.approx(1.0)
 
 
-def test_largest_difference_refuses_tables_of_other_points():
-    first, second = tables(ID=((0, 2), 3.0))
-    with pytest.raises(ValueError, match="finite at other points"):
-        bench_lut.largest_difference(first, second)
+def test_largest_difference_leaves_out_points_not_finite_in_either():
+    first, second = tables(ID=((0, 2), 3.0), STH=((0, 0), np.nan))
+    assert bench_lut.largest_difference(first, second) == 0.0
+    assert bench_lut.largest_difference(second, first) == 0.0
+
+
+def test_largest_difference_refuses_tables_of_other_shapes():
     first, second = tables()
     second["GDS"] = second["GDS"][:, :2]
     with pytest.raises(ValueError, match="shape"):
