@@ -48,11 +48,11 @@ Everything on the command line is checked before anything runs, and a refusal gi
 The sweep
 ---------
 
-The device is 10 um wide with one finger. VGS runs from 0 to the highest supply of the specification (3.6 V) in 25 mV steps, VDS from 50 mV to 3.6 V in 50 mV steps, and VSB takes 0, 0.5 and 1.0 V: 31,320 points for each length. Every voltage and current is a magnitude, so a pfet table reads like an nfet table. For each VDS and VSB, one dc analysis sweeps the gate and saves the device's own operating-point parameters, and a noise analysis at each gate point gives the drain current noise at 1 Hz, 316 Hz and 100 kHz. That noise is split into a white part and a flicker part A/f^ef, which three points fix exactly. A device that is off has a noise that rises with frequency, through its junction capacitances, and its noise quantities are NaN.
+The device is 10 um wide with one finger. VGS runs from 0 to the highest supply of the specification (3.6 V) in 25 mV steps, VDS from 50 mV to 3.6 V in 50 mV steps, and VSB takes 0, 0.5 and 1.0 V: 31,320 points for each length. Every voltage and current is a magnitude, so a pfet table reads like an nfet table. For each VDS and VSB, one dc analysis sweeps the gate and saves the device's own operating-point parameters, and a noise analysis at each gate point gives the drain current noise at 1 Hz, 316 Hz and 100 kHz. That noise is split into a white part and a flicker part A/f^ef, which three points fix exactly. A device that is off has a noise that rises with frequency, through its junction capacitances, and its noise quantities are NaN. Note that where the flicker part still dominates at 100 kHz, deep in triode at a high VGS, the white part is the small difference of two large numbers and is poorly fixed. In a build of the nfet at ff with drain steps of 0.3 V, the two model bins at L = 1 um (see below) gave STH 75 % apart at VGS = 2.7 V and VDS = 0.3 V, where their ID differed by 0.5 %.
 
 GDS is not the model's own gds. That is the channel's conductance, and it leaves out the current that impact ionisation drives from the drain into the bulk, which the drain terminal carries as well. Two more gate sweeps at VDS 5 mV above and below each drain point give GDS as the difference of the drain terminal's current. At tt and VDS = 3.3 V, above 1 nA/um, this is up to 2.73 times the model's gds for the nfet at L = 4 um, 2.61 times at L = 2 um and 1.33 times at L = 1 um. At VDS = 1.8 V the two agree within -1.1 % to +0.7 % for the nfet, and the pfet's agree within -1.9 % to +2.5 % at both drain voltages. These figures compare the tt tables of commit 1c0812e, which held the model's gds, with the lengths slice that ``make test`` builds at commit dea450a. Where the device is nearly off the difference resolves less well: two builds of the nfet at tt (commits 2dd193e and dea450a) give the same GDS within 0.1 % above 100 pA/um, 1.4 % above 1 pA/um and 3.2 % below.
 
-``skilta lut`` gives each run one length, so that the lengths run in parallel, and the deck gives that length literally, as a netlist does. The deck can also sweep several lengths in one process, sizing the device to the next one with ``alterparam`` and ``reset``, which keep the loaded library. The benchmark runs it that way, as one serial process for each table. Note that a length given through a parameter can pick the other model bin where L sits on a bin edge: at L = 1 um the nfet takes ``nhv_model.18`` from a literal length and ``nhv_model.19`` from a parameter. Both bins give the same device at tt, but at ss and 85 C the two differ by 0.17 % in ID.
+``skilta lut`` gives each run one length, so that the lengths run in parallel, and the deck gives that length literally, as a netlist does. The deck can also sweep several lengths in one process, sizing the device to the next one with ``alterparam`` and ``reset``, which keep the loaded library. The benchmark runs it that way, as one serial process for each table. Note that a length given through a parameter can pick the other model bin where L sits on a bin edge: at L = 1 um the nfet takes ``nhv_model.18`` from a literal length and ``nhv_model.19`` from a parameter. Both bins give the same device at tt, but at ss and 85 C the two differ by 0.17 % in ID and at ff and -40 C by up to 0.5 %.
 
 Tables
 ------
@@ -219,7 +219,7 @@ Note that the kit's thermal noise in weak inversion is well under the shot noise
 Run time
 --------
 
-``make bench-lut`` builds both devices at three lengths and every corner, 30 runs and 939,600 points, and then sweeps the same grid again with one serial ngspice process for each of the 10 tables, one after another, which is what you would otherwise run. It prints both times, their ratio and the core count, and the largest difference between the two builds' arrays.
+``make bench-lut`` builds both devices at three lengths and every corner, 30 runs and 939,600 points, and then sweeps the same grid again with one serial ngspice process for each of the 10 tables, one after another, which is what you would otherwise run. It prints both times, their ratio and the core count, and the largest difference in ID, gm and Cgg between the two builds where the device carries 100 pA/um or more.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +228,7 @@ Run time
      - Parallel build
      - Serial sweep
      - Ratio
-     - Largest difference
+     - Largest difference in ID, gm, Cgg
    * - 8
      - BENCH8_PARALLEL s
      - BENCH8_SERIAL s

@@ -33,14 +33,14 @@ def tables(**changes):
 
 
 def test_largest_difference_in_either_order():
-    first, second = tables(GM=((0, 1), 2.2), STH=((1, 2), 8.08))
+    first, second = tables(GM=((0, 1), 2.2), CGG=((1, 2), 8.08))
     assert bench_lut.largest_difference(first, second) == pytest.approx(0.1)
     assert bench_lut.largest_difference(second, first) == pytest.approx(0.2 / 2.2)
     assert bench_lut.largest_difference(*tables()) == 0.0
 
 
 def test_largest_difference_leaves_out_the_off_device():
-    first, second = tables(GDS=((1, 0), 8.0))
+    first, second = tables(ID=((1, 0), 8.0))
     assert bench_lut.largest_difference(first, second) == pytest.approx(1.0)
     first["ID_W"][1, 0] = 0.99 * bench_lut.CONDUCTING
     assert bench_lut.largest_difference(first, second) == 0.0
@@ -49,17 +49,17 @@ def test_largest_difference_leaves_out_the_off_device():
 
 
 def test_largest_difference_leaves_out_points_not_finite_in_either():
-    first, second = tables(ID=((0, 2), 3.0), STH=((0, 0), np.nan))
+    first, second = tables(ID=((0, 2), 3.0), GM=((0, 0), np.nan))
     assert bench_lut.largest_difference(first, second) == 0.0
     assert bench_lut.largest_difference(second, first) == 0.0
 
 
 def test_largest_difference_refuses_tables_of_other_shapes():
     first, second = tables()
-    second["GDS"] = second["GDS"][:, :2]
+    second["CGG"] = second["CGG"][:, :2]
     with pytest.raises(ValueError, match="shape"):
         bench_lut.largest_difference(first, second)
-    del second["GDS"]
+    del second["CGG"]
     with pytest.raises(KeyError):
         bench_lut.largest_difference(first, second)
     first, second = tables()
