@@ -50,6 +50,11 @@ def largest_difference(first, second, names=COMPARED):
     return worst
 
 
+def builds_agree(worst):
+    """Tell whether the two builds lie close enough for the other model bin to explain their difference."""
+    return worst <= APART
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/lut-bench")
@@ -91,7 +96,7 @@ def main(argv=None):
     print(f"bench-lut: serial sweep of {len(jobs)} tables in {serial_seconds:.1f} s, one ngspice process each")
     print(f"bench-lut: parallel build {parallel_seconds:.1f} s on {cores} cores, "
           f"{ratio(serial_seconds, parallel_seconds):.2f} times as fast as the serial sweep")
-    if worst > APART:
+    if not builds_agree(worst):
         print(f"bench-lut: the two builds differ by up to {worst:.2g}, more than a model bin explains")
         return 1
     return 0

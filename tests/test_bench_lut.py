@@ -66,3 +66,8 @@ def test_largest_difference_refuses_tables_of_other_shapes():
     second["VDS"] = np.array([0.0, 1.1])
     with pytest.raises(ValueError, match="other VDS axes"):
         bench_lut.largest_difference(first, second)
+
+
+def test_builds_agree_up_to_the_bound():
+    assert bench_lut.builds_agree(0.99 * bench_lut.APART)
+    assert not bench_lut.builds_agree(1.01 * bench_lut.APART)

@@ -180,6 +180,12 @@ def test_length_between_the_tables_is_refused(table, length):
             lookup_call()
 
 
+def test_length_just_off_a_table_length_is_refused(table):
+    assert math.isfinite(table.at("GM_ID", 2.0 * (1 + 5e-10), 0.8, 1.0))
+    with pytest.raises(ValueError, match="not one of the lengths"):
+        table.at("GM_ID", 2.0 * (1 + 2e-9), 0.8, 1.0)
+
+
 def test_unknown_quantity_is_refused(table):
     with pytest.raises(KeyError):
         table.at("GMX", 1.0, 1.0, 1.0)
