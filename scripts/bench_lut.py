@@ -12,15 +12,16 @@ from skilta import cli, kit, lookup, lut
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 LENGTHS = (1.0, 2.0, 4.0)
 
-# Arrays compared between the two builds, where the device conducts, and how far apart they may be.
-# The serial deck sizes the device through a parameter, and at a bin edge such as L = 1 um the kit
-# then picks the other model bin, which moves ID by 0.17 % at ss and 0.5 % at ff. GDS and the noise
-# are left out: the other bin moves GDS by up to 2 %, and the noise split turns its small flicker
-# difference into up to 75 % in STH deep in triode, where flicker still dominates at 100 kHz.
+# Arrays compared between the two builds where the device conducts. The serial deck sizes the device
+# through a parameter, and at a bin edge such as L = 1 um the kit then picks the other model bin. The
+# bins meet within 4e-5 at tt but step by up to 4.1 % in ID at the other corners (the pfet at ss), so
+# only the tt tables are held together. GDS and the noise are left out, because the other bin moves
+# GDS by up to 2 % and the noise split turns its flicker into up to 75 % in STH deep in triode.
 COMPARED = ("ID", "GM", "CGG")
 AXES = ("L", "VGS", "VDS", "VSB")
 CONDUCTING = 1e-10
-APART = 0.01
+HELD_CORNER = "tt"
+APART = 1e-4
 
 
 def ratio(serial_seconds, parallel_seconds):
@@ -51,7 +52,7 @@ def largest_difference(first, second, names=COMPARED):
 
 
 def builds_agree(worst):
-    """Tell whether the two builds lie close enough for the other model bin to explain their difference."""
+    """Tell whether the two builds of a tt table lie close enough to have swept the same grid."""
     return worst <= APART
 
 
@@ -80,6 +81,7 @@ def main(argv=None):
     sweep = lut.grid(max(corner.vdd for corner in corners))
     jobs = lut.plan([kit.device(name, library) for name in DEVICES], corners, LENGTHS, out / "serial", together=True)
     worst = 0.0
+    steps = 0.0
     serial_seconds = 0.0
     for index, job in enumerate(jobs, start=1):
         begin = time.monotonic()
@@ -89,15 +91,20 @@ def main(argv=None):
         serial = lut.table(job.device, job.corner, list(LENGTHS), columns, sweep)
         parallel = lookup.Table.load(out / "parallel" / f"{job.device.name}_{job.corner.name}.npz").data
         difference = largest_difference(parallel, serial)
-        worst = max(worst, difference)
+        if job.corner.name == HELD_CORNER:
+            worst = max(worst, difference)
+        else:
+            steps = max(steps, difference)
         print(f"bench-lut: serial table {index} of {len(jobs)}, {job.label}, in {seconds:.1f} s, "
               f"largest difference from the parallel table {difference:.2g}", flush=True)
 
     print(f"bench-lut: serial sweep of {len(jobs)} tables in {serial_seconds:.1f} s, one ngspice process each")
     print(f"bench-lut: parallel build {parallel_seconds:.1f} s on {cores} cores, "
           f"{ratio(serial_seconds, parallel_seconds):.2f} times as fast as the serial sweep")
+    print(f"bench-lut: the builds differ by up to {worst:.2g} at {HELD_CORNER} and by up to {steps:.2g} at the other "
+          "corners, where the kit's model bins step at the lengths' edges")
     if not builds_agree(worst):
-        print(f"bench-lut: the two builds differ by up to {worst:.2g}, more than a model bin explains")
+        print(f"bench-lut: the two builds differ at {HELD_CORNER}, so they did not sweep the same grid")
         return 1
     return 0
 
