@@ -52,7 +52,7 @@ The device is 10 um wide with one finger. VGS runs from 0 to the highest supply 
 
 GDS is not the model's own gds. That is the channel's conductance, and it leaves out the current that impact ionisation drives from the drain into the bulk, which the drain terminal carries as well. Two more gate sweeps at VDS 5 mV above and below each drain point give GDS as the difference of the drain terminal's current. At tt and VDS = 3.3 V, above 1 nA/um, this is up to 2.73 times the model's gds for the nfet at L = 4 um, 2.61 times at L = 2 um and 1.33 times at L = 1 um. At VDS = 1.8 V the two agree within -1.1 % to +0.7 % for the nfet, and the pfet's agree within -1.9 % to +2.5 % at both drain voltages. These figures compare the tt tables of commit 1c0812e, which held the model's gds, with the lengths slice that ``make test`` builds at commit dea450a. Where the device is nearly off the difference resolves less well: two builds of the nfet at tt (commits 2dd193e and dea450a) give the same GDS within 0.1 % above 100 pA/um, 1.4 % above 1 pA/um and 3.2 % below.
 
-``skilta lut`` gives each run one length, so that the lengths run in parallel, and the deck gives that length literally, as a netlist does. The deck can also sweep several lengths in one process, sizing the device to the next one with ``alterparam`` and ``reset``, which keep the loaded library. The benchmark runs it that way, as one serial process for each table. Note that a length given through a parameter can pick the other model bin where L sits on a bin edge, as 1, 2 and 4 um do: at L = 1 um the nfet takes ``nhv_model.18`` from a literal length and ``nhv_model.19`` from a parameter. The two bins meet within 4e-5 at tt, but not at the other corners. Above 100 pA/um the other bin moves ID of the pfet at ss by up to 4.1 % at L = 1 um, 0.65 % at 2 um and 0.16 % at 4 um, and of the nfet at ff by up to 0.5 % at 1 um (builds with drain steps of 0.3 V at commit 132382d). A netlist that sizes a device at a bin edge through a parameter therefore simulates another device than the tables hold.
+``skilta lut`` gives each run one length, so that the lengths run in parallel, and the deck gives that length literally, as a netlist does. The deck can also sweep several lengths in one process, sizing the device to the next one with ``alterparam`` and ``reset``, which keep the loaded library. The benchmark runs it that way, as one serial process for each table. Note that a length given through a parameter can pick the other model bin where L sits on a bin edge, as 1, 2 and 4 um do: at L = 1 um the nfet takes ``nhv_model.18`` from a literal length and ``nhv_model.19`` from a parameter. The bins meet at 27 C, and the tables of the two ways agree within 4e-5 in ID, gm and Cgg at tt, sf and fs. At -40 C and 85 C they step: above 100 pA/um the other bin moves them by up to 0.52 % (nfet, ss), 0.58 % (nfet, ff), 4.1 % (pfet, ss) and 7.4 % (pfet, ff), in the 2-core run of ``make bench-lut`` below. For the pfet at ss a coarser build put the step at 4.1 % for L = 1 um, 0.65 % for 2 um and 0.16 % for 4 um. A netlist that sizes a device at a bin edge through a parameter therefore simulates another device at those temperatures than the tables and the project's netlists hold.
 
 Tables
 ------
@@ -219,7 +219,7 @@ Note that the kit's thermal noise in weak inversion is well under the shot noise
 Run time
 --------
 
-``make bench-lut`` builds both devices at three lengths and every corner, 30 runs and 939,600 points, and then sweeps the same grid again with one serial ngspice process for each of the 10 tables, one after another, which is what you would otherwise run. It prints both times, their ratio and the core count, and the largest difference in ID, gm and Cgg between the two builds where the device carries 100 pA/um or more. It fails if the tt tables differ by more than 1e-4, which would mean that the two did not sweep the same grid. At the other corners the difference is the step between the kit's model bins (see The sweep), and it is printed only.
+``make bench-lut`` builds both devices at three lengths and every corner, 30 runs and 939,600 points, and then sweeps the same grid again with one serial ngspice process for each of the 10 tables, one after another, which is what you would otherwise run. It prints both times, their ratio and the core count, and the largest difference in ID, gm and Cgg between the two builds where the device carries 100 pA/um or more. It fails if the tables at 27 C differ by more than 1e-4, which would mean that the two did not sweep the same grid. At -40 C and 85 C the difference is the step between the kit's model bins (see The sweep), and it is printed only.
 
 .. list-table::
    :header-rows: 1

@@ -14,13 +14,13 @@ LENGTHS = (1.0, 2.0, 4.0)
 
 # Arrays compared between the two builds where the device conducts. The serial deck sizes the device
 # through a parameter, and at a bin edge such as L = 1 um the kit then picks the other model bin. The
-# bins meet within 4e-5 at tt but step by up to 4.1 % in ID at the other corners (the pfet at ss), so
-# only the tt tables are held together. GDS and the noise are left out, because the other bin moves
-# GDS by up to 2 % and the noise split turns its flicker into up to 75 % in STH deep in triode.
+# bins meet within 4e-5 at 27 C but step by up to 7.4 % in ID at -40 C and 85 C, so only the tables
+# at 27 C are held together. GDS and the noise are left out, because the other bin moves GDS by up to
+# 2 % and the noise split turns its flicker into up to 75 % in STH deep in triode.
 COMPARED = ("ID", "GM", "CGG")
 AXES = ("L", "VGS", "VDS", "VSB")
 CONDUCTING = 1e-10
-HELD_CORNER = "tt"
+HELD_TEMP = 27.0
 APART = 1e-4
 
 
@@ -52,7 +52,7 @@ def largest_difference(first, second, names=COMPARED):
 
 
 def builds_agree(worst):
-    """Tell whether the two builds of a tt table lie close enough to have swept the same grid."""
+    """Tell whether the two builds of a table at 27 C lie close enough to have swept the same grid."""
     return worst <= APART
 
 
@@ -91,7 +91,7 @@ def main(argv=None):
         serial = lut.table(job.device, job.corner, list(LENGTHS), columns, sweep)
         parallel = lookup.Table.load(out / "parallel" / f"{job.device.name}_{job.corner.name}.npz").data
         difference = largest_difference(parallel, serial)
-        if job.corner.name == HELD_CORNER:
+        if job.corner.temp == HELD_TEMP:
             worst = max(worst, difference)
         else:
             steps = max(steps, difference)
@@ -101,10 +101,10 @@ def main(argv=None):
     print(f"bench-lut: serial sweep of {len(jobs)} tables in {serial_seconds:.1f} s, one ngspice process each")
     print(f"bench-lut: parallel build {parallel_seconds:.1f} s on {cores} cores, "
           f"{ratio(serial_seconds, parallel_seconds):.2f} times as fast as the serial sweep")
-    print(f"bench-lut: the builds differ by up to {worst:.2g} at {HELD_CORNER} and by up to {steps:.2g} at the other "
-          "corners, where the kit's model bins step at the lengths' edges")
+    print(f"bench-lut: the builds differ by up to {worst:.2g} at {HELD_TEMP:g} C and by up to {steps:.2g} at the other "
+          "temperatures, where the kit's model bins step at the lengths' edges")
     if not builds_agree(worst):
-        print(f"bench-lut: the two builds differ at {HELD_CORNER}, so they did not sweep the same grid")
+        print(f"bench-lut: the two builds differ at {HELD_TEMP:g} C, so they did not sweep the same grid")
         return 1
     return 0
 
