@@ -49,7 +49,7 @@ Findings of the first review
      - CI on a 2-core machine took about 150 minutes with full tables and a 16-sweep code search.
      - medium
      - CI renders from the committed sizes and prints the core count and each stage's time. The code search uses one admittance point for each code.
-     - ``scripts/test.sh`` prints each stage's time and ``nproc``. The code search of every block bench takes one admittance point for each code. CI builds one slice of the tables, pfet_g5v0d10v5 at L = 1 um at tt and ss, in two ngspice runs at once, 33 s on 2 cores (clean clone at commit 9713f94). ``make bench-lut`` built the full tables, two devices at three lengths and five corners, in 138 s on 8 cores at commit 632f15b. With gds taken from the drain terminal at commit dea450a it builds them in BENCH8_PARALLEL s on 8 cores and BENCH2_PARALLEL s on 2, against BENCH8_SERIAL s and BENCH2_SERIAL s for the same grid swept by one serial ngspice process for each table, BENCH8_RATIO and BENCH2_RATIO times as fast (Device tables, section Run time). CI now also builds both devices at L = 1, 2 and 4 um at tt on a coarse drain axis for the tests of the lookup, CI_LENGTHS. With the package, the slice and its tests, a clean clone with an empty HOME ran ``.ci/run`` in 24 min 57 s on 2 cores at commit d1c22ef: 40 s to install ``build/venv``, 30 s for the slice, 1257 s in the sign-off and 162 s in pytest. With ``skilta derive`` and the ss table added, it ran in 26 min 1 s at commit 9713f94: 38 s for ``build/venv``, 33 s for the slice, 3 s for the two chains, 1356 s in the sign-off (988 s in the spec group, 367 s in the faults) and 122 s in pytest. A clean clone ran ``.ci/run`` with an empty HOME in 8 min 37 s restricted to 2 cores with taskset, 456 s of it in the sign-off, at commit 4c1218a. With the block's ac, loop, cmfb, offset and noise benches it took 47 min 44 s on 2 cores at commit b04fa02, 2725 s of it in the sign-off (1482 s in the spec group and 1241 s in the faults, where the noise bench of input_pair_halved at ff alone ran about 15 minutes). With the 40 mismatch samples of the ``hp`` bench added, a clean clone with an empty HOME took 24 min 33 s (1473 s) on 2 cores at commit d1ae447. Stack nodesets for the search's copy and the noise copy, and 400 Newton iterations before gmin stepping in place of 2000, brought it to 21 min 19 s (1279 s) at commit 701f980: 1158 s in the sign-off (828 s in the spec group, 329 s in the faults) and 109 s in pytest. ``scripts/signoff_times.py`` prints the sign-off's time per check, bench and fault after the sign-off stage. In that run the ``hp`` bench took 418 s of run time over its 45 runs, the ``offset`` bench 364 s over 40, and the noise bench of input_pair_halved 617 s over its five corners, 270 s of it at sf.
+     - ``scripts/test.sh`` prints each stage's time and ``nproc``. The code search of every block bench takes one admittance point for each code. CI builds one slice of the tables, pfet_g5v0d10v5 at L = 1 um at tt and ss, in two ngspice runs at once, 33 s on 2 cores (clean clone at commit 9713f94). ``make bench-lut`` built the full tables, two devices at three lengths and five corners, in 138 s on 8 cores at commit 632f15b. With gds taken from the drain terminal at commit dea450a it builds them in BENCH8_PARALLEL s on 8 cores and 761.4 s on 2, against BENCH8_SERIAL s and 1141.0 s for the same grid swept by one serial ngspice process for each table, BENCH8_RATIO and 1.50 times as fast (Device tables, section Run time). CI now also builds both devices at L = 1, 2 and 4 um at tt on a coarse drain axis for the tests of the lookup. With the package, the slice and its tests, a clean clone with an empty HOME ran ``.ci/run`` in 24 min 57 s on 2 cores at commit d1c22ef: 40 s to install ``build/venv``, 30 s for the slice, 1257 s in the sign-off and 162 s in pytest. With ``skilta derive`` and the ss table added, it ran in 26 min 1 s at commit 9713f94: 38 s for ``build/venv``, 33 s for the slice, 3 s for the two chains, 1356 s in the sign-off (988 s in the spec group, 367 s in the faults) and 122 s in pytest. A clean clone ran ``.ci/run`` with an empty HOME in 8 min 37 s restricted to 2 cores with taskset, 456 s of it in the sign-off, at commit 4c1218a. With the block's ac, loop, cmfb, offset and noise benches it took 47 min 44 s on 2 cores at commit b04fa02, 2725 s of it in the sign-off (1482 s in the spec group and 1241 s in the faults, where the noise bench of input_pair_halved at ff alone ran about 15 minutes). With the 40 mismatch samples of the ``hp`` bench added, a clean clone with an empty HOME took 24 min 33 s (1473 s) on 2 cores at commit d1ae447. Stack nodesets for the search's copy and the noise copy, and 400 Newton iterations before gmin stepping in place of 2000, brought it to 21 min 19 s (1279 s) at commit 701f980: 1158 s in the sign-off (828 s in the spec group, 329 s in the faults) and 109 s in pytest. ``scripts/signoff_times.py`` prints the sign-off's time per check, bench and fault after the sign-off stage. In that run the ``hp`` bench took 418 s of run time over its 45 runs, the ``offset`` bench 364 s over 40, and the noise bench of input_pair_halved 617 s over its five corners, 270 s of it at sf. With those slices, a clean clone with an empty HOME and no environment but PATH ran ``.ci/run`` in 41 min 47 s (2506 s) on 2 cores at commit 7bf9f50: 66 s for ``build/venv``, 103 s for both slices, 2079 s in the sign-off (1374 s in the spec group, 704 s in the faults) and 241 s in pytest. A 2-core ``make bench-lut`` ran on two other cores during its first 13 minutes. The sign-off's benches did not change from commit 701f980, and they ran slower on this machine: the noise bench of input_pair_halved took 1326 s over its five corners, 594 s of it at sf.
    * - R8
      - derive reproduced the thesis's 5.5 uA only for n from 1.38 to 1.52, and the bandwidth floor left out Cin.
      - low

@@ -235,11 +235,11 @@ Run time
      - BENCH8_RATIO
      - BENCH8_DIFFERENCE
    * - 2
-     - BENCH2_PARALLEL s
-     - BENCH2_SERIAL s
-     - BENCH2_RATIO
-     - BENCH2_DIFFERENCE
+     - 761.4 s
+     - 1141.0 s
+     - 1.50
+     - 3.6e-5 at 27 C, 7.4e-2 at -40 C and 85 C
 
 Both rows are ``make bench-lut`` at commit dea450a, the 2-core row restricted with ``taskset -c 0,1``. A lone run of one length takes about 28 s, 5 s of it loading the library, and the gds sweeps add about a quarter to the 31,320 noise analyses. With eight runs at once each run takes about 40 s instead, so the ratio on 8 cores stays under the goal of 6 even though the serial sweep loads the library once for three lengths. The largest difference comes from the model bin at L = 1 um (see The sweep).
 
-CI builds only the slices that the tests and ``skilta derive`` read: the pfet at L = 1 um at tt and ss into ``build/lut-slice``, and both devices at L = 1, 2 and 4 um at tt with drain steps of 0.3 V into ``build/lut-lengths``. CI_SLICE_TIMES
+CI builds only the slices that the tests and ``skilta derive`` read: the pfet at L = 1 um at tt and ss into ``build/lut-slice``, and both devices at L = 1, 2 and 4 um at tt with drain steps of 0.3 V into ``build/lut-lengths``. On a clean clone at commit 7bf9f50 restricted to 2 cores, the stage that builds both took 103 s.

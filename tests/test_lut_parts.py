@@ -311,10 +311,11 @@ def test_stopped_write_keeps_the_old_pair(tmp_path, monkeypatch):
         lut.write(synthetic.table(lengths=(1.0, 2.0)), stem)
     for suffix, content in old.items():
         assert Path(f"{stem}{suffix}").read_bytes() == content, suffix
+    assert [path.name for path in tmp_path.glob("*.npz")] == [f"{stem.name}.npz"]
     monkeypatch.undo()
 
     lut.write(synthetic.table(lengths=(1.0, 2.0)), stem)
     assert lookup.Table.load(f"{stem}.npz").axes[0].tolist() == [1.0, 2.0]
     with open(f"{stem}.pkl", "rb") as handle:
         assert pickle.load(handle)["L"].tolist() == [1.0, 2.0]
-    assert not [path.name for path in tmp_path.iterdir() if ".partial" in path.name and not path.name.endswith(".npz")]
+    assert not list(tmp_path.glob("*.partial"))

@@ -432,20 +432,20 @@ def remove(stem):
 def write(data, stem):
     """Write a table as a NumPy archive, a pygmid file and two plots.
 
-    Every file goes through a temporary name. The old pair is removed before the new one takes its
-    names, and the archive comes last, so that a stopped run never leaves an archive and a pygmid
-    file from two builds.
+    Every file goes through a temporary name that no reader of tables globs. The old pair is removed
+    before the new one takes its names, and the archive comes last, so that a stopped run never leaves
+    an archive and a pygmid file from two builds.
     """
-    stem = Path(stem)
-    temporary = stem.with_name(stem.name + ".partial")
-    np.savez_compressed(f"{temporary}.npz", **data)
-    with open(f"{temporary}.pkl", "wb") as handle:
+    partial = {suffix: Path(f"{stem}{suffix}.partial") for suffix in OUTPUTS}
+    with open(partial[".npz"], "wb") as handle:
+        np.savez_compressed(handle, **data)
+    with open(partial[".pkl"], "wb") as handle:
         pickle.dump(pygmid(data), handle)
-    plots.draw(data, temporary)
+    plots.draw(data, stem, ending=".partial")
     remove(stem)
     for suffix in reversed(OUTPUTS):
-        os.replace(f"{temporary}{suffix}", f"{stem}{suffix}")
-    return stem.with_suffix(".npz")
+        os.replace(partial[suffix], f"{stem}{suffix}")
+    return Path(f"{stem}.npz")
 
 
 def write_summary(out):

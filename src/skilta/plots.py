@@ -4,8 +4,8 @@ import numpy as np
 from matplotlib.figure import Figure
 
 
-def draw(data, stem):
-    """Draw gm/ID against ID/W and gm/gds against gm/ID at half the drain sweep, VSB = 0."""
+def draw(data, stem, ending=""):
+    """Draw gm/ID against ID/W and gm/gds against gm/ID at half the drain sweep, VSB = 0, into STEM_gmid.png and STEM_gain.png."""
     vds = np.asarray(data["VDS"])
     column = int(np.argmin(abs(vds - vds[-1] / 2)))
     title = f"{data['DEVICE']} at {data['CORNER']}, {float(data['TEMP']):g} C, VDS = {vds[column]:g} V, VSB = 0"
@@ -29,4 +29,4 @@ def draw(data, stem):
         axes.grid(True, which="both", alpha=0.3)
         axes.legend()
         figure.tight_layout()
-        figure.savefig(f"{stem}_{suffix}.png")
+        figure.savefig(f"{stem}_{suffix}.png{ending}", format="png")
