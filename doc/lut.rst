@@ -52,7 +52,7 @@ The device is 10 um wide with one finger. VGS runs from 0 to the highest supply 
 
 GDS is not the model's own gds. That is the channel's conductance, and it leaves out the current that impact ionisation drives from the drain into the bulk, which the drain terminal carries as well. Two more gate sweeps at VDS 5 mV above and below each drain point give GDS as the difference of the drain terminal's current. At tt and VDS = 3.3 V, above 1 nA/um, this is up to 2.73 times the model's gds for the nfet at L = 4 um, 2.61 times at L = 2 um and 1.33 times at L = 1 um. At VDS = 1.8 V the two agree within -1.1 % to +0.7 % for the nfet, and the pfet's agree within -1.9 % to +2.5 % at both drain voltages. These figures compare the tt tables of commit 1c0812e, which held the model's gds, with the lengths slice that ``make test`` builds at commit dea450a. Where the device is nearly off the difference resolves less well: two builds of the nfet at tt (commits 2dd193e and dea450a) give the same GDS within 0.1 % above 100 pA/um, 1.4 % above 1 pA/um and 3.2 % below.
 
-``skilta lut`` gives each run one length, so that the lengths run in parallel, and the deck gives that length literally, as a netlist does. The deck can also sweep several lengths in one process, sizing the device to the next one with ``alterparam`` and ``reset``, which keep the loaded library. The benchmark runs it that way, as one serial process for each table. Note that a length given through a parameter can pick the other model bin where L sits on a bin edge, as 1, 2 and 4 um do: at L = 1 um the nfet takes ``nhv_model.18`` from a literal length and ``nhv_model.19`` from a parameter. The bins meet at 27 C, and the tables of the two ways agree within 4e-5 in ID, gm and Cgg at tt, sf and fs. At -40 C and 85 C they step: above 100 pA/um the other bin moves them by up to 0.52 % (nfet, ss), 0.58 % (nfet, ff), 4.1 % (pfet, ss) and 7.4 % (pfet, ff), in the 2-core run of ``make bench-lut`` below. For the pfet at ss a coarser build put the step at 4.1 % for L = 1 um, 0.65 % for 2 um and 0.16 % for 4 um. A netlist that sizes a device at a bin edge through a parameter therefore simulates another device at those temperatures than the tables and the project's netlists hold.
+``skilta lut`` gives each run one length, so that the lengths run in parallel, and the deck gives that length literally, as a netlist does. The deck can also sweep several lengths in one process, sizing the device to the next one with ``alterparam`` and ``reset``, which keep the loaded library. The benchmark runs it that way, as one serial process for each table. Note that a length given through a parameter can pick the other model bin where L sits on a bin edge, as 1, 2 and 4 um do: at L = 1 um the nfet takes ``nhv_model.18`` from a literal length and ``nhv_model.19`` from a parameter. The bins meet at 27 C, and the tables of the two ways agree within 4e-5 in ID, gm and Cgg at tt, sf and fs. At -40 C and 85 C they step: above 100 pA/um the other bin moves them by up to 0.52 % (nfet, ss), 0.58 % (nfet, ff), 4.1 % (pfet, ss) and 7.4 % (pfet, ff), in the 2-core run of ``make bench-lut`` below. For the pfet at ss a build with drain steps of 0.3 V at commit dcd3e1d put the step at 4.1 % for L = 1 um, 0.65 % for 2 um and 0.16 % for 4 um. A netlist that sizes a device at a bin edge through a parameter therefore simulates another device at those temperatures than the tables and the project's netlists hold.
 
 Tables
 ------
@@ -138,7 +138,7 @@ The tests hold the table to second simulations of the same device. ``skilta.lut.
      - -0.01 %
    * - STH, SFL and EF at the first bias against the noise by generator
      - 5 %
-     - +0.16 %, -0.30 %, +0.00 %
+     - +0.17 %, -0.29 %, +0.00 %
    * - STH doubled
      - must fail
      - +100.33 %
@@ -161,12 +161,12 @@ The tests hold the table to second simulations of the same device. ``skilta.lut.
      - 1e-4
      - within 7.1e-6, where the straight line of the lookup at commit 1c0812e misses by 3.4e-4 to 4.9e-4 on the same table
 
-Each comparison against the operating point and the noise also has a case just inside and one just past its tolerance, above and below. The figures are from ``pytest -s tests/test_lut_build.py tests/test_lut_lengths.py tests/test_lookup.py`` at commit 2dd193e, on the two slices that CI builds: the pfet at L = 1 um at tt, and both devices at L = 1, 2 and 4 um at tt with drain steps of 0.3 V. The tests also check the refusals of the command line and of the lookup, just inside and just past each end of every axis, and that a wrong kit (``nokit``), an unknown device, a missing model library, a garbled corner of the library, a garbled sweep output, a failed length, a hung ngspice and a write stopped between the archive and the pygmid file leave no table that reads as good.
+Each comparison against the operating point and the noise also has a case just inside and one just past its tolerance, above and below. The figures are from ``pytest -s tests/test_lut_build.py tests/test_lut_lengths.py tests/test_lookup.py`` at commit 4b4284f, on the two slices that CI builds: the pfet at L = 1 um at tt, and both devices at L = 1, 2 and 4 um at tt with drain steps of 0.3 V. The tests also check the refusals of the command line and of the lookup, just inside and just past each end of every axis, and that a wrong kit (``nokit``), an unknown device, a missing model library, a garbled corner of the library, a garbled sweep output, a failed length, a hung ngspice and a write stopped between the archive and the pygmid file leave no table that reads as good.
 
 The kit's devices
 -----------------
 
-The tables of ``make bench-lut`` at commit 632f15b give, at L = 1 um, VDS = 1.8 V and VSB = 0:
+The tables of ``make bench-lut`` at commit aa26f5f give, at L = 1 um, VDS = 1.8 V and VSB = 0, the same figures to every printed digit as those of commit 632f15b:
 
 .. list-table::
    :header-rows: 1
@@ -230,16 +230,16 @@ Run time
      - Ratio
      - Largest difference in ID, gm, Cgg
    * - 8
-     - BENCH8_PARALLEL s
-     - BENCH8_SERIAL s
-     - BENCH8_RATIO
-     - BENCH8_DIFFERENCE
+     - 200.8 s
+     - 1068.6 s
+     - 5.32
+     - 3.6e-5 at 27 C, 7.4e-2 at -40 C and 85 C
    * - 2
      - 761.4 s
      - 1141.0 s
      - 1.50
      - 3.6e-5 at 27 C, 7.4e-2 at -40 C and 85 C
 
-Both rows are ``make bench-lut`` at commit dea450a, the 2-core row restricted with ``taskset -c 0,1``. A lone run of one length takes about 28 s, 5 s of it loading the library, and the gds sweeps add about a quarter to the 31,320 noise analyses. With eight runs at once each run takes about 40 s instead, so the ratio on 8 cores stays under the goal of 6 even though the serial sweep loads the library once for three lengths. The largest difference comes from the model bin at L = 1 um (see The sweep).
+The 8-core row is ``make bench-lut`` at commit aa26f5f on an otherwise idle machine. The 2-core row is the same command at commit e6a1672, restricted with ``taskset -c 0,1`` while a CI run used two other cores; that version held every table to 1 %, so it ended with status 1 on the bins' steps, and its 27 C tables agreed within 3.6e-5. Both sweep with the deck of commit dea450a. In the serial sweep a table of three lengths took 99 s to 113 s on 8 cores, about 5 s of it loading the library once. In the parallel build each run of one length took 41 s to 55 s with eight at once, and 30 runs make 3.75 rounds of eight, so the ratio on 8 cores stays under the goal of 6. The host's speed also drifted by about 20 % between runs: the first run of the same deck, at commit 2dd193e, gave 162.1 s against 954.7 s, 5.89 times.
 
 CI builds only the slices that the tests and ``skilta derive`` read: the pfet at L = 1 um at tt and ss into ``build/lut-slice``, and both devices at L = 1, 2 and 4 um at tt with drain steps of 0.3 V into ``build/lut-lengths``. On a clean clone at commit 7bf9f50 restricted to 2 cores, the stage that builds both took 103 s.
