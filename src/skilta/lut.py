@@ -378,14 +378,14 @@ def plan(devices, corners, lengths, out, together=False):
     ]
 
 
-def build(devices, corners, lengths, out, jobs, library, sweep, report, together=False):
+def build(devices, corners, lengths, out, jobs, library, sweep, report):
     """Run every sweep, write each table once all its lengths have run, and return the tables written and the failures."""
     out = Path(out)
     results = {}
     failures = []
     written = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        started = {pool.submit(_timed, run, job, library, sweep): job for job in plan(devices, corners, lengths, out, together)}
+        started = {pool.submit(_timed, run, job, library, sweep): job for job in plan(devices, corners, lengths, out)}
         for future in as_completed(started):
             job = started[future]
             try:
