@@ -89,7 +89,7 @@ def main(argv=None):
         seconds = time.monotonic() - begin
         serial_seconds += seconds
         serial = lut.table(job.device, job.corner, list(LENGTHS), columns, sweep)
-        parallel = lookup.Table.load(out / "parallel" / f"{job.device.name}_{job.corner.name}.npz").data
+        parallel = lookup.Table.load(f"{lut.stem(out / 'parallel', job.device, job.corner)}.npz").data
         difference = largest_difference(parallel, serial)
         if job.corner.temp == HELD_TEMP:
             worst = max(worst, difference)

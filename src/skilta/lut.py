@@ -367,6 +367,11 @@ def off_state(gm_id):
     return mask
 
 
+def stem(out, device, corner):
+    """Name a table's files in a folder, without their endings."""
+    return Path(out) / f"{device.name}_{corner.name}"
+
+
 def plan(devices, corners, lengths, out, together=False):
     """List the runs of a build: one for each length, or one for each table with every length in it."""
     groups = [tuple(lengths)] if together else [(length,) for length in lengths]
@@ -400,16 +405,16 @@ def build(devices, corners, lengths, out, jobs, library, sweep, report):
 
             # Write the table while the other runs go on
             if all((job.device, job.corner, length) in results for length in lengths):
-                columns = {length: results[job.device, job.corner, length] for length in lengths}
-                stem = out / f"{job.device.name}_{job.corner.name}"
-                written.append(write(table(job.device, job.corner, list(lengths), columns, sweep), stem))
+                by_length = {length: results[job.device, job.corner, length] for length in lengths}
+                data = table(job.device, job.corner, list(lengths), by_length, sweep)
+                written.append(write(data, stem(out, job.device, job.corner)))
 
     # A table short of a length that was asked for is not written, and an older one of that name is removed
     for device in devices:
         for corner in corners:
             missing = [length for length in lengths if (device, corner, length) not in results]
             if missing:
-                remove(out / f"{device.name}_{corner.name}")
+                remove(stem(out, device, corner))
                 failures.append(f"{device.name} {corner.name}: no table written, L = {', '.join(f'{length:g}' for length in missing)} did not run")
     if written:
         write_summary(out)
@@ -424,28 +429,28 @@ def _timed(function, *arguments):
 OUTPUTS = (".npz", ".pkl", "_gmid.png", "_gain.png")
 
 
-def remove(stem):
+def remove(base):
     for suffix in OUTPUTS:
-        Path(f"{stem}{suffix}").unlink(missing_ok=True)
+        Path(f"{base}{suffix}").unlink(missing_ok=True)
 
 
-def write(data, stem):
+def write(data, base):
     """Write a table as a NumPy archive, a pygmid file and two plots.
 
     Every file goes through a temporary name that no reader of tables globs. The old pair is removed
     before the new one takes its names, and the archive comes last, so that a stopped run never leaves
     an archive and a pygmid file from two builds.
     """
-    partial = {suffix: Path(f"{stem}{suffix}.partial") for suffix in OUTPUTS}
+    partial = {suffix: Path(f"{base}{suffix}.partial") for suffix in OUTPUTS}
     with open(partial[".npz"], "wb") as handle:
         np.savez_compressed(handle, **data)
     with open(partial[".pkl"], "wb") as handle:
         pickle.dump(pygmid(data), handle)
-    plots.draw(data, stem, ending=".partial")
-    remove(stem)
+    plots.draw(data, base, ending=".partial")
+    remove(base)
     for suffix in reversed(OUTPUTS):
-        os.replace(partial[suffix], f"{stem}{suffix}")
-    return Path(f"{stem}.npz")
+        os.replace(partial[suffix], f"{base}{suffix}")
+    return Path(f"{base}.npz")
 
 
 def write_summary(out):
