@@ -28,9 +28,10 @@ $(SKILTA): pyproject.toml
 lut: $(SKILTA)
 	$(SKILTA) lut --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --L 1,2,4 --out build/lut
 
-# Work through the first stage's budget chain with the tables
+# Work through the first stage's budget chain, building the one table it reads when that is missing
+TABLES ?= build/lut
 derive: $(SKILTA)
-	$(SKILTA) derive specs/chargeamp.toml --tables build/lut
+	$(SKILTA) derive specs/chargeamp.toml --tables $(TABLES) --build
 
 # Time the full build against one ngspice run for each point
 bench-lut: $(SKILTA)

@@ -20,10 +20,10 @@ build_lut_slice() {
   build/venv/bin/skilta lut --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --L 1,2,4 --corners tt --vds-step 0.3 --out build/lut-lengths
 }
 
-# Print the budget chain of the thesis case and of the block
+# Print the budget chain of the thesis case and of the block, whose table the slice holds
 run_derive() {
   build/venv/bin/skilta derive tests/cases/derive_thesis.toml --n 1.45
-  build/venv/bin/skilta derive specs/chargeamp.toml --tables build/lut-slice
+  make derive TABLES=build/lut-slice
 }
 
 # Check the committed netlists against a fresh render

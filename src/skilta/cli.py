@@ -13,6 +13,10 @@ from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, T
 from . import derive, kit, lut, spec
 
 
+DEFAULT_VGS_STEP = 0.025
+DEFAULT_VDS_STEP = 0.05
+
+
 class UsageError(Exception):
     """A command line that names something that can't be used."""
 
@@ -75,14 +79,15 @@ def parser():
     table.add_argument("--limits", default="signoff/chargeamp.limits.toml", help="specification that names the corners")
     table.add_argument("--pdk", default=None, help="kit name (default: $PDK or sky130A)")
     table.add_argument("--pdk-root", default=None, help="kit folder (default: $PDK_ROOT)")
-    table.add_argument("--vgs-step", type=step, default=0.025, help="gate step in V (default: 0.025)")
-    table.add_argument("--vds-step", type=step, default=0.05, help="drain step in V (default: 0.05)")
+    table.add_argument("--vgs-step", type=step, default=DEFAULT_VGS_STEP, help=f"gate step in V (default: {DEFAULT_VGS_STEP})")
+    table.add_argument("--vds-step", type=step, default=DEFAULT_VDS_STEP, help=f"drain step in V (default: {DEFAULT_VDS_STEP})")
 
     chain = commands.add_parser("derive", help="work through the first stage's budget chain, step by step")
     chain.add_argument("file", help="design inputs, e.g. specs/chargeamp.toml")
     chain.add_argument("--n", type=slope, help="slope factor of the input pair in weak inversion, in place of the tables")
     chain.add_argument("--tables", default="build/lut", help="folder of skilta lut's tables (default: build/lut)")
     chain.add_argument("--json", action="store_true", help="print one JSON object in place of the steps")
+    chain.add_argument("--build", action="store_true", help="build the input pair's table with skilta lut when it is missing")
     return top
 
 
@@ -115,15 +120,24 @@ def lut_command(arguments, console):
     devices = [kit.device(name, library) for name in arguments.dev]
     if len(set(devices)) != len(devices):
         raise UsageError(f"--dev {','.join(arguments.dev)} names a device twice")
-    all_corners = kit.corners(arguments.limits)
     corners = kit.corners(arguments.limits, arguments.corners)
-    vmax = max(corner.vdd for corner in all_corners)
-    check_step("--vgs-step", arguments.vgs_step, vmax)
-    check_step("--vds-step", arguments.vds_step, vmax)
-    sweep = lut.grid(vmax, arguments.vgs_step, arguments.vds_step)
-    runs = len(devices) * len(corners) * len(arguments.lengths)
+    sweep = grid(arguments.limits, arguments.vgs_step, arguments.vds_step)
+    return build_tables(devices, corners, arguments.lengths, arguments.out, arguments.jobs, library, sweep, console)
+
+
+def grid(limits, vgs_step, vds_step):
+    """Lay out the sweep up to the highest supply of every corner of the specification."""
+    vmax = max(corner.vdd for corner in kit.corners(limits))
+    check_step("--vgs-step", vgs_step, vmax)
+    check_step("--vds-step", vds_step, vmax)
+    return lut.grid(vmax, vgs_step, vds_step)
+
+
+def build_tables(devices, corners, lengths, out, jobs, library, sweep, console):
+    """Run skilta lut's sweeps with a progress bar; return the exit status."""
+    runs = len(devices) * len(corners) * len(lengths)
     print(
-        f"skilta lut: {runs} ngspice runs, {arguments.jobs} at once on {cores()} cores, "
+        f"skilta lut: {runs} ngspice runs, {jobs} at once on {cores()} cores, "
         f"{sweep.vgs.count} x {sweep.vds.count} x {sweep.vsb.count} points each, library {library}",
         flush=True,
     )
@@ -141,7 +155,7 @@ def lut_command(arguments, console):
             if outcome == "failed":
                 failed.append(job)
 
-        written, failures = lut.build(devices, corners, arguments.lengths, arguments.out, arguments.jobs, library, sweep, report)
+        written, failures = lut.build(devices, corners, lengths, out, jobs, library, sweep, report)
 
     for path in written:
         print(f"wrote {path}")
@@ -155,8 +169,21 @@ def lut_command(arguments, console):
 
 def derive_command(arguments, console):
     design = spec.load(arguments.file)
+    build = None
+    if arguments.build:
+        if design.limits is None:
+            raise UsageError(f"--build reads the corners from the specification, and {design.path} names none in limits")
+
+        def build(pair, tables):
+            library = kit.library()
+            device = kit.device(pair["device"], library)
+            corners = kit.corners(design.limits, [pair["corner"]])
+            sweep = grid(design.limits, DEFAULT_VGS_STEP, DEFAULT_VDS_STEP)
+            if build_tables([device], corners, [pair["l"] * 1e6], tables, 1, library, sweep, console):
+                raise lut.LutError(f"the input pair's table was not built in {tables}")
+
     try:
-        chain = derive.run(design, arguments.n, arguments.tables)
+        chain = derive.run(design, arguments.n, arguments.tables, build)
     except derive.DeriveError as error:
         if not arguments.json:
             print("\n".join(derive.report(error.chain, design)), flush=True)

@@ -65,18 +65,37 @@ class Point:
     table: Path
 
 
-def operating_point(pair, tables, temp):
-    """Look up the input pair's gm/ID, gamma and Cgg per current at its chosen current density."""
-    path = Path(tables) / f"{pair['device']}_{pair['corner']}.npz"
+@dataclass(frozen=True)
+class Tail:
+    ibias: float
+    tail: float
+    binding: str
+    en: float
+    cin: float
+    gain: float
+
+
+def operating_point(pair, tables, temp, build=None):
+    """Look up the input pair's gm/ID, gamma and Cgg per current at its chosen current density.
+
+    build, when given, is called with the pair to build its table when the table is missing.
+    """
+    device = pair["device"].removeprefix("sky130_fd_pr__")
+    path = Path(tables) / f"{device}_{pair['corner']}.npz"
+    if not path.is_file() and build is not None:
+        build(pair, tables)
     if not path.is_file():
         raise SpecError(
-            f"no table {path}: run skilta lut --dev {pair['device']} --L {pair['l'] * 1e6:g} "
+            f"no table {path}: run skilta lut --dev {device} --L {pair['l'] * 1e6:g} "
             f"--corners {pair['corner']} --out {tables}, or give --n"
         )
     try:
         table = lookup.Table.load(path)
     except ValueError as error:
         raise SpecError(str(error)) from None
+    for name, found, wanted in (("device", table.device, device), ("corner", table.corner, pair["corner"])):
+        if found != wanted:
+            raise SpecError(f"{path} holds the {name} {found}, the design inputs ask for {wanted}")
     if abs(table.temp - temp) > 0.01:
         raise SpecError(f"{path} is at {table.temp:g} C, the design inputs at {temp:g} C")
     length, vds, vsb = pair["l"] * 1e6, pair["vds"], pair["vsb"]
@@ -85,20 +104,52 @@ def operating_point(pair, tables, temp):
         figures = {name: table.at(name, length, vgs, vds, vsb) for name in ("GM_ID", "GAMMA", "CGG", "ID")}
     except ValueError as error:
         raise SpecError(f"the input pair's bias: {error}") from None
+    for name, value in figures.items():
+        if not (math.isfinite(value) and value > 0):
+            raise SpecError(f"{path} gives {name} = {value:g} at the input pair's bias (VGS = {vgs:.4g} V)")
     return Point(figures["GM_ID"], figures["GAMMA"], figures["CGG"] / figures["ID"], vgs, path)
 
 
-def run(design, n=None, tables="build/lut"):
+def run(design, n=None, tables="build/lut", build=None):
     """Work through the chain; the chain's steps so far are kept on an error."""
     chain = Chain()
     try:
-        _run(chain, design, n, tables)
+        _run(chain, design, n, tables, build)
+        for name, value in chain.results.items():
+            if isinstance(value, float) and not math.isfinite(value):
+                raise DeriveError(f"the chain gives {name} = {value}")
     except (ValueError, DeriveError) as error:
         raise DeriveError(str(error), chain) from None
     return chain
 
 
-def _run(chain, design, n, tables):
+def noise_current(v, gm_id, gamma, cgg_id):
+    """Least tail current for the noise budget, with the pair's own Cin in the noise gain."""
+    return equations.pair_current_with_cin(v["vbias"], v["sensitivity"], v["bmin"], v["cf"], v["bandwidth"], v["cm"],
+                                           v["cpar"], v["temperature"], gm_id, gamma, cgg_id)
+
+
+def tail_current(v, gm_id, gamma, cgg_id, ibias, i1):
+    """Take the greater of the noise's tail and the bandwidth floor's, and the pair's noise at it.
+
+    Raises DeriveError when the bandwidth floor's tail, with the larger Cin that comes with it, breaks the noise budget.
+    """
+    temp = v["temperature"]
+    tail = max(ibias, 2 * i1)
+    binding = "the noise" if ibias >= 2 * i1 else "the bandwidth floor"
+    en = equations.pair_noise(tail, temp, gm_id, gamma)
+    cin = cgg_id * tail / 2
+    gain = equations.noise_gain(v["cm"], v["cpar"] + cin, v["cf"])
+    budget = equations.noise_limit(v["vbias"], v["sensitivity"], v["bmin"], v["cf"], v["bandwidth"], 1.0)
+    if en * gain > budget * (1 + 1e-9):
+        raise DeriveError(
+            f"the bandwidth floor's tail of {tail * 1e6:.4g} uA makes Cin so large that the pair's output noise "
+            f"exceeds the Bmin budget"
+        )
+    return Tail(ibias, tail, binding, en, cin, gain)
+
+
+def _run(chain, design, n, tables, build):
     v = design.values
     temp = v["temperature"]
     ut = thermal_voltage(temp)
@@ -121,10 +172,11 @@ def _run(chain, design, n, tables):
             ["n is taken from the command line, and the input pair's Cin is not counted"],
         )
     elif pair is not None:
-        point = operating_point(pair, tables, temp)
+        point = operating_point(pair, tables, temp, build)
         gm_id, gamma, cgg_id = point.gm_id, point.gamma, point.cgg_id
         n = 1 / (ut * gm_id)
         result["n_source"] = f"tables {point.table}"
+        result["vgs"] = point.vgs
         chain.step(
             "Slope factor",
             ["gm/ID, gamma and Cgg/ID from the tables at the pair's current density", "n = 1 / (UT gm/ID)"],
@@ -132,11 +184,11 @@ def _run(chain, design, n, tables):
              ("ID/W", pair["id_w"], "nA/um"), ("VDS", pair["vds"], "V"), ("VSB", pair["vsb"], "V"), ("UT", ut, "mV")],
             [("VGS", point.vgs, "V"), ("gm/ID", gm_id, "1/V"), ("gamma", gamma, ""), ("Cgg/ID", cgg_id, "fF/uA"),
              ("n", n, "")],
-            [f"n comes from gm/ID in {point.table}"],
+            [f"n comes from gm/ID in {point.table}, and gamma is the kit model's thermal-noise factor"],
         )
     else:
         raise SpecError(f"{design.path} has no [input_pair] to look up in the tables, so give --n")
-    result.update(n=n, gm_id=gm_id, gamma=gamma)
+    result.update(n=n, gm_id=gm_id, gamma=gamma, cgg_id_ff_ua=cgg_id * 1e9)
 
     # Feedback capacitance
     cf_min = equations.full_scale_cf(v["vbias"], v["sensitivity"], v["full_scale"], v["swing"])
@@ -149,19 +201,21 @@ def _run(chain, design, n, tables):
     )
     cf_max = equations.noise_cf(v["vbias"], v["sensitivity"], v["bmin"], v["f0"], v["bandwidth"], temp,
                                 v["corner_ratio"], resistors)
+    inside = cf_min <= v["cf"] <= cf_max
     chain.step(
         "Greatest Cf for the feedback resistors' noise",
-        ["Cf <= a 2 pi f0 (Vbias S Bmin)^2 / (k 4kT BW), with Rf = a / (2 pi Cf f0)"],
-        [("a", v["corner_ratio"], ""), ("k", resistors, ""), ("f0", v["f0"], "kHz"), ("Bmin", v["bmin"], "uT"),
-         ("BW", v["bandwidth"], "Hz"), ("kT", kt, "J")],
+        ["Cf <= (a + 1/a) 2 pi f0 (Vbias S Bmin)^2 / (k 4kT pi/2 BW), with Rf = a / (2 pi Cf f0)"],
+        [("Vbias", v["vbias"], "V"), ("S", v["sensitivity"], "aF/uT"), ("Bmin", v["bmin"], "uT"),
+         ("a", v["corner_ratio"], ""), ("k", resistors, ""), ("f0", v["f0"], "kHz"), ("BW", v["bandwidth"], "Hz"),
+         ("kT", kt, "J")],
         [("Cf max", cf_max, "fF")],
-        [f"Cf = {show(v['cf'], 'fF')} is {'inside' if cf_min <= v['cf'] <= cf_max else 'outside'} this range"],
+        ["at Cf max the k resistors' noise in the band equals the signal of Bmin",
+         f"Cf = {show(v['cf'], 'fF')} is {'inside' if inside else 'outside'} this range"],
     )
-    result.update(cf_min_ff=cf_min * 1e15, cf_max_ff=cf_max * 1e15)
+    result.update(cf_min_ff=cf_min * 1e15, cf_max_ff=cf_max * 1e15, cf_inside=inside)
 
     # Tail current for the noise, with the pair's Cin in the noise gain
-    ibias = equations.pair_current_with_cin(v["vbias"], v["sensitivity"], v["bmin"], v["cf"], v["bandwidth"], v["cm"],
-                                            v["cpar"], temp, gm_id, gamma, cgg_id)
+    ibias = noise_current(v, gm_id, gamma, cgg_id)
     cin = cgg_id * ibias / 2
     chain.step(
         "Input capacitance of the pair",
@@ -196,34 +250,33 @@ def _run(chain, design, n, tables):
     i1 = equations.bandwidth_current(v["f0"], v["cc"], v["cm"], v["cpar"], v["cf"], gm_id, v["loop_ratio"], cgg_id)
     chain.step(
         "Bandwidth floor",
-        ["I1 = b w0 CC (CM + Cpar + Cin1) / (Cf gm/ID), Cin1 = Cgg/ID I1"],
+        ["I1 = b w0 CC (Cf + CM + Cpar + Cin1) / (Cf gm/ID), Cin1 = Cgg/ID I1"],
         [("b", v["loop_ratio"], ""), ("f0", v["f0"], "kHz"), ("CC", v["cc"], "pF"), ("CM", v["cm"], "fF"),
-         ("Cpar", v["cpar"], "fF"), ("Cf", v["cf"], "fF"), ("gm/ID", gm_id, "1/V")],
+         ("Cpar", v["cpar"], "fF"), ("Cf", v["cf"], "fF"), ("gm/ID", gm_id, "1/V"), ("Cgg/ID", cgg_id, "fF/uA")],
         [("Cin1", cgg_id * i1, "fF"), ("I1", i1, "uA")],
+        ["the loop's unity gain is gm1 / (w CC) over the noise gain"],
     )
     result["i1_ua"] = i1 * 1e6
 
     # Tail current of the stage and the pair's noise at it
-    tail = max(ibias, 2 * i1)
-    binding = "the noise" if ibias >= 2 * i1 else "the bandwidth floor"
-    en_pair = equations.pair_noise(tail, temp, gm_id, gamma)
-    cin_tail = cgg_id * tail / 2
-    gain_tail = equations.noise_gain(v["cm"], v["cpar"] + cin_tail, v["cf"])
-    if en_pair * gain_tail > en * gain * (1 + 1e-9):
-        raise DeriveError(
-            f"the bandwidth floor's tail of {tail * 1e6:.4g} uA makes Cin so large that the pair's output noise "
-            f"exceeds the Bmin budget"
-        )
-    outputs = [("tail", tail, "uA"), ("en", en_pair, "nV/rtHz"), ("Cin", cin_tail, "fF"), ("NG", gain_tail, "")]
-    formulas = ["tail = max(Ibias, 2 I1)", "en = sqrt(16kT gamma / (gm/ID tail))"]
+    stage = tail_current(v, gm_id, gamma, cgg_id, ibias, i1)
+    inputs = [("Ibias", ibias, "uA"), ("2 I1", 2 * i1, "uA"), ("kT", kt, "J"), ("gamma", gamma, ""),
+              ("gm/ID", gm_id, "1/V"), ("Cgg/ID", cgg_id, "fF/uA"), ("CM", v["cm"], "fF"), ("Cpar", v["cpar"], "fF"),
+              ("Cf", v["cf"], "fF")]
+    outputs = [("tail", stage.tail, "uA"), ("en", stage.en, "nV/rtHz"), ("Cin", stage.cin, "fF"), ("NG", stage.gain, "")]
+    formulas = ["tail = max(Ibias, 2 I1)", "en = sqrt(16kT gamma / (gm/ID tail)), Cin = Cgg/ID tail / 2, NG as above"]
     if pair is not None and cgg_id:
-        width = tail / 2 / pair["id_w"]
+        width = stage.tail / 2 / pair["id_w"]
+        inputs.append(("ID/W", pair["id_w"], "nA/um"))
         outputs.append(("W", width, "um"))
         formulas.append("W = tail / 2 / (ID/W), for each input device")
         result["w_um"] = width * 1e6
-    chain.step("Tail current", formulas, [("Ibias", ibias, "uA"), ("2 I1", 2 * i1, "uA")], outputs,
-               [f"{binding} sets the tail"])
-    result.update(tail_ua=tail * 1e6, binding=binding, en_pair_nv=en_pair * 1e9)
+    chain.step("Tail current", formulas, inputs, outputs, [f"{stage.binding} sets the tail"])
+    result.update(tail_ua=stage.tail * 1e6, binding=stage.binding, en_pair_nv=stage.en * 1e9)
+
+    # The same budget with shot noise, which the kit's model undercuts in weak inversion
+    if pair is not None:
+        shot_noise(chain, v, n, gm_id, cgg_id, i1, stage)
 
     # Feedback resistor
     rf = equations.feedback_resistance(v["cf"], v["f0"], v["corner_ratio"])
@@ -243,29 +296,57 @@ def _run(chain, design, n, tables):
         "Feedback resistors' noise",
         ["Vrf = sqrt(4kT Rf / (1 + (w0 Rf Cf)^2)) at the output for each resistor",
          "en_fb = sqrt(k) Vrf Cf / CM, at the sensor"],
-        [("Rf", rf, "GOhm"), ("Cf", v["cf"], "fF"), ("f0", v["f0"], "kHz"), ("k", resistors, "")],
+        [("kT", kt, "J"), ("Rf", rf, "GOhm"), ("Cf", v["cf"], "fF"), ("f0", v["f0"], "kHz"), ("k", resistors, ""),
+         ("CM", v["cm"], "fF")],
         [("Vrf", vrf, "nV/rtHz"), ("en_fb", en_fb, "nV/rtHz")],
     )
-    result["en_fb_nv"] = en_fb * 1e9
+    result.update(vrf_nv=vrf * 1e9, en_fb_nv=en_fb * 1e9)
 
     # Smallest field from the output noise
-    ota = en_pair * gain_tail
-    total = math.sqrt(ota**2 + resistors * vrf**2)
-    bmin_ota = equations.bmin(equations.band_noise(ota, v["bandwidth"]), v["cf"], v["vbias"], v["sensitivity"])
-    bmin_total = equations.bmin(equations.band_noise(total, v["bandwidth"]), v["cf"], v["vbias"], v["sensitivity"])
+    ota = stage.en * stage.gain
+    fields = {}
+    for name, vout in (("pair", ota), ("resistors", math.sqrt(resistors) * vrf),
+                       ("total", math.sqrt(ota**2 + resistors * vrf**2))):
+        fields[name] = equations.bmin(equations.band_noise(vout, v["bandwidth"]), v["cf"], v["vbias"], v["sensitivity"])
     chain.step(
         "Smallest field",
         ["Bmin = Vnoise Cf / (G Vbias S), G = 1, Vnoise = Vout sqrt(pi/2 BW)",
-         "Vout = en NG for the pair alone, sqrt((en NG)^2 + k Vrf^2) with the feedback resistors"],
-        [("en", en_pair, "nV/rtHz"), ("NG", gain_tail, ""), ("Vrf", vrf, "nV/rtHz"), ("Cf", v["cf"], "fF")],
-        [("Bmin pair", bmin_ota, "uT"), ("Bmin", bmin_total, "uT")],
+         "Vout = en NG for the pair alone, sqrt(k) Vrf for the resistors alone, sqrt((en NG)^2 + k Vrf^2) for both"],
+        [("en", stage.en, "nV/rtHz"), ("NG", stage.gain, ""), ("k", resistors, ""), ("Vrf", vrf, "nV/rtHz"),
+         ("BW", v["bandwidth"], "Hz"), ("Cf", v["cf"], "fF"), ("Vbias", v["vbias"], "V"), ("S", v["sensitivity"], "aF/uT")],
+        [("Bmin pair", fields["pair"], "uT"), ("Bmin resistors", fields["resistors"], "uT"), ("Bmin", fields["total"], "uT")],
     )
-    result.update(bmin_ota_ut=bmin_ota * 1e6, bmin_ut=bmin_total * 1e6)
+    result.update(bmin_ota_ut=fields["pair"] * 1e6, bmin_fb_ut=fields["resistors"] * 1e6, bmin_ut=fields["total"] * 1e6)
 
     if design.reference:
         chain.references = compare_references(design.reference, result)
     if design.limits:
         chain.limits = compare_limits(design.limits, result)
+
+
+def shot_noise(chain, v, n, gm_id, cgg_id, i1, stage):
+    """Work the tail out again with gamma = n/2, the shot noise of a device in weak inversion, and give its en."""
+    gamma = n / 2
+    result = chain.results
+    inputs = [("n", n, ""), ("gm/ID", gm_id, "1/V"), ("Cgg/ID", cgg_id, "fF/uA"), ("2 I1", 2 * i1, "uA"),
+              ("model's tail", stage.tail, "uA")]
+    at_model = equations.pair_noise(stage.tail, v["temperature"], gm_id, gamma)
+    result.update(gamma_shot=gamma, en_shot_model_tail_nv=at_model * 1e9)
+    formulas = ["gamma = n / 2, then Ibias, tail and en as above",
+                "en at the model's tail = sqrt(16kT gamma / (gm/ID tail))"]
+    try:
+        shot = tail_current(v, gm_id, gamma, cgg_id, noise_current(v, gm_id, gamma, cgg_id), i1)
+    except (ValueError, DeriveError) as error:
+        result.update(tail_shot_ua=None, en_shot_nv=None)
+        chain.step("Tail current at shot noise", formulas, inputs,
+                   [("gamma", gamma, ""), ("en at the model's tail", at_model, "nV/rtHz")],
+                   [f"with gamma = n/2 {error}"])
+        return
+    result.update(tail_shot_ua=shot.tail * 1e6, en_shot_nv=shot.en * 1e9)
+    chain.step("Tail current at shot noise", formulas, inputs,
+               [("gamma", gamma, ""), ("Ibias", shot.ibias, "uA"), ("tail", shot.tail, "uA"), ("en", shot.en, "nV/rtHz"),
+                ("en at the model's tail", at_model, "nV/rtHz")],
+               [f"{shot.binding} sets the tail with gamma = n/2"])
 
 
 def compare_references(reference, result):
@@ -284,22 +365,30 @@ def compare_limits(path, result):
     """Set the predicted figures against every row of the specification that judges them once, without samples."""
     try:
         rows = tomllib.loads(Path(path).read_text())["spec"]
-    except (tomllib.TOMLDecodeError, KeyError, UnicodeDecodeError) as error:
+    except (OSError, tomllib.TOMLDecodeError, KeyError, UnicodeDecodeError) as error:
         raise SpecError(f"specification {path} can't be read: {error}") from None
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise SpecError(f"specification {path}: spec is not a list of rows")
     compared = []
-    for row in rows:
-        if row.get("figure") not in FIGURES or "samples" in row:
+    for number, row in enumerate(rows, 1):
+        if not isinstance(row.get("name"), str) or not isinstance(row.get("figure"), str):
+            raise SpecError(f"specification {path}: row {number} lacks a name or a figure")
+        if row["figure"] not in FIGURES or "samples" in row:
             continue
         key, unit, counts = FIGURES[row["figure"]]
         if row.get("unit") != unit:
-            raise SpecError(f"specification {path}: row {row.get('name')} is in {row.get('unit')}, expected {unit}")
+            raise SpecError(f"specification {path}: row {row['name']} is in {row.get('unit')}, expected {unit}")
         for kind in ("min", "max"):
-            if kind in row:
-                value = result[key]
-                inside = value >= row[kind] if kind == "min" else value <= row[kind]
-                compared.append({"row": row["name"], "figure": row["figure"], "kind": kind, "limit": row[kind],
-                                 "unit": unit, "derived": value, "counts": counts, "inside": inside,
-                                 "stretch": bool(row.get("stretch", False))})
+            if kind not in row:
+                continue
+            limit = row[kind]
+            if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
+                raise SpecError(f"specification {path}: row {row['name']} has {kind} = {limit!r}, not a finite number")
+            value = result[key]
+            inside = value >= limit if kind == "min" else value <= limit
+            compared.append({"row": row["name"], "figure": row["figure"], "kind": kind, "limit": limit,
+                             "unit": unit, "derived": value, "counts": counts, "inside": inside,
+                             "stretch": bool(row.get("stretch", False))})
     return compared
 
 

@@ -25,14 +25,15 @@ def full_scale_cf(vbias, sensitivity, full_scale, swing):
 
 
 def noise_cf(vbias, sensitivity, bmin, f0, bandwidth, temp, corner_ratio, resistors):
-    """Greatest Cf at which the feedback resistors' noise in the band stays under the smallest signal.
+    """Greatest Cf at which the feedback resistors' noise in the band equals the signal of the smallest field.
 
-    With Rf = corner_ratio / (2 pi Cf f0), each resistor's output noise at f0 is 4kT / (corner_ratio 2 pi f0 Cf),
-    and the signal is Vbias S Bmin / Cf.
+    With Rf = a / (2 pi Cf f0), each resistor's output noise at f0 is 4kT a / (2 pi f0 Cf (1 + a^2)).
+    Its k resistors in the noise bandwidth pi/2 BW then equal (Vbias S Bmin / Cf)^2 at this Cf.
     """
     delta_c = sensitivity * bmin
     four_kt = 4 * BOLTZMANN * kelvin(temp)
-    return corner_ratio * 2 * math.pi * f0 * (vbias * delta_c) ** 2 / (resistors * four_kt * bandwidth)
+    spread = corner_ratio + 1 / corner_ratio
+    return spread * 2 * math.pi * f0 * (vbias * delta_c) ** 2 / (resistors * four_kt * math.pi / 2 * bandwidth)
 
 
 def noise_gain(cm, cpar, cf):
@@ -89,7 +90,8 @@ def pair_current_with_cin(vbias, sensitivity, bmin, cf, bandwidth, cm, cpar, tem
 def bandwidth_current(f0, cc, cm, cpar, cf, gm_id, loop_ratio, cgg_id=0.0):
     """Least current of one input device for a loop unity gain of loop_ratio f0.
 
-    gm1 >= loop_ratio w0 CC (CM + Cpar + Cin) / Cf, with gm1 = gm/ID I1 and Cin = cgg_id I1.
+    The loop gain is gm1 / (w CC) times the feedback factor Cf / (Cf + CM + Cpar + Cin), the inverse of the
+    noise gain, so gm1 >= loop_ratio w0 CC (Cf + CM + Cpar + Cin) / Cf with gm1 = gm/ID I1 and Cin = cgg_id I1.
     Raises ValueError when the device's own Cin grows faster than its gm.
     """
     scale = loop_ratio * 2 * math.pi * f0 * cc / (cf * gm_id)
@@ -97,7 +99,7 @@ def bandwidth_current(f0, cc, cm, cpar, cf, gm_id, loop_ratio, cgg_id=0.0):
         raise ValueError(
             f"no current meets the bandwidth floor: the device's fT is under {loop_ratio:g} f0 CC / Cf"
         )
-    return scale * (cm + cpar) / (1 - scale * cgg_id)
+    return scale * (cf + cm + cpar) / (1 - scale * cgg_id)
 
 
 def feedback_resistance(cf, f0, corner_ratio):
