@@ -51,10 +51,10 @@ Findings of the first review
      - CI renders from the committed sizes and prints the core count and each stage's time. The code search uses one admittance point for each code.
      - ``scripts/test.sh`` prints each stage's time and ``nproc``. The code search of every block bench takes one admittance point for each code. CI builds one slice of the tables, pfet_g5v0d10v5 at L = 1 um at tt and ss, in two ngspice runs at once, 33 s on 2 cores (clean clone at commit 9713f94). ``make bench-lut`` built the full tables, two devices at three lengths and five corners, in 138 s on 8 cores at commit 632f15b. With gds taken from the drain terminal (the deck of commit dea450a) it builds them in 200.8 s on 8 cores at commit aa26f5f and in 761.4 s on 2 at commit e6a1672, against 1068.6 s and 1141.0 s for the same grid swept by one serial ngspice process for each table, 5.32 and 1.50 times as fast, under the goal of 6 on 8 cores (Device tables, section Run time). CI now also builds both devices at L = 1, 2 and 4 um at tt on a coarse drain axis for the tests of the lookup. With the package, the slice and its tests, a clean clone with an empty HOME ran ``.ci/run`` in 24 min 57 s on 2 cores at commit d1c22ef: 40 s to install ``build/venv``, 30 s for the slice, 1257 s in the sign-off and 162 s in pytest. With ``skilta derive`` and the ss table added, it ran in 26 min 1 s at commit 9713f94: 38 s for ``build/venv``, 33 s for the slice, 3 s for the two chains, 1356 s in the sign-off (988 s in the spec group, 367 s in the faults) and 122 s in pytest. A clean clone ran ``.ci/run`` with an empty HOME in 8 min 37 s restricted to 2 cores with taskset, 456 s of it in the sign-off, at commit 4c1218a. With the block's ac, loop, cmfb, offset and noise benches it took 47 min 44 s on 2 cores at commit b04fa02, 2725 s of it in the sign-off (1482 s in the spec group and 1241 s in the faults, where the noise bench of input_pair_halved at ff alone ran about 15 minutes). With the 40 mismatch samples of the ``hp`` bench added, a clean clone with an empty HOME took 24 min 33 s (1473 s) on 2 cores at commit d1ae447. Stack nodesets for the search's copy and the noise copy, and 400 Newton iterations before gmin stepping in place of 2000, brought it to 21 min 19 s (1279 s) at commit 701f980: 1158 s in the sign-off (828 s in the spec group, 329 s in the faults) and 109 s in pytest. ``scripts/signoff_times.py`` prints the sign-off's time per check, bench and fault after the sign-off stage. In that run the ``hp`` bench took 418 s of run time over its 45 runs, the ``offset`` bench 364 s over 40, and the noise bench of input_pair_halved 617 s over its five corners, 270 s of it at sf. With those slices, a clean clone with an empty HOME and no environment but PATH ran ``.ci/run`` in 41 min 47 s (2506 s) on 2 cores at commit 7bf9f50: 66 s for ``build/venv``, 103 s for both slices, 2079 s in the sign-off (1374 s in the spec group, 704 s in the faults) and 241 s in pytest. A 2-core ``make bench-lut`` ran on two other cores during its first 13 minutes. The sign-off's benches did not change from commit 701f980, and they ran slower on this machine: the noise bench of input_pair_halved took 1326 s over its five corners, 594 s of it at sf.
    * - R8
-     - derive reproduced the thesis's 5.5 uA only for n from 1.38 to 1.52, and the bandwidth floor left out Cin.
+     - derive reproduced the thesis's 5.5 uA only for n from 1.38 to 1.52, and the bandwidth floor left out Cin. A later review of commit 1c0812e found that the only hand calculation ran on the thesis case, where k = 1, a = b and the swing equals Vbias, so a dropped k, a swapped swing, the loop ratio in place of the corner ratio and a width twice the true one all passed. The greatest Cf took BW where En and Bmin take pi/2 BW, so the block's Cf = 25 fF read inside a bound of 25.67 fF, the bandwidth floor left the 1 out of the noise gain, a NaN slope factor, a NaN gamma in a table or a garbled specification gave status 0 or a traceback, and the chain took the model's gamma with no view of shot noise.
      - low
-     - The thesis case runs with n = 1.45 and Cpar = 0, printed. For SKY130 derive takes gm/ID and the thermal-noise factor from the tables and counts Cin in the noise gain and in the bandwidth floor.
-     - ``tests/test_derive.py``: the thesis case at n = 1.45 lands within 10 % (18.14 nV/rtHz and 5.476 uA), and at n = 1.8 misses 5.5 uA (8.44 uA). On the SKY130 tables at ss and 85 C, with the drawn pair's density, the pair's Cin of 223.6 fF sets the tail for the noise at 12.36 uA, and the bandwidth floor, Cin counted, is 2.287 uA for each input device (``skilta derive`` at commit 5f47179, The budget chain).
+     - The thesis case runs with n = 1.45 and Cpar = 0, printed. For SKY130 derive takes gm/ID and the thermal-noise factor from the tables and counts Cin in the noise gain and in the bandwidth floor. Every step takes the noise bandwidth pi/2 BW and the bandwidth floor the feedback factor Cf / (Cf + CM + Cpar + Cin1). derive refuses what is not finite or well formed with status 2, prints every input of every step, prints the tail and en at gamma = n/2 beside the model's, and ``make derive`` builds the one table it reads.
+     - ``tests/test_derive.py``: the thesis case at n = 1.45 lands within 10 % (18.14 nV/rtHz and 5.476 uA), and at n = 1.8 misses 5.5 uA (8.44 uA). A second hand calculation with k = 2, a = 40, b = 7 and 20, a swing of 2 V and Vbias of 1.5 V checks every printed figure, W and the shot-noise tail included. Each of 21 patches applied to a copy of the package at commit 1eb734b, the five of the review among them, failed a test of that file (a probe, not a test of the project). On the SKY130 tables at ss and 85 C, with the drawn pair's density, the pair's Cin of 223.6 fF sets the tail for the noise at 12.36 uA, the bandwidth floor is 2.373 uA for each input device, Cf = 25 fF lies above the greatest Cf of 16.35 fF, and with gamma = n/2 no tail meets the budget, where the model's tail gives en = 19.52 nV/rtHz (``skilta derive`` at commit 1eb734b, The budget chain).
 
 Cases of the second review, of the build and of later draws
 -------------------------------------------------------------

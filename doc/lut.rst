@@ -214,7 +214,7 @@ The tables of ``make bench-lut`` at commit aa26f5f give, at L = 1 um, VDS = 1.8 
      - 0.336
      - 0.609
 
-Note that the kit's thermal noise in weak inversion is well under the shot noise that long-channel theory gives there, GAMMA = n/2, which 8kT n^2 UT / I assumes: the pfet gives about 0.34 where n/2 is 0.97, and the nfet about 0.73 where n/2 is 1.07. The tables report the model as it is, so a budget that takes GAMMA from them rests on the model's figure, and a pair in weak inversion has less margin against shot noise than the model's noise shows. Note also that the kit's sf section makes these nfets faster and these pfets slower than tt (VGS at 10 nA/um is 0.567 V against 0.643 V for the nfet, and 0.997 V against 0.909 V for the pfet), the reverse of what the library's header says of sf.
+Note that the kit's thermal noise in weak inversion is well under the shot noise that long-channel theory gives there, GAMMA = n/2, which 8kT n^2 UT / I assumes: the pfet gives about 0.34 where n/2 is 0.97, and the nfet about 0.73 where n/2 is 1.07. The tables report the model as it is, so a budget that takes GAMMA from them rests on the model's figure, and a pair in weak inversion has less margin against shot noise than the model's noise shows. ``skilta derive`` therefore prints the tail and en that its budget gives with GAMMA = n/2 beside the model's (The budget chain). Note also that the kit's sf section makes these nfets faster and these pfets slower than tt (VGS at 10 nA/um is 0.567 V against 0.643 V for the nfet, and 0.997 V against 0.909 V for the pfet), the reverse of what the library's header says of sf.
 
 Run time
 --------

@@ -15,7 +15,7 @@ These commands do all the set-up on a fresh machine:
 | `make` | Installs the `skilta` command and its test tools into `build/venv`, renders the netlists and draws the layout |
 | `make lut` | Runs `skilta lut` for both devices at L = 1, 2 and 4 um and every corner of the specification, into `build/lut` (see the guide, Device tables) |
 | `make bench-lut` | Times that build against the same grid swept by one serial ngspice process for each table |
-| `make derive` | Runs `skilta derive specs/chargeamp.toml` on the tables in `build/lut` and prints each step of the budget chain (see the guide, The budget chain) |
+| `make derive` | Runs `skilta derive specs/chargeamp.toml` on the tables in `build/lut` (or `TABLES=DIR`) and prints each step of the budget chain, after building the one table it reads when that is missing (see the guide, The budget chain) |
 | `make chargeamp` | Renders the netlists from `designs/chargeamp/sizes.json`, draws the layout in Magic and runs `signoff run signoff/chargeamp.toml` |
 | `make test` | Installs `build/venv`, builds the table slices that the tests read, prints the budget chain of the thesis case and of the block, checks the committed netlist against its sizes, builds the layout, runs the sign-off, prints its time per check, bench and fault (`scripts/signoff_times.py`), and runs the project's own tests |
 
