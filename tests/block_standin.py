@@ -23,9 +23,14 @@ def pwl_pairs(conductances):
 
 
 def write_standin(
-    folder, half_p, half_n, offset_p=0.0, cm_offset=0.0, supply_current=0.0, cm_current=0.0, level_gain=0.0
+    folder, half_p, half_n, offset_p=0.0, cm_offset=0.0, supply_current=0.0, cm_current=0.0, level_gain=0.0,
+    false_code=-1, false_vg=0.0, false_current=0.0, tune_follow=0.0,
 ):
-    """Fill the template with the tables in siemens, the level dependence in 1/V and the DC settings."""
+    """Fill the template with the tables in siemens, the level dependence in 1/V and the DC settings.
+
+    At false_code the tune stand-in's vg moves by false_vg in volts and the supply draws false_current
+    more in amperes, and vg follows vcm by tune_follow.
+    """
     text = Template(TEMPLATE.read_text()).substitute(
         table_p=pwl_pairs(half_p),
         table_n=pwl_pairs(half_n),
@@ -34,6 +39,10 @@ def write_standin(
         supply_current=f"{supply_current:g}",
         cm_current=f"{cm_current:g}",
         level_gain=f"{level_gain:g}",
+        false_code=f"{false_code:g}",
+        false_vg=f"{false_vg:g}",
+        false_current=f"{false_current:g}",
+        tune_follow=f"{tune_follow:g}",
     )
     standin = folder / "chargeamp_standin.sp"
     standin.write_text(text)

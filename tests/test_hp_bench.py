@@ -1,6 +1,10 @@
-"""Best-code search and high-pass bench checks against a tabled stand-in."""
+"""Best-code search and high-pass bench checks against a tabled stand-in and the shorted-gate schematic."""
 
 import math
+import re
+import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -58,28 +62,36 @@ def test_window_and_corner(tmp_path):
 
 
 @pytest.mark.parametrize("low_half", ["p", "n"])
-def test_low_half_takes_next_code(tmp_path, low_half):
+def test_window_follows_the_blocks_response(tmp_path, low_half):
     # Hold the low half at 460 Hz on code 6, where the other reads 610 Hz
+    # With CM far above Cf a current into either input reads near the mean of both halves, 535 Hz here,
+    # and that response is what the hp rows judge, so code 6 is kept.
     low, high = ramp(160, 50), ramp(310, 50)
     tables = (low, high) if low_half == "p" else (high, low)
-    code = best_code(run_hp(tmp_path, *tables))
-    print(f"half {low_half} below 500 Hz at code 6 takes code {code}")
-    assert code == 7
+    stdout = run_hp(tmp_path, *tables)
+    code = best_code(stdout)
+    corners = parse_figures(stdout, "corner_hz")
+    print(f"half {low_half} at 460 Hz and the other at 610 Hz on code 6: code {code}, corners {corners}")
+    assert code == 6
+    for corner in corners:
+        assert within(corner, 535, 0.01) and corner >= 500
 
 
 @pytest.mark.parametrize(
     "corners_low, expected",
     [
         ([300, 340, 380, 420, 460, 480, 470, 450, 430, 410, 390, 370, 350, 330, 310, 290], 5),
-        ([200, 220, 240, 260, 280, 300, 320, 340, 360, 380, 400, 420, 440, 400, 380, 360], 12),
+        ([200, 220, 240, 260, 280, 300, 320, 340, 360, 380, 400, 420, 440, 400, 380, 360], 10),
+        ([200, 220, 240, 260, 280, 300, 320, 340, 360, 380, 400, 420, 480, 400, 380, 360], 12),
         ([300, 400, 420, 450, 430, 420, 410, 400, 400, 420, 490.5, 440, 430, 420, 410, 400], 3),
         ([300, 400, 420, 450, 430, 420, 410, 400, 400, 420, 499.5, 440, 430, 420, 410, 400], 10),
     ],
-    ids=["peak at 5", "peak at 12", "9 % higher keeps 3", "11 % higher takes 10"],
+    ids=["peak at 5", "peak at 12 within 10 % keeps 10", "peak at 12", "9 % higher keeps 3", "11 % higher takes 10"],
 )
 @pytest.mark.parametrize("low_half", ["p", "n"])
 def test_no_window_keeps_highest_lower_half(tmp_path, corners_low, expected, low_half):
-    high = ramp(600, 20)
+    # The other half stands 2 % higher, so that the block's response stays under 500 Hz at every code
+    high = [1.02 * corner for corner in corners_low]
     tables = (corners_low, high) if low_half == "p" else (high, corners_low)
     code = best_code(run_hp(tmp_path, *tables))
     print(f"no window, lower half on {low_half}: kept code {code}, expected {expected}")
@@ -88,9 +100,10 @@ def test_no_window_keeps_highest_lower_half(tmp_path, corners_low, expected, low
 
 @pytest.mark.parametrize("corner, expected", [(499, 7), (501, 6)])
 def test_threshold_edge(tmp_path, corner, expected):
-    half_p = with_value(ramp(200, 50), 6, corner)
-    code = best_code(run_hp(tmp_path, half_p, ramp(600, 20)))
-    print(f"half p at {corner} Hz on code 6 takes code {code}")
+    # The stand-in's block reads its table's corner 0.06 % low, 499.7 Hz for a 500 Hz table
+    table = with_value(ramp(200, 50), 6, corner)
+    code = best_code(run_hp(tmp_path, table, table))
+    print(f"both halves at {corner} Hz on code 6 take code {code}")
     assert code == expected
 
 
@@ -105,7 +118,7 @@ def test_falling_step_counted(tmp_path):
 @pytest.mark.parametrize("corner", [450, 500, 600, 700, 800, 1000])
 def test_equal_step_counted(tmp_path, corner):
     half_n = with_value(ramp(corner - 400, 50), 9, corner)
-    stdout = run_hp(tmp_path, ramp(100, 50), half_n)
+    stdout = run_hp(tmp_path, ramp(corner - 400, 50), half_n)
     counts = steps_wrong(stdout)
     print(f"half n holds {corner} Hz from code 8 to 9: counts {counts}")
     assert counts == [0, 1]
@@ -162,3 +175,23 @@ def test_garbled_corner_raises(tmp_path, garbled):
         parse_figures(text, "corner_hz")
     with pytest.raises(ValueError):
         parse_figure(text, "corner_hz")
+
+
+def test_the_shorted_gate_schematic_at_tt_refuses_every_code(tmp_path):
+    # Apply the planted fault pr_gate_shorted to a copy and run the hp bench on its schematic at tt
+    for part in ("layout", "scripts", "designs", "benches", "signoff"):
+        shutil.copytree(ROOT / part, tmp_path / part)
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(ROOT / "tests" / "faults" / "pr_gate_shorted.patch")],
+                   check=True)
+    subprocess.run([sys.executable, "scripts/render_netlist.py"], cwd=tmp_path, check=True, capture_output=True)
+    run = subprocess.run(["signoff", "sim", "signoff/chargeamp.toml", "hp", "--corner", "tt", "--schematic", "--samples", "0"],
+                         cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    log = tmp_path / "build" / "signoff" / "chargeamp.sim.hp" / "spec" / "hp" / "tt" / "run.log"
+    text = log.read_text()
+    refused = sorted({int(code) for code in re.findall(r"^search: code (\d+) has copy halves more than a factor of 2 apart", text, re.M)})
+    print(run.stdout[-600:])
+    print(f"half p's gate on inp: codes refused for parted halves {refused}")
+    assert refused == list(range(16))
+    assert "search: every code was refused; the bench prints no figures" in text
+    assert not re.search(r"^\s*corner_hz\s*=", text, re.M)

@@ -42,6 +42,13 @@ if real(ratio) < 0
   let signed = -mag(ratio)
 end
 let gain_error_pct = 100*(signed - 1)
-print gain_error_pct
+
+* Judge only the search's operating point
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+if moved > 1e-3
+  echo "ac: the analysis solved vg $&moved V off the search's point"
+else
+  print gain_error_pct
+end
 .endc
 .end

@@ -1,11 +1,27 @@
 * Best tune code search, included by every bench of the block
-* The bench names its block xdut and wires its code pins to code3..code0.
+* The bench names its block xdut, feeds it from sources vdd and vss, and wires its code pins to code3..code0.
 
 * Drive each code pin at vss or vdd
 ecode0 code0 vss vdd vss 0
 ecode1 code1 vss vdd vss 0
 ecode2 code2 vss vdd vss 0
 ecode3 code3 vss vdd vss 0
+
+* Inject the sensor's signal current into one input at a time
+* The current is the derivative of a test voltage on 1 fF, copied into the input so that nothing loads it.
+* Both copies have no gain outside the search and the hp bench's sweeps.
+vsearch_sig search_sig 0 dc 0 ac 1
+csearch_sig search_sig search_return 1f
+vsearch_return search_return 0 0
+fsearch_p 0 inp vsearch_return 0
+fsearch_n 0 inn vsearch_return 0
+
+* Read the DC levels of each analysis's own operating point
+* A source that multiplies a level by a source of DC 0 and AC 1 has that level as its AC value.
+vsearch_unit search_unit 0 dc 0 ac 1
+bsearch_vg search_vg 0 v = v(xdut.vg) * v(search_unit)
+bsearch_idd search_idd 0 v = i(vdd) * v(search_unit)
+bsearch_iss search_iss 0 v = i(vss) * v(search_unit)
 
 * Copy the feedback path, its gates on the block's own tune output
 * Sources hold each copy terminal at the block's own DC level, set after each operating point, so
@@ -42,16 +58,21 @@ vsearch_gate search_gate vss 0.6
 .option itl1=400
 
 .control
-* Take Re(Y) / (2 pi Cf) of each half at 1 kHz for every code
-* Half p runs from outn to inp and half n from outp to inn.
-set search_best = -1
-set search_low = -1e30
-set search_low_code = -1
-set search_prev_p = 0
-set search_prev_n = 0
-set search_wrong_p = 0
-set search_wrong_n = 0
+* Keep each code's figures and levels where every later plot can read them
+* A bench may have run analyses before the search, so the vectors go into the const plot.
+setplot const
+let search_copy_p = vector(16)
+let search_copy_n = vector(16)
+let search_block_p = vector(16)
+let search_block_n = vector(16)
+let search_low_p = vector(16)
+let search_low_n = vector(16)
+let search_gates = vector(16)
+let search_vdd_currents = vector(16)
+let search_vss_currents = vector(16)
+let search_refused = vector(16)*0
 set search_bad = 0
+
 foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let k = $search_code
   alter ecode0 gain = k - 2*floor(k/2)
@@ -76,51 +97,137 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level = v(xdut.vg) - v(vss)
   alter vsearch_gate dc = level
 
-  ac lin 1 1k 1k
-  let corner_p = real(i(vsearch_inp))/(2*pi*25e-15)
-  let corner_n = real(i(vsearch_inn))/(2*pi*25e-15)
-  echo "search: code $search_code half p $&corner_p Hz half n $&corner_n Hz gate $search_gate V"
-  if corner_p > 0 & corner_n > 0
-  else
-    set search_bad = 1
+  * Read each half of the copy, and the block's response into inp at outn, at 500 Hz and 20 kHz, points 0 and 2
+  alter fsearch_p gain = 1
+  ac lin 3 500 20k
+  alter fsearch_p gain = 0
+  let search_copy_p[k] = real(i(vsearch_inp)[0])/(2*pi*25e-15)
+  let search_copy_n[k] = real(i(vsearch_inn)[0])/(2*pi*25e-15)
+  let search_low_p[k] = abs(v(outn)[0])/abs(v(outn)[2])
+  let search_gates[k] = mean(real(v(search_vg)))
+  let search_vdd_currents[k] = mean(real(v(search_idd)))
+  let search_vss_currents[k] = mean(real(v(search_iss)))
+  let moved = abs(mean(real(v(search_vg))) - $search_gate)
+  set search_moved = "$&moved"
+
+  * Read the block's response into inn at outp
+  alter fsearch_n gain = 1
+  ac lin 3 500 20k
+  alter fsearch_n gain = 0
+  let search_low_n[k] = abs(v(outp)[0])/abs(v(outp)[2])
+  let moved = abs(mean(real(v(search_vg))) - $search_gate)
+  if $search_moved > moved
+    let moved = $search_moved
   end
+
+  * Give each side's corner as that of a first-order high-pass with the same response at 500 Hz
+  * The estimate is exact where the corner is 500 Hz, the window's edge that decides the code.
+  let search_block_p[k] = 500*sqrt(abs(1/search_low_p[k]^2 - 1))
+  let search_block_n[k] = 500*sqrt(abs(1/search_low_n[k]^2 - 1))
+  let copy_p = search_copy_p[k]
+  let copy_n = search_copy_n[k]
+  let block_p = search_block_p[k]
+  let block_n = search_block_n[k]
+  echo "search: code $search_code half p $&copy_p Hz half n $&copy_n Hz gate $search_gate V"
+  echo "search: code $search_code block p $&block_p Hz block n $&block_n Hz"
 
   * Refuse a point that is not a DC solution
   * Only leakage flows through the pseudo-resistors, a few millivolts' worth, or about 30 mV with one half cut off.
-  set search_refused = 0
   if $search_drop > 0.2
     echo "search: code $search_code is no DC solution, the pseudo-resistors carry $search_drop V"
+    let search_refused[k] = 1
+  end
+
+  * Refuse a code whose analyses solved other operating points than its op
+  if moved > 1e-3
+    echo "search: code $search_code moved its operating point between op and ac, vg by $&moved V"
+    let search_refused[k] = 1
+  end
+
+  * Refuse a code whose copy halves part by more than a factor of 2
+  * Sound halves differ by a few percent, and a half whose gate is cut off differs by 4 to 1300 times.
+  if copy_p > 0 & copy_n > 0
+    if copy_p > 2*copy_n | copy_n > 2*copy_p
+      echo "search: code $search_code has copy halves more than a factor of 2 apart"
+      let search_refused[k] = 1
+    end
+  else
+    echo "search: code $search_code has a copy half that does not conduct"
+    let search_refused[k] = 1
     set search_bad = 1
-    set search_refused = 1
   end
+end
+* Refuse a code whose supply currents stand apart from most codes
+* The tune path's sink is the same at every code, so a sound block draws the same current at all of them.
+* A code agrees with another within 10 % of its own current and 1 uA.
+let index = vector(16)
+foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let k = $search_code
+  let near_vdd = abs(search_vdd_currents - search_vdd_currents[k]) le 0.1*abs(search_vdd_currents[k]) + 1e-6
+  let near = near_vdd * (abs(search_vss_currents - search_vss_currents[k]) le 0.1*abs(search_vss_currents[k]) + 1e-6)
+  let agree = mean(near)*16
+  if agree < 9
+    let current = search_vss_currents[k]
+    echo "search: code $search_code draws $&current A from vss, apart from most codes"
+    let search_refused[k] = 1
+  end
+end
 
-  * Count a step that does not rise
-  * Both sides of each comparison pass through the same printed digits, so an equal step compares equal.
-  set search_now_p = "$&corner_p"
-  set search_now_n = "$&corner_n"
-  if $search_code > 0
-    if $search_now_p <= $search_prev_p
-      let count = $search_wrong_p + 1
-      set search_wrong_p = "$&count"
-    end
-    if $search_now_n <= $search_prev_n
-      let count = $search_wrong_n + 1
-      set search_wrong_n = "$&count"
-    end
+* Refuse a code whose vg is off the ladder's equal steps
+* No current flows below the selected tap, so vg is that tap, and the taps fall in equal steps.
+* The step is the one that most of the fifteen steps agree with, so that a few false points do not set it.
+let steps = search_gates[0,14] - search_gates[1,15]
+let step = 0
+let best_agree = 0
+foreach search_step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let j = $search_step
+  let agree = mean(abs(steps - steps[j]) le 0.25*abs(steps[j]))*15
+  if agree > best_agree
+    let best_agree = agree
+    let step = steps[j]
   end
-  set search_prev_p = $search_now_p
-  set search_prev_n = $search_now_n
+end
+let offsets = search_gates + step*index
+foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let k = $search_code
+  let agree = mean(abs(offsets - offsets[k]) le 0.5*abs(step))*16
+  if agree < 9 | step = 0
+    let gate = search_gates[k]
+    echo "search: code $search_code has vg = $&gate V, off the ladder's steps of $&step V"
+    let search_refused[k] = 1
+  end
+end
 
-  * Keep the lowest code with both halves at 500 Hz, and the code whose lower half is highest
-  * Within 10 % the lower code stays, so that a flat lower half, such as one cut off, keeps the lowest code.
-  * A refused code is never kept.
-  let lower = corner_p
-  if corner_n < corner_p
-    let lower = corner_n
+* Count a copy step that does not rise
+set search_wrong_p = 0
+set search_wrong_n = 0
+foreach search_code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let k = $search_code
+  if search_copy_p[k] <= search_copy_p[k - 1]
+    let count = $search_wrong_p + 1
+    set search_wrong_p = "$&count"
   end
-  if $search_refused = 0
-    if $search_best < 0 & lower >= 500
+  if search_copy_n[k] <= search_copy_n[k - 1]
+    let count = $search_wrong_n + 1
+    set search_wrong_n = "$&count"
+  end
+end
+
+* Keep the lowest code whose block response is down to 1/sqrt(2) of 20 kHz at 500 Hz on both sides
+* Failing that, keep the code whose lower side is highest; within 10 % the lower code stays, so that
+* a flat lower side keeps the lowest code. A refused code is never kept.
+set search_best = -1
+set search_low = -1e30
+set search_low_code = -1
+foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let k = $search_code
+  if search_refused[k] = 0
+    if $search_best < 0 & search_low_p[k] <= 0.70710678 & search_low_n[k] <= 0.70710678
       set search_best = $search_code
+    end
+    let lower = search_block_p[k]
+    if search_block_n[k] < lower
+      let lower = search_block_n[k]
     end
     if lower > 1.1*$search_low
       set search_low = "$&lower"
@@ -139,14 +246,17 @@ end
 * Apply the chosen code
 if $search_best < 0
   set search_best = $search_low_code
-  echo "search: no code reaches 500 Hz on both halves; keeping the code whose lower half is highest"
+  echo "search: no code reaches 500 Hz on both sides; keeping the code whose lower side is highest"
 end
 let k = $search_best
 alter ecode0 gain = k - 2*floor(k/2)
 alter ecode1 gain = floor(k/2) - 2*floor(k/4)
 alter ecode2 gain = floor(k/4) - 2*floor(k/8)
 alter ecode3 gain = floor(k/8)
-if $search_bad > 0
+let gate = search_gates[k]
+set search_best_vg = "$&gate"
+if mean(search_refused) > 0
+  set search_bad = 1
   echo "search: a code was refused; this run prints no code_steps_wrong"
 end
 echo "best_code = $search_best"

@@ -24,6 +24,13 @@ cln outn vss 2p
 * The overshoot then reads 0.04 percentage points above a run at 10 ns, in a third of the time that 20 ns takes.
 tran 20n 120u 0 50n
 
+* Judge only a run that starts from the search's operating point
+let moved = abs(v(xdut.vg)[0] - $search_best_vg)
+if moved > 1e-3
+  echo "cmfb: the run starts with vg $&moved V off the search's point"
+  quit
+end
+
 * Output common mode before the step, at the end and at its peak
 * Read the end at 120 us, because the CMFB's integral path still moves the common mode by 0.2 mV at 60 us.
 * At tt the overshoot read 17.24 % with the end at 120 us and 17.27 % with it at 200 us.

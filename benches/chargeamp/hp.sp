@@ -14,14 +14,6 @@ vrot rotor 0 2.8
 clp outp vss 2p
 cln outn vss 2p
 
-* Inject the sensor's signal current into one input at a time
-* The current is the derivative of a test voltage on 1 fF, copied into the input so that nothing loads it.
-vsig sig 0 dc 0 ac 1
-csig sig sig_return 1f
-vsig_return sig_return 0 0
-fsigp 0 inp vsig_return 0
-fsign 0 inn vsig_return 0
-
 * Settle the tiny admittances that the search and the corner read
 * The pseudo-resistors carry femtoamperes, and the default abstol of 1 pA leaves their inner nodes millivolts off.
 .option abstol=1e-15 rshunt=1e15
@@ -30,25 +22,39 @@ fsign 0 inn vsig_return 0
 
 .control
 * Half p: inject into inp and read outn
-alter fsigp gain = 1
+* The search's own injection sources carry the signal, and each sweep reads its own vg.
+alter fsearch_p gain = 1
 ac dec 50 0.1 30k
+alter fsearch_p gain = 0
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+set hp_moved = "$&moved"
 meas ac ref_p find vm(outn) at=20k
 let gain = abs(v(outn))/ref_p
 meas ac corner_p when gain=0.70710678 rise=last
-let corner_hz = corner_p
-print corner_hz
+if $hp_moved > 1e-3
+  echo "hp: the sweep into inp solved vg $hp_moved V off the search's point; its corner is not printed"
+else
+  let corner_hz = corner_p
+  print corner_hz
+end
 
 * Half n: inject into inn and read outp
-alter fsigp gain = 0
-alter fsign gain = 1
+alter fsearch_n gain = 1
 ac dec 50 0.1 30k
+alter fsearch_n gain = 0
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+set hp_moved = "$&moved"
 meas ac ref_n find vm(outp) at=20k
 let gain = abs(v(outp))/ref_n
 meas ac corner_n when gain=0.70710678 rise=last
-let corner_hz = corner_n
-print corner_hz
+if $hp_moved > 1e-3
+  echo "hp: the sweep into inn solved vg $hp_moved V off the search's point; its corner is not printed"
+else
+  let corner_hz = corner_n
+  print corner_hz
+end
 
-* Admittance steps of each half that do not rise
+* Copy steps of each half that do not rise
 if $search_bad = 0
   let code_steps_wrong = $search_wrong_p
   print code_steps_wrong

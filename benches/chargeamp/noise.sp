@@ -129,8 +129,13 @@ option abstol=1e-15
 .include $ROOT/benches/chargeamp/best_code.inc
 
 .control
-* Settle the block at the best code
+* Settle the block at the best code, at the search's operating point
 op
+let moved = abs(v(xdut.vg) - $search_best_vg)
+if moved > 1e-3
+  echo "noise: the block's operating point has vg $&moved V off the search's point"
+  quit
+end
 
 * Supply current, temperature and gate level
 * ibias adds its own 0.5 uA
@@ -168,12 +173,19 @@ alter fsigp gain = 1
 ac lin 1 20k 20k
 let transfer = abs(v(outp) - v(outn))/abs(i(vsig_return))
 set noise_transfer_p = "$&transfer"
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+set noise_moved = "$&moved"
 alter hfbp gain = transfer
 alter fsigp gain = 0
 alter fsign gain = 1
 ac lin 1 20k 20k
 let transfer = abs(v(outp) - v(outn))/abs(i(vsig_return))
 set noise_transfer_n = "$&transfer"
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+if $noise_moved > moved
+  let moved = $noise_moved
+end
+set noise_moved = "$&moved"
 alter hfbn gain = transfer
 
 * Take each half's Re(Y11) at 20 kHz, its output end and the other half held at AC ground
@@ -182,11 +194,27 @@ alter hfbn gain = transfer
 ac lin 1 20k 20k
 let conductance_p = -real(i(vhold_inp))
 set noise_conductance_p = "$&conductance_p"
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+if $noise_moved > moved
+  let moved = $noise_moved
+end
+set noise_moved = "$&moved"
 alter vhold_inp acmag = 0
 alter vhold_inn acmag = 1
 ac lin 1 20k 20k
 let conductance_n = -real(i(vhold_inn))
 set noise_conductance_n = "$&conductance_n"
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+if $noise_moved > moved
+  let moved = $noise_moved
+end
+
+* Judge the feedback path only at the search's operating point
+* ngspice's noise analyses give no node levels, so they are taken at the point that these analyses read.
+if moved > 1e-3
+  echo "noise: an analysis of the feedback path solved vg $&moved V off the search's point"
+  quit
+end
 alter vhold_inn acmag = 0
 alter vhold_inp acmag = 1
 echo "noise: Re(Y11) at 20 kHz half p $noise_conductance_p S half n $noise_conductance_n S"

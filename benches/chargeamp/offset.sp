@@ -26,14 +26,19 @@ cln outn vss 2p
 op
 let vos_mv = 1000*(v(outp) - v(outn))
 let vocm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+let moved = abs(v(xdut.vg) - $search_best_vg)
 
-* Judge only an operating point near vcm
+* Judge only the search's operating point, near vcm
 * The search has refused every code that is no DC solution, but a latched block has both outputs
 * at a rail and reads almost no offset.
 if abs(vocm_mv) > 200
   echo "offset: the outputs' common mode sits $&vocm_mv mV from vcm"
 else
-  print vos_mv vocm_mv
+  if moved > 1e-3
+    echo "offset: the operating point has vg $&moved V off the search's point"
+  else
+    print vos_mv vocm_mv
+  end
 end
 .endc
 .end

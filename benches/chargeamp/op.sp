@@ -25,14 +25,19 @@ op
 * ibias adds its own 0.5 uA
 let itotal_ua = 1e6*(i(vsupply) + i(vcmin) + 0.5e-6)
 let vocm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+let moved = abs(v(xdut.vg) - $search_best_vg)
 
-* Judge only an operating point near vcm
+* Judge only the search's operating point, near vcm
 * The search has refused every code that is no DC solution, but a latched block with both outputs
 * at a rail passes that guard and can draw less current than a working one.
 if abs(vocm_error_mv) > 200
   echo "op: the outputs' common mode sits $&vocm_error_mv mV from vcm"
 else
-  print itotal_ua vocm_error_mv
+  if moved > 1e-3
+    echo "op: the operating point has vg $&moved V off the search's point"
+  else
+    print itotal_ua vocm_error_mv
+  end
 end
 .endc
 .end

@@ -11,8 +11,10 @@ bfn outp inn i = v(outp,inn) * pwl(v(vg,vss), ${table_n}) * exp(${level_gain} * 
 .ends chargeamp_fb
 
 * Decode the code pins into vg
+* At code false_code vg moves by false_vg, and the whole of vg follows vcm by tune_follow.
 .subckt chargeamp_tune vdd vss vcm pb code3 code2 code1 code0 vg
-bvg vg vss v = (8*v(code3,vss) + 4*v(code2,vss) + 2*v(code1,vss) + v(code0,vss)) / v(vdd,vss)
+bcode code vss v = (8*v(code3,vss) + 4*v(code2,vss) + 2*v(code1,vss) + v(code0,vss)) / v(vdd,vss)
+bvg vg vss v = v(code,vss) + (abs(v(code,vss) - ${false_code}) < 0.5 ? ${false_vg} : 0) + ${tune_follow}*(v(vcm,vss) - 1.3)
 .ends chargeamp_tune
 
 .subckt chargeamp vdd vss inp inn outp outn vcm ibias code3 code2 code1 code0
@@ -29,8 +31,8 @@ voffset outn_fb outn ${offset_p}
 xfb1 inp inn outp outn_fb vg vss chargeamp_fb
 xfb2 inp inn outp outn_fb vg vss chargeamp_fb
 
-* Draw the set currents from vdd and vcm
-isupply vdd vss ${supply_current}
+* Draw the set currents from vdd and vcm, and false_current more at code false_code
+bsupply vdd vss i = ${supply_current} + (abs(v(xtune.code,vss) - ${false_code}) < 0.5 ? ${false_current} : 0)
 icm vcm vss ${cm_current}
 rbias ibias vss 1meg
 .ends chargeamp
