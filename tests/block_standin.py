@@ -17,9 +17,9 @@ def siemens(hz):
 
 
 def pwl_pairs(conductances):
-    """List one conductance per code as pwl pairs."""
+    """List one conductance per code as pwl pairs, with the code's vg of a tenth of a volt a step."""
     assert len(conductances) == CODES
-    return ", ".join(f"{code}, {value:.12e}" for code, value in enumerate(conductances))
+    return ", ".join(f"{0.1 * code:.1f}, {value:.12e}" for code, value in enumerate(conductances))
 
 
 def write_standin(
@@ -28,7 +28,7 @@ def write_standin(
 ):
     """Fill the template with the tables in siemens, the level dependence in 1/V and the DC settings.
 
-    At false_code the tune stand-in's vg moves by false_vg in volts and the supply draws false_current
+    The stand-in's vg steps by 0.1 V a code. At false_code it moves by false_vg in volts and the supply draws false_current
     more in amperes, and vg follows vcm by tune_follow.
     """
     text = Template(TEMPLATE.read_text()).substitute(

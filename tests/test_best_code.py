@@ -155,21 +155,21 @@ def test_copy_halves_just_past_a_factor_of_2(tmp_path, ratio, refused):
 
 
 def test_a_false_vg_is_refused(tmp_path):
-    # vg at code 3 lands on code 12's level, whose 900 Hz would make code 3 the lowest in the window
+    # vg at code 3 lands on code 12's level, whose 920 Hz would make code 3 the lowest in the window
     tables = [320 + 50 * code for code in range(16)]
-    stdout = run_on_standin("hp", tmp_path, tables, tables, false_code=3, false_vg=9.0)
+    stdout = run_on_standin("hp", tmp_path, tables, tables, false_code=3, false_vg=0.9)
     copy = search_lines(stdout)[3]
-    print(f"vg of code 3 at 12 V: copy reads {copy[1]} Hz, refused {refused_codes(stdout)}, best {parse_figure(stdout, 'best_code')}")
+    print(f"vg of code 3 at 1.2 V: copy reads {copy[1]} Hz, refused {refused_codes(stdout)}, best {parse_figure(stdout, 'best_code')}")
     assert float(copy[1]) > 500
     assert refused_codes(stdout) == [3]
     assert parse_figure(stdout, "best_code") == 4
 
 
-@pytest.mark.parametrize("shift, refused", [(0.49, False), (0.51, True), (-0.49, False), (-0.51, True)])
+@pytest.mark.parametrize("shift, refused", [(0.049, False), (0.051, True), (-0.049, False), (-0.051, True)])
 def test_vg_just_past_half_a_step(tmp_path, shift, refused):
-    # The stand-in's vg steps by 1 V a code
+    # The stand-in's vg steps by 0.1 V a code
     stdout = run_on_standin("hp", tmp_path, false_code=7, false_vg=shift)
-    print(f"vg of code 7 {shift:+.2f} V off its step: refused {refused_codes(stdout)}")
+    print(f"vg of code 7 {shift:+.3f} V off its step: refused {refused_codes(stdout)}")
     assert refused_codes(stdout) == ([7] if refused else [])
 
 
@@ -182,11 +182,11 @@ def test_supply_current_just_past_its_neighbours(tmp_path, extra, refused):
 
 
 @pytest.mark.parametrize("follow, refused", [(0.9, False), (1.1, True)])
-def test_an_operating_point_that_moves_after_op_is_refused(tmp_path, follow, refused):
-    # The planted bug raises vcm by 1 mV between each op and its AC analyses, and vg follows vcm by follow
+def test_an_operating_point_that_moves_between_analyses_is_refused(tmp_path, follow, refused):
+    # The planted bug raises vcm by 1 mV between the two AC analyses of each code, and vg follows vcm by follow
     root = patched_root(tmp_path / "patched", "search_moves_vg.patch")
     stdout = run_on_standin("hp", tmp_path, root=root, tune_follow=follow)
-    print(f"vg moves {follow:.1f} mV between op and ac: refused {refused_codes(stdout)}")
+    print(f"vg moves {follow:.1f} mV between the analyses: refused {refused_codes(stdout)}")
     assert refused_codes(stdout) == (list(range(16)) if refused else [])
 
 
@@ -215,7 +215,7 @@ def test_a_bench_off_the_searchs_point_prints_no_figure(tmp_path, name, message,
 
 
 def test_loop_skips_a_refused_code(tmp_path):
-    stdout = run_on_standin("loop", tmp_path, false_code=0, false_vg=5.0)
+    stdout = run_on_standin("loop", tmp_path, false_code=0, false_vg=0.5)
     print(f"code 0 refused: {refused_codes(stdout)}")
     assert refused_codes(stdout) == [0]
     assert "loop: code 0 was refused by the search; it is not measured" in stdout

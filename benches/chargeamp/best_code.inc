@@ -22,6 +22,12 @@ vsearch_unit search_unit 0 dc 0 ac 1
 bsearch_vg search_vg 0 v = v(xdut.vg) * v(search_unit)
 bsearch_idd search_idd 0 v = i(vdd) * v(search_unit)
 bsearch_iss search_iss 0 v = i(vss) * v(search_unit)
+bsearch_vdd search_level_vdd 0 v = v(vdd) * v(search_unit)
+bsearch_vss search_level_vss 0 v = v(vss) * v(search_unit)
+bsearch_inp search_level_inp 0 v = v(inp) * v(search_unit)
+bsearch_inn search_level_inn 0 v = v(inn) * v(search_unit)
+bsearch_outp search_level_outp 0 v = v(outp) * v(search_unit)
+bsearch_outn search_level_outn 0 v = v(outn) * v(search_unit)
 
 * Copy the feedback path, its gates on the block's own tune output
 * Sources hold each copy terminal at the block's own DC level, set after each operating point, so
@@ -73,52 +79,65 @@ let search_vss_currents = vector(16)
 let search_refused = vector(16)*0
 set search_bad = 0
 
+* Keep only the vectors that the search reads, so that no analysis of the search writes every node of the extracted block
+save outn outp search_vg search_idd search_iss search_level_vdd search_level_vss search_level_inp search_level_inn
+save search_level_outp search_level_outn vsearch_inp#branch vsearch_inn#branch
+
 foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let k = $search_code
   alter ecode0 gain = k - 2*floor(k/2)
   alter ecode1 gain = floor(k/2) - 2*floor(k/4)
   alter ecode2 gain = floor(k/4) - 2*floor(k/8)
   alter ecode3 gain = floor(k/8)
-  op
-  let gate = v(xdut.vg)
-  let drop = abs(v(inp) - v(outn)) + abs(v(inn) - v(outp))
-  set search_gate = "$&gate"
-  set search_drop = "$&drop"
 
-  * Hold the copy at the block's levels
-  let level = v(inp) - v(vss)
-  alter vsearch_inp dc = level
-  let level = v(inn) - v(vss)
-  alter vsearch_inn dc = level
-  let level = v(outp) - v(vss)
-  alter vsearch_outp dc = level
-  let level = v(outn) - v(vss)
-  alter vsearch_outn dc = level
-  let level = v(xdut.vg) - v(vss)
-  alter vsearch_gate dc = level
-
-  * Read each half of the copy, and the block's response into inp at outn, at 500 Hz and 20 kHz, points 0 and 2
+  * Read the block's response into inp at outn at 500 Hz and 20 kHz, points 0 and 2, and its levels
+  * The analysis solves the code's operating point, and its levels hold the copy in the next one.
   alter fsearch_p gain = 1
   ac lin 3 500 20k
   alter fsearch_p gain = 0
-  let search_copy_p[k] = real(i(vsearch_inp)[0])/(2*pi*25e-15)
-  let search_copy_n[k] = real(i(vsearch_inn)[0])/(2*pi*25e-15)
   let search_low_p[k] = abs(v(outn)[0])/abs(v(outn)[2])
   let search_gates[k] = mean(real(v(search_vg)))
   let search_vdd_currents[k] = mean(real(v(search_idd)))
   let search_vss_currents[k] = mean(real(v(search_iss)))
-  let moved = abs(mean(real(v(search_vg))) - $search_gate)
-  set search_moved = "$&moved"
+  let gate = mean(real(v(search_vg)))
+  let rail = mean(real(v(search_level_vdd)))
+  let ground = mean(real(v(search_level_vss)))
+  let level_inp = mean(real(v(search_level_inp)))
+  let level_inn = mean(real(v(search_level_inn)))
+  let level_outp = mean(real(v(search_level_outp)))
+  let level_outn = mean(real(v(search_level_outn)))
+  let drop = abs(level_inp - level_outn) + abs(level_inn - level_outp)
+  set search_gate = "$&gate"
+  set search_drop = "$&drop"
 
-  * Read the block's response into inn at outp
+  * Refuse a code with a node beyond the rails
+  set search_outside = 0
+  foreach search_level $&gate $&level_inp $&level_inn $&level_outp $&level_outn
+    if $search_level < ground - 0.05 | $search_level > rail + 0.05
+      set search_outside = 1
+    end
+  end
+
+  * Hold the copy at the block's levels
+  let level = level_inp - ground
+  alter vsearch_inp dc = level
+  let level = level_inn - ground
+  alter vsearch_inn dc = level
+  let level = level_outp - ground
+  alter vsearch_outp dc = level
+  let level = level_outn - ground
+  alter vsearch_outn dc = level
+  let level = gate - ground
+  alter vsearch_gate dc = level
+
+  * Read each half of the copy at 500 Hz, and the block's response into inn at outp
   alter fsearch_n gain = 1
   ac lin 3 500 20k
   alter fsearch_n gain = 0
+  let search_copy_p[k] = real(i(vsearch_inp)[0])/(2*pi*25e-15)
+  let search_copy_n[k] = real(i(vsearch_inn)[0])/(2*pi*25e-15)
   let search_low_n[k] = abs(v(outp)[0])/abs(v(outp)[2])
   let moved = abs(mean(real(v(search_vg))) - $search_gate)
-  if $search_moved > moved
-    let moved = $search_moved
-  end
 
   * Give each side's corner as that of a first-order high-pass with the same response at 500 Hz
   * The estimate is exact where the corner is 500 Hz, the window's edge that decides the code.
@@ -138,9 +157,15 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let search_refused[k] = 1
   end
 
-  * Refuse a code whose analyses solved other operating points than its op
+  * Refuse a code whose two analyses solved different operating points
   if moved > 1e-3
-    echo "search: code $search_code moved its operating point between op and ac, vg by $&moved V"
+    echo "search: code $search_code moved its operating point between its analyses, vg by $&moved V"
+    let search_refused[k] = 1
+  end
+
+  * Refuse a code with a node beyond the rails
+  if $search_outside > 0
+    echo "search: code $search_code has a node beyond the rails, vg $search_gate V"
     let search_refused[k] = 1
   end
 
@@ -157,6 +182,10 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set search_bad = 1
   end
 end
+* Save every vector again for the bench's own analyses, and work in the const plot, whose names are few
+save all
+setplot const
+
 * Refuse a code whose supply currents stand apart from most codes
 * The tune path's sink is the same at every code, so a sound block draws the same current at all of them.
 * A code agrees with another within 10 % of its own current and 1 uA.

@@ -1,7 +1,7 @@
 * Tabled chargeamp stand-in
 
 * Table each half's conductance against the gate
-* The gate carries the tune code in volts, and each table holds one conductance per code.
+* The gate carries the tune code in tenths of a volt, and each table holds one conductance per code.
 * Each conductance grows by exp(level_gain (v(inp) - 1.3 V)), as a pseudo-resistor's follows its source.
 .subckt chargeamp_fb inp inn outp outn vg vss
 cfp outn inp 25f
@@ -14,7 +14,7 @@ bfn outp inn i = v(outp,inn) * pwl(v(vg,vss), ${table_n}) * exp(${level_gain} * 
 * At code false_code vg moves by false_vg, and the whole of vg follows vcm by tune_follow.
 .subckt chargeamp_tune vdd vss vcm pb code3 code2 code1 code0 vg
 bcode code vss v = (8*v(code3,vss) + 4*v(code2,vss) + 2*v(code1,vss) + v(code0,vss)) / v(vdd,vss)
-bvg vg vss v = v(code,vss) + (abs(v(code,vss) - ${false_code}) < 0.5 ? ${false_vg} : 0) + ${tune_follow}*(v(vcm,vss) - 1.3)
+bvg vg vss v = 0.1*v(code,vss) + (abs(v(code,vss) - ${false_code}) < 0.5 ? ${false_vg} : 0) + ${tune_follow}*(v(vcm,vss) - 1.3)
 .ends chargeamp_tune
 
 .subckt chargeamp vdd vss inp inn outp outn vcm ibias code3 code2 code1 code0

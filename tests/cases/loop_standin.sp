@@ -35,17 +35,17 @@ rpb pb vss 1meg
 .ends chargeamp_ota
 
 * Feedback halves of 25 fF with a conductance that rises by fb_step each code
-* The gate carries the code in volts.
+* The gate carries the code in tenths of a volt.
 .subckt chargeamp_fb inp inn outp outn vg vss
 cfp outn inp 25f
-bfp outn inp i = v(outn,inp) * 6.283185307179586*25e-15*fb_corner*exp(v(vg,vss)*ln(fb_step))
+bfp outn inp i = v(outn,inp) * 6.283185307179586*25e-15*fb_corner*exp(10*v(vg,vss)*ln(fb_step))
 cfn outp inn 25f
-bfn outp inn i = v(outp,inn) * 6.283185307179586*25e-15*fb_corner*exp(v(vg,vss)*ln(fb_step))
+bfn outp inn i = v(outp,inn) * 6.283185307179586*25e-15*fb_corner*exp(10*v(vg,vss)*ln(fb_step))
 .ends chargeamp_fb
 
 * Decode the code pins into vg
 .subckt chargeamp_tune vdd vss vcm pb code3 code2 code1 code0 vg
-bvg vg vss v = (8*v(code3,vss) + 4*v(code2,vss) + 2*v(code1,vss) + v(code0,vss)) / v(vdd,vss)
+bvg vg vss v = 0.1*(8*v(code3,vss) + 4*v(code2,vss) + 2*v(code1,vss) + v(code0,vss)) / v(vdd,vss)
 .ends chargeamp_tune
 
 * Wire the top as the real one does
