@@ -63,24 +63,36 @@ The replica is 57 fingers of 20/2, far wider than the pseudo-resistor, because t
 Feedback capacitance
 --------------------
 
-A stack of 16 devices of 0.42/20 um behaves as a distributed RC line at 20 kHz: the inner nets' capacitance to the n-well, which is the output, lets part of the output's signal through the lower part of the stack. On the schematic at code 5 and tt the stack added about 3.6 fF to the feedback capacitance at 20 kHz, and its real admittance at 20 kHz is about nine times that at 1 kHz: 7.69e-10 S against 8.63e-11 S for each half on the schematic (``signoff sim signoff/chargeamp.toml noise --schematic --corner tt`` at commit d1ae447), and 8.02e-10 S against 8.90e-11 S on the extracted block (the tt run of the ``noise`` bench in ``.ci/run`` at the same commit). The 1 kHz figure is the search's value at code 5 times 2 pi Cf. With the wiring of chargeamp_fb (about 1.8 fF from each input to its output) and the loop's own error, the first MIM capacitor of 3.4 x 3.4 um gave 29 fF in the loop. The MIM capacitor is therefore 2.97 x 2.97 um (19.5 fF in the kit's model), and the loop sees 25.0 fF to 25.7 fF at 20 kHz on the extracted block (Figures).
+A stack of 16 devices of 0.42/20 um behaves as a distributed RC line at 20 kHz: the inner nets' capacitance to the n-well, which is the output, lets part of the output's signal through the lower part of the stack. On the schematic at code 5 and tt the stack added about 3.6 fF to the feedback capacitance at 20 kHz, and its real admittance at 20 kHz is about nine times that at 1 kHz: 7.69e-10 S against 8.63e-11 S for each half on the schematic (``signoff sim signoff/chargeamp.toml noise --schematic --corner tt`` at commit d1ae447), and 8.02e-10 S against 8.90e-11 S on the extracted block (the tt run of the ``noise`` bench in ``.ci/run`` at the same commit). The 1 kHz figure is what the search of that commit read at code 5, times 2 pi Cf. With the wiring of chargeamp_fb (about 1.8 fF from each input to its output) and the loop's own error, the first MIM capacitor of 3.4 x 3.4 um gave 29 fF in the loop. The MIM capacitor is therefore 2.97 x 2.97 um (19.5 fF in the kit's model), and the loop sees 25.0 fF to 25.7 fF at 20 kHz on the extracted block (Figures).
 
 Best code
 ---------
 
-Every bench of the block includes ``benches/chargeamp/best_code.inc``, which finds the code before the bench measures:
+Every bench of the block includes ``benches/chargeamp/best_code.inc``, which finds the code before the bench measures. For each code it runs two AC analyses of three points (500 Hz, 10.25 kHz and 20 kHz), each of which solves the code's operating point:
 
-1. For each code it computes the block's operating point, sets the sources that hold a copy of chargeamp_fb to the block's own DC levels of inp, inn, outp, outn and vg, and runs one AC point at 1 kHz on the copy.
-2. It takes Re(Y) / (2 pi 25 fF) of each half, half p from outn to inp and half n from outp to inn.
-3. It keeps the lowest code at which both halves reach 500 Hz. If no code does, it keeps the code whose lower half is highest. A later code replaces the kept one only when its lower half is more than 10 % higher, so that a flat lower half, such as a half that is cut off, keeps the lowest code rather than one picked by numerical noise.
-4. It counts, for each half, the codes whose value is not above that of the code below.
+1. The first injects the sensor's signal current into inp and reads outn, as the hp bench does for half p. Sources that multiply a DC level by a source of DC 0 and AC 1 give that analysis's own levels of vdd, vss, inp, inn, outp, outn and vg and the currents of the bench's vdd and vss sources as AC values.
+2. The search then holds a copy of chargeamp_fb at those levels, and the second analysis injects into inn, reads outp, and reads Re(Y) / (2 pi 25 fF) of each half of the copy at 500 Hz, half p from outn to inp and half n from outp to inn.
+3. It keeps the lowest code at which the block's response on both sides is down to 1/sqrt(2) of its 20 kHz value at 500 Hz, which is the hp bench's own definition of a corner at 500 Hz or above. If no code gets there, it keeps the code whose lower side is highest. A later code replaces the kept one only when its lower side is more than 10 % higher, so that a flat side keeps the lowest code rather than one picked by numerical noise. It prints each side as the corner of a first-order high-pass with the same response at 500 Hz, which is exact at 500 Hz.
+4. It counts, for each half of the copy, the codes whose value is not above that of the code below.
 5. It prints ``best_code`` and applies it.
 
-The copy sits at the block's DC levels rather than at vcm, because the pseudo-resistors' conductance follows their source voltage: the output common mode of the block sits 4.5 mV above vcm at tt on the schematic, which raises the conductance by about 10 %. ``tests/test_best_code.py`` gives the tabled stand-in a conductance that grows with its input level and moves the block's levels 30 mV up and down; the search must read the block's own conductance, and a deliberate test bug that holds the copy at 1.3 V (``tests/cases/search_at_vcm.patch``) must read the table's value instead. The copy's sources carry only DC levels, so no signal source of a bench reaches the copy, and every bench sees the same search: the same test runs the search in each bench on one stand-in and requires the same lines as the ``hp`` bench, to the printed digit.
+The window is decided on the block's response, because the copy's figure is not the block's corner. The copy reads the real part of the admittance at one frequency over a nominal 25 fF. The block's corner is where the magnitude of the whole feedback admittance falls by 3 dB against 20 kHz, and the 16-device stack is a distributed line whose real part falls from 300 Hz to 1 kHz and then rises, while its effective capacitance in the loop is 27 fF to 29 fF there. At ss and code 8 the copy read 592.4 Hz at 1 kHz, the corner computed from the copy's complex admittance over 100 Hz to 30 kHz is 656.4 Hz, and the block's two readings are 664.7 Hz and 644.9 Hz. Under mismatch the two readings part further, because a single-ended output also carries the output common mode that a current into one input leaves. In sample 60 at ss, at code 7, outn read 662 Hz whichever input was driven and outp 476 Hz to 481 Hz, with the common mode 6 % of the differential output below 1 kHz, where the copy's halves read 500.7 Hz and 505.6 Hz. These were probes on the sign-off's own deck of that sample, run with the sign-off's ngspice start-up lines.
 
-The search refuses a code whose operating point puts more than 0.2 V across the pseudo-resistors in all, because only leakage flows through them at a true DC solution: about 1.4 mV at code 0 and tt on the schematic, and about 30 mV with one half cut off. A refused code is never kept. Such a run prints no ``code_steps_wrong``, so the row tune_monotonic fails rather than passes, and when every code is refused the search ends the run, so the bench prints none of its figures and each of its rows fails. A latched block, with both outputs at a rail, can pass that guard, so the ``op`` and ``offset`` benches print nothing when the outputs' common mode sits more than 200 mV from vcm.
+The block's response cannot tell the halves apart: with CM far above Cf, a current into either input reads near the mean of both halves. The search therefore also refuses a code whose two copy halves differ by more than a factor of 2. Sound halves differ by a few percent, and a half whose gate is tied to its source differs by 4 to 1300 times, so the planted fault pr_gate_shorted has every code refused.
 
-The hp bench injects the sensor's signal current (proportional to frequency) into one input at a time and reads the opposite output. In a fully differential loop a current into one input divides between both feedback halves, so each closed-loop corner depends on both halves. The search is what judges each half on its own: with one half's gate tied to its source, no code brings both halves to 500 Hz, the search keeps code 0, and both closed-loop corners fall far below 500 Hz.
+The copy sits at the block's DC levels rather than at vcm, because the pseudo-resistors' conductance follows their source voltage: the output common mode of the block sits 4.5 mV above vcm at tt on the schematic, which raises the conductance by about 10 %. ``tests/test_best_code.py`` gives the tabled stand-in a conductance that grows with its input level and moves the block's levels 30 mV up and down; the search must read the block's own conductance, and a deliberate test bug that holds the copy at 1.3 V (``tests/cases/search_at_vcm.patch``) must read the table's value instead. Every bench sees the same search: the same test runs the search in each bench on one stand-in and requires the same lines as the ``hp`` bench, to the printed digit.
+
+The search refuses a code whose operating point is not one that the block can reach:
+
+- the pseudo-resistors carry more than 0.2 V in all, because only leakage flows through them at a true DC solution (about 1.4 mV at code 0 and tt on the schematic, and about 30 mV with one half cut off),
+- vg, an input or an output lies more than 50 mV beyond the rails,
+- the two analyses of the code solved vg more than 1 mV apart,
+- its currents from vdd and vss do not agree, within 10 % of its own current and 1 uA, with those of at least eight other codes, because the tune path's sink draws the same current at every code,
+- its vg lies more than half a step off the equal steps of the ladder. No current flows below the selected tap, so vg is that tap, and the taps fall in equal steps. The step is the one that most of the fifteen steps agree with, and vg must agree with at least eight other codes on the line through it.
+
+A refused code is never kept. Such a run prints no ``code_steps_wrong``, so the row tune_monotonic fails rather than passes, and when every code is refused the search ends the run, so the bench prints none of its figures and each of its rows fails. A latched block, with both outputs at a rail, can pass those guards, so the ``op`` and ``offset`` benches print nothing when the outputs' common mode sits more than 200 mV from vcm.
+
+Every analysis that makes a figure reads its own vg in the same way, and a figure whose analysis solved vg more than 1 mV from the search's point at the chosen code is not printed: the hp sweeps, the ``ac`` point, the ``op`` and ``offset`` operating points, the start of the ``cmfb`` transient, and the ``noise`` bench's operating point and its four AC analyses of the feedback path. ngspice's noise analysis gives no node levels, so the noise analyses themselves are taken at the operating point that those analyses read. The ``loop`` bench measures its assembled cells at the chosen code and at codes 0 and 15, skips a code that the search refused, and prints no figure of a code whose sweeps solved the assembled tune cell's vg more than 1 mV from that code's own ``op``.
 
 Benches of the block
 --------------------
@@ -771,7 +783,7 @@ The next table comes from the ``noise`` bench of the same run. The totals and th
 
 The binding row feedback_noise (at most 30 nV/rtHz) is missed at every corner, with 65.2 nV/rtHz to 75.2 nV/rtHz, and stands in ``signoff/pending``. The stretch rows total_noise (at most 25 nV/rtHz) and bmin (at most 0.1 uT) are missed at every corner by about three times, and nef (at most 3.0) is met only at ss. The pseudo-resistors give most of the noise. At tt the OTA's part is about 28 nV/rtHz (the root of the difference of squares), en times about 1.6 for the input capacitance and wiring, and the pseudo-resistors give 68.0 nV/rtHz.
 
-Part of this is set by the specification. Two pseudo-resistors of conductance G with the full thermal noise 4kTG, at the hp_window's 500 Hz (G = 2 pi 500 Hz x 25 fF), give sqrt(2 x 4kTG) / (2 pi f0 CM) = 21.4 nV/rtHz at 27 C, which leaves 12.9 nV/rtHz of the 25 nV/rtHz for the OTA. The stack of 16 devices gives about three times that floor. Its inner nets make it a distributed RC line, whose real admittance rises with frequency: at tt it is 8.02e-10 S at 20 kHz against 8.90e-11 S at 1 kHz (the search's value at code 5), for each half. The kit's model gives the stack about half of 4kT Re(Y11) in power (48.2 nV/rtHz against 68.0 nV/rtHz at tt), as the Tool notes (section The kit's thermal noise at zero drain-source voltage) found for one stack, so a bench that took the share from ``.noise`` would read about 30 % low. A pseudo-resistor with less capacitance on its inner nets would lower the share, and the feedback path is to be redesigned for it.
+Part of this is set by the specification. Two pseudo-resistors of conductance G with the full thermal noise 4kTG, at the hp_window's 500 Hz (G = 2 pi 500 Hz x 25 fF), give sqrt(2 x 4kTG) / (2 pi f0 CM) = 21.4 nV/rtHz at 27 C, which leaves 12.9 nV/rtHz of the 25 nV/rtHz for the OTA. The stack of 16 devices gives about three times that floor. Its inner nets make it a distributed RC line, whose real admittance rises with frequency: at tt it is 8.02e-10 S at 20 kHz against 8.90e-11 S at 1 kHz (the search of commit d1ae447 at code 5), for each half. The kit's model gives the stack about half of 4kT Re(Y11) in power (48.2 nV/rtHz against 68.0 nV/rtHz at tt), as the Tool notes (section The kit's thermal noise at zero drain-source voltage) found for one stack, so a bench that took the share from ``.noise`` would read about 30 % low. A pseudo-resistor with less capacitance on its inner nets would lower the share, and the feedback path is to be redesigned for it.
 
 tests/test_block_noise.py reruns the tt deck of the sign-off with vg held by an ideal source at the level that the tune path gave. It must read the same total noise within 1 %, so no switch of the tune path reaches the figure with the kit's negative noise. A second run with the source 20 mV higher must move the total by more than 5 %, which shows that the source took hold: on the deck of commit 97b20c4 the two runs read 55.93 nV/rtHz, as the sign-off did, and 50.37 nV/rtHz, with the model's share in the total as that commit took it. Both tests passed in the two-core run of ``.ci/run`` at commit d1ae447.
 
@@ -788,7 +800,7 @@ The block measures 66126 um2, over the 50000 um2 of the stretch row area. The OT
 Known limits
 ------------
 
-- The hp bench's closed-loop corners cannot show one low half, because the injected current divides between both halves. The search judges each half instead (see Best code).
+- The hp bench's closed-loop corners cannot show one low half, because the injected current divides between both halves. The search refuses a code whose copy halves part by more than a factor of 2 instead (see Best code).
 - The code search reads a copy of chargeamp_fb in the bench. Under mismatch the copy draws devices of its own, so the code of each offset sample is chosen on pseudo-resistors that differ from the block's. To bound this, the offset deck was run with the applied code fixed at 0 and at 15 for seeds 1 to 200 at tt, at commit 97b20c4. ``signoff sim signoff/chargeamp.toml offset --samples 200`` wrote the decks, and in each sample's folder ``sed 's/^let k = $search_best$/let k = 0/' run.sp > code0.sp`` and ``SPICE_USERINIT_DIR=../../../spice ngspice -b code0.sp`` ran code 0, and the same with 15 ran code 15. From code 0 to code 15 a sample's offset moved by 0.05 mV in the median, by at most 0.17 mV over seeds 1 to 40 (the sign-off's) and by at most 0.31 mV over all 200. Over seeds 1 to 40, 3 sigma about the mean reads -2.48 mV to +2.04 mV at code 0, -2.58 mV to +2.13 mV at code 15 and -2.56 mV to +2.12 mV at each sample's best code, so the choice of code moves the offset row by about 0.1 mV against its 30 mV. These runs replace an earlier figure, under 0.05 mV in two samples, whose run was not recorded. Only 97 of the 200 seeds moved by under 0.05 mV.
 - The 40 fixed seeds draw a narrow set of input-pair mismatch for this netlist. ``signoff sim signoff/chargeamp.toml offset --samples 200`` at commit 97b20c4 ran seeds 1 to 200 at tt, each at its own best code, outside the sign-off. Its first 40 samples read the same as the sign-off's to the printed digit. The offset's standard deviation over the 200 seeds is 1.39 mV (1.49 mV over seeds 41 to 200), against 0.78 mV over seeds 1 to 40, and 3 sigma about the mean reads -4.03 mV to +4.31 mV, still far inside 30 mV. With the code fixed at 0 (the runs of the item above), the same seeds give 1.35 mV (1.45 mV over seeds 41 to 200).
 - The ``startup`` bench still runs chargeamp_ota with two bench pseudo-resistors whose gate is a fixed source, not the whole block. On the whole block, the code search needs gmin stepping for every code at -40 C, and a run took 770 s to 840 s at ss and tt, 3.0 V and -40 C. With 25 runs for the rows startup and stepdown, and as many again for the fault startup_clamp_removed, that does not fit the CI budget. Those runs, outside CI, used the block bench of commit 0b2d74c with the rotor step at 200 us and a 10 us time step. The block recovered although vg was still 360 mV to 410 mV above its settled level at the step at -40 C: +2.3 mV to +2.6 mV after the step up and +2.0 mV to +2.4 mV after the step down at ss and tt, 3.0 V and -40 C, and +6.1 mV and +4.0 mV to +4.8 mV at ff, 3.6 V and 85 C. The move stands in ``signoff/pending`` as ``bench:startup_on_block``.

@@ -272,11 +272,14 @@ if $search_low_code < 0
   quit
 end
 
-* Apply the chosen code
+* Apply the chosen code to a fresh circuit, so that no code of the search steers the bench's operating points
+* A reset drops every alter and every option set by a command, so the abstol that each bench sets for the block goes back on.
 if $search_best < 0
   set search_best = $search_low_code
   echo "search: no code reaches 500 Hz on both sides; keeping the code whose lower side is highest"
 end
+reset
+option abstol=1e-15
 let k = $search_best
 alter ecode0 gain = k - 2*floor(k/2)
 alter ecode1 gain = floor(k/2) - 2*floor(k/4)

@@ -66,7 +66,8 @@ foreach loop_code $search_best 0 15
     set loop_skip = 1
   end
 
-  * Apply the code
+  * Apply the code to a fresh circuit, so that the codes before it do not steer its operating point
+  reset
   alter ecode0 gain = k - 2*floor(k/2)
   alter ecode1 gain = floor(k/2) - 2*floor(k/4)
   alter ecode2 gain = floor(k/4) - 2*floor(k/8)
