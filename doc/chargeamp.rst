@@ -94,6 +94,46 @@ A refused code is never kept. Such a run prints no ``code_steps_wrong``, so the 
 
 Every analysis that makes a figure reads its own vg in the same way, and a figure whose analysis solved vg more than 1 mV from the search's point at the chosen code is not printed: the hp sweeps, the ``ac`` point, the ``op`` and ``offset`` operating points, the start of the ``cmfb`` transient, and the ``noise`` bench's operating point and its four AC analyses of the feedback path. ngspice's noise analysis gives no node levels, so the noise analyses themselves are taken at the operating point that those analyses read. The ``loop`` bench measures its assembled cells at the chosen code and at codes 0 and 15, skips a code that the search refused, and prints no figure of a code whose sweeps solved the assembled tune cell's vg more than 1 mV from that code's own ``op``.
 
+The next table gives the chosen code at each corner, the search's estimate for each side at that code, and the hp bench's corners, from the spec group of ``signoff run signoff/chargeamp.toml`` at commit 8dbbd60. The estimate lies 0.2 % to 2.4 % under the block's corner, so the search's figure stands within 3 % of the corner it decides, and the code below each chosen code reads under 500 Hz on at least one side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Search, p / n (Hz)
+     - hp bench, p / n (Hz)
+     - Code below, search p / n (Hz)
+   * - tt
+     - 5
+     - 616.1 / 602.7
+     - 631.1 / 612.2
+     - 472.3 / 459.1
+   * - ss
+     - 7
+     - 520.9 / 509.2
+     - 528.1 / 511.8
+     - 442.2 / 430.3
+   * - ff
+     - 2
+     - 540.5 / 526.6
+     - 543.3 / 527.6
+     - 381.5 / 367.0
+   * - sf
+     - 3
+     - 527.5 / 514.7
+     - 533.8 / 517.4
+     - 413.8 / 400.7
+   * - fs
+     - 7
+     - 657.5 / 643.6
+     - 670.4 / 650.4
+     - 507.5 / 494.1
+
+The search of commit 895d643, on the copy, kept code 8 at ss, where the block now keeps code 7. In the same run no code was refused in any of the 40 mismatch samples at tt or at any corner.
+
+Every code's figures are independent of the codes before it. ``signoff sim signoff/chargeamp.toml loop --corner sf`` at commit 1dc4a5b reads a margin of 70.216 deg at 210.28 kHz for code 15, after the best code and code 0. The same deck edited so that the search runs and the bench measures code 15 alone, and edited again to run the search and the bench's codes in reverse order, read the same to ten digits (runs with the sign-off's ngspice start-up lines). Without the reset, code 15 read 69.82 deg at 200.2 kHz after the sweep and 70.22 deg after the reversed one.
+
 Benches of the block
 --------------------
 
@@ -438,7 +478,7 @@ The second table sets the OTA alone against the whole block, both extracted at c
      - 67.84
      - -0.01
 
-Every difference is under 0.04 fF, against 4.0 fF (pb and ctail) and 1.7 fF (tail) before the redraw. The shields raise each input's wiring capacitance from 34 fF to 62 fF in the OTA, most of it to vss, and the block adds 6 fF more. This does not change en, because the noise bench drives the inputs from ideal sources, but it lowers the loop unity gain of the ``ota_ac`` bench by about 1.8 % at every corner. At sf it falls from 202.7 kHz to 199.1 kHz, under the 200 kHz of the stretch row ota_loop_unity, and at ss from 170.2 kHz to 167.2 kHz.
+Every difference is under 0.04 fF, against 4.0 fF (pb and ctail) and 1.7 fF (tail) before the redraw. The shields raise each input's wiring capacitance from 34 fF to 62 fF in the OTA, most of it to vss, and the block adds 6 fF more. This does not change en, because the noise bench drives the inputs from ideal sources, but it lowers the loop unity gain of the ``ota_ac`` bench by 1.8 %. ``make layout`` and then ``signoff sim signoff/chargeamp.toml ota_ac --corner sf`` (and ``--corner ss``) on a clone of each commit read 202.65 kHz before the redraw (836c65a) and 199.07 kHz after it (7ac47ac) at sf, under the 200 kHz of the stretch row ota_loop_unity, and 170.22 kHz and 167.15 kHz at ss. The other three corners were not run for this comparison.
 
 The gate line vg couples to the outputs far more than to the inputs. The next figures sum every capacitor between vg and each output in the same extraction at commit 97b20c4. In chargeamp_fb alone (``build/extracted/chargeamp_fb.spice``) vg has 53.78 fF to outn and 53.77 fF to outp. In the top cell (``build/extracted/chargeamp.spice``) vg has 55.71 fF to outn and 54.38 fF to outp. There the vg track of the channel runs beside the outn track for 33 um (from x = 31.6 um to 64.8 um in ``build/gds/chargeamp.gds`` of the same build), and the outp track lies on the far side of outn.
 

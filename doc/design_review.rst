@@ -1,7 +1,7 @@
 Design review of the charge amplifier
 =====================================
 
-The design review of the plan worked through three kinds of failure before any cell was drawn: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification again and raised two more cases, building the OTA showed a third, a Monte Carlo draw beyond the sign-off's samples showed a fourth, and building the tune path showed three more, and the block's noise bench a ninth. A review of the block benches, their tests and the documents raised three more. This page keeps one row for each finding: the failing case, its severity, what was changed, and the test or run that covers it. Where that test or run does not exist yet, the row names the entry of ``signoff/pending`` that holds it.
+The design review of the plan worked through three kinds of failure before any cell was drawn: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification again and raised two more cases, building the OTA showed a third, a Monte Carlo draw beyond the sign-off's samples showed a fourth, and building the tune path showed three more, and the block's noise bench a ninth. A review of the block benches, their tests and the documents raised three more, and a review of the plan's repair of the code search four more (G1 to G4), which the cases S13 to S17 of the repair cover. This page keeps one row for each finding: the failing case, its severity, what was changed, and the test or run that covers it. Where that test or run does not exist yet, the row names the entry of ``signoff/pending`` that holds it.
 
 Findings of the first review
 ----------------------------
@@ -72,7 +72,7 @@ Cases of the second review, of the build and of later draws
      - At 3.0 V and -40 C the rotor-bias step lifts both inputs far enough to turn the PMOS pair off. The outputs rise to vdd, the pseudo-resistors pull the inputs after them, and the CMFB cannot recover because it acts on the first stage, which has no current. Every row is measured at the wanted operating point, so none saw it. The schematic showed the latch at all five process corners at 3.0 V and -40 C: both outputs stayed at 3.0 V.
      - high
      - A clamp pair (m7a and m7b, gate at vcm, source on the tail) takes the tail current into the first-stage outputs once the pair turns off. With its body on the tail it carried about 5 % of the tail current in normal operation, which raised en by about 4 % (case S4). Its body is now on vdd.
-     - The ``startup`` bench and the project's row ``startup`` (outputs within 150 mV of vcm 2.8 ms after a supply ramp and a rotor-bias step), at all five corners and at -40 C and 85 C with 3.0 V and 3.6 V. The schematic without the clamp, in the runs that found the case, read +1700 mV at every corner at 3.0 V and -40 C, and no command for those runs was recorded. The planted fault ``startup_clamp_removed`` takes the clamp out of schematic and layout, and the sign-off catches it: in ``signoff run signoff/chargeamp.toml`` at commit 97b20c4 the extracted cell read +1700 mV at ss and sf with 3.0 V and -40 C, and recovered to +2.7 mV to +3.1 mV at tt, ff and fs there. With the clamp, the extracted cell read +2.3 mV to +6.6 mV in all 20 cases (commit caf2c4a).
+     - The ``startup`` bench and the project's row ``startup`` (outputs within 150 mV of vcm 2.8 ms after a supply ramp and a rotor-bias step), at all five corners and at -40 C and 85 C with 3.0 V and 3.6 V. The schematic without the clamp latches at four of the five corners at 3.0 V and -40 C: ``signoff sim signoff/chargeamp.toml startup --schematic --samples 0 --at vdd=3.0 --at temp=-40`` on a copy of commit 1dc4a5b with ``tests/faults/startup_clamp_removed.patch`` applied and the netlists rendered again read +1700 mV after both steps at tt, ss, ff and sf, and +2.8 mV (step up) and +2.5 mV (step down) at fs. The planted fault ``startup_clamp_removed`` takes the clamp out of schematic and layout, and the sign-off catches it: in ``signoff run signoff/chargeamp.toml`` at commit 97b20c4 the extracted cell read +1700 mV at ss and sf with 3.0 V and -40 C, and recovered to +2.7 mV to +3.1 mV at tt, ff and fs there. With the clamp, the extracted cell read +2.3 mV to +6.6 mV in all 20 cases (commit caf2c4a).
    * - S2
      - The crossing study was to run only the shortest bench, which shows supply current and common mode but none of the binding failures that the crossings can cause, such as no tune code in the window at ss and -40 C.
      - medium
@@ -128,3 +128,61 @@ Cases of the second review, of the build and of later draws
      - high
      - The pseudo-resistors' share is 4kT Re(Y11) at 20 kHz of each half of the noise copy, weighted by the block's own transfer. total_nv and bmin_ut replace the model's share with it. nef uses the OTA's en, which holds no share of the pseudo-resistors.
      - ``tests/test_noise_bench.py`` runs the same arithmetic on stand-ins whose halves are 12.73 GOhm resistors, where it reads 21.40 nV/rtHz against 21.40 nV/rtHz by the test's own calculation, and 16-section RC ladders, where 4kT Re(Y11) and ``.noise`` agree within 0.01 % and Re(Y11) agrees with the ladder's admittance worked out in the test. The block's figures are in case S9.
+   * - S13
+     - Found by a review of main at commit 1c0812e: the search's figure is not the block's corner. At ss without mismatch the copy of chargeamp_fb read 592.4 Hz for both halves at code 8, the chosen code, where the block's halves read 664.7 Hz and 644.9 Hz. In samples 60, 125 and 238 at ss the copy read both halves at 500 Hz to 512 Hz at code 7 while one side of the block read 476.6 Hz to 487.6 Hz. The copy reads the real part of the admittance at one frequency over a nominal 25 fF, and the block's corner is the 3 dB point of the whole admittance of a distributed line: the copy's complex admittance over 100 Hz to 30 kHz gives 656.4 Hz at ss, code 8. Under mismatch each single-ended output also carries the output common mode: in sample 60 at code 7, outn read 662 Hz whichever input was driven and outp 476 Hz to 481 Hz, with the common mode 6 % of the differential output below 1 kHz (probes on the sign-off's deck of that sample).
+     - high
+     - The search decides the window on the block's own response: at each code it reads both sides at 500 Hz against 20 kHz, as the hp bench defines a corner, and keeps the lowest code whose response on both sides is down to 1/sqrt(2) there. The copy's halves stay for the count of tune_monotonic and to refuse a code whose halves part by more than a factor of 2, which the block's response cannot see (case G1).
+     - The nominal hp runs at every corner, where the search's first-order estimate lies 0.2 % to 2.4 % under the block's corner at the chosen code (The charge amplifier, section Best code), and the 300-sample draws at ss and ff (row ``draw:hp_mismatch_ss``). ``tests/test_hp_bench.py`` and ``tests/test_best_code.py`` run the search on the tabled stand-in, whose block reads near the mean of its halves.
+   * - S14
+     - Found by the same review: in sample 119 at ss, code 3 converged with vg at -1.079 V and -2.38 mA in the vss source against +12.8 uA at codes 2 and 4, a point that no source of the bench can reach. The copy read 320 kHz, the search kept code 3, and the block read 14541 Hz. The drop guard does not see a false vg.
+     - high
+     - The search refuses a code with a node more than 50 mV beyond the rails, a code whose two analyses solved vg more than 1 mV apart, a code whose supply currents do not agree with at least eight other codes, and a code whose vg lies more than half a step off the ladder's equal steps (case G3). Each figure's analysis reads its own vg, and a figure whose vg lies more than 1 mV from the search's point is not printed (case G4).
+     - Sample 119 at ss refuses code 3 on all three counts and keeps code 7, 704.5 Hz and 533.0 Hz (probe on the sign-off's deck of that sample at commit 8dbbd60). ``tests/test_best_code.py``: a false vg, vg half a step off, a supply current past its neighbours and an analysis that moves vg, each just inside and just past its limit, and five benches that print no figure off the search's point.
+   * - S15
+     - Found by the same review: the loop margin at sf, code 15 read 70.22 deg (210 kHz) when that code ran alone and 69.82 deg (200 kHz) after the sweep over the other codes, because each analysis started from the previous solution. vg was the same in both, 0.276153 V.
+     - medium
+     - The search resets the circuit once it has chosen the code, so the bench's own analyses start fresh, and the ``loop`` bench resets it before each of its codes.
+     - ``signoff sim signoff/chargeamp.toml loop --corner sf`` at commit 1dc4a5b reads 70.216 deg at 210.28 kHz for code 15 after the sweep, and its deck edited to search and measure code 15 alone, and to run every code in reverse order, reads the same to ten digits (The charge amplifier, section Best code).
+   * - S16
+     - Found by the same review: the startup and stepdown rows are judged on chargeamp_ota with bench pseudo-resistors, and one whole-block run at 3.0 V and -40 C took 770 s to 840 s (case G2).
+     - high
+     - Not built in this release. The whole block's start-up stays in ``signoff/pending`` as ``bench:startup_on_block``.
+     - One whole-block run, timed outside CI (The charge amplifier, section Known limits).
+   * - S17
+     - Found by the same review: three claims named no run, the ``ota_ac`` unity gain before and after the shield redraw, the schematic latch of case S1 "at every corner", and the start-up runs of commit 0b2d74c.
+     - low
+     - Each claim now names its command and commit, or is gone. The latch holds at four of the five corners (case S1).
+     - The runs named in case S1 and in The charge amplifier, sections Layout and Known limits.
+
+Findings of the review of the repair plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With CM far above Cf, a current into one input reads near the mean of both halves, so a search on the block's response alone kept a code inside the window with pr_gate_shorted applied.
+     - high
+     - A code whose two copy halves differ by more than a factor of 2 is refused.
+     - ``tests/test_hp_bench.py`` runs the hp bench on the schematic of pr_gate_shorted at tt and requires every code refused for parted halves. ``tests/test_best_code.py`` refuses a stand-in whose half n conducts a thousandth of half p, keeps halves 1.3 times apart either way, and puts one code at 1.99 and 2.01 times either way. The sign-off's fault run catches pr_gate_shorted on hp_window.
+   * - G2
+     - One whole-block start-up run at 3.0 V and -40 C took 770 s to 840 s, so the rows' conditions and the fault would need about 135 minutes on 2 cores.
+     - high
+     - Not built. ``bench:startup_on_block`` stays pending.
+     - One whole-block run at ss, 3.0 V and -40 C, timed on one core (The charge amplifier, section Known limits).
+   * - G3
+     - vg of the block and of a copy of chargeamp_tune differ under mismatch by 5.4 mV to 30.7 mV (one standard deviation), against a code step of 18 mV, so a copy cannot judge the block's vg.
+     - medium
+     - The block's vg is judged against its own ladder: no current flows below the selected tap, so the block's vg at each code must lie within half a step of the line that most of its codes agree on. The tap nets themselves are not read, because a layout fault's extraction names only the top cell's labelled nets. The supply currents must agree with most codes.
+     - The 40 tt samples of the sign-off's hp bench refuse no code (sign-off run at commit 8dbbd60). ``tests/test_best_code.py`` refuses a stand-in vg 0.051 V off its 0.1 V step and keeps one 0.049 V off, either way.
+   * - G4
+     - Each AC analysis solves its own operating point, so a guard on an ``op`` leaves the figures' own points unchecked.
+     - medium
+     - The search has no separate ``op``: its first analysis gives the levels, and its second must solve vg within 1 mV of the first. Every analysis that makes a figure reads its own vg through a source of DC 0 and AC 1, and its figure is dropped when that vg lies more than 1 mV from the search's point.
+     - ``tests/test_best_code.py`` applies a deliberate test bug that raises vcm by 1 mV between the search's two analyses (``tests/cases/search_moves_vg.patch``): with vg following vcm by 1.1 every code is refused, and by 0.9 none. A second (``tests/cases/search_leaves_vcm_moved.patch``) leaves vcm 2 mV high after the search, and the ``op``, ``offset``, ``ac``, ``noise`` and ``hp`` benches then print no figure; ``op`` and ``hp`` are held at 0.9 mV (printed) and 1.1 mV (dropped).

@@ -96,10 +96,10 @@ foreach search_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   ac lin 3 500 20k
   alter fsearch_p gain = 0
   let search_low_p[k] = abs(v(outn)[0])/abs(v(outn)[2])
-  let search_gates[k] = mean(real(v(search_vg)))
+  let gate = mean(real(v(search_vg)))
+  let search_gates[k] = gate
   let search_vdd_currents[k] = mean(real(v(search_idd)))
   let search_vss_currents[k] = mean(real(v(search_iss)))
-  let gate = mean(real(v(search_vg)))
   let rail = mean(real(v(search_level_vdd)))
   let ground = mean(real(v(search_level_vss)))
   let level_inp = mean(real(v(search_level_inp)))
