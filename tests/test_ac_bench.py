@@ -13,8 +13,8 @@ NOMINAL_CAP = 25e-15
 FREQUENCY = 20e3
 LIMIT_PCT = 5.0
 INJECTION = "csig sig sig_return {dcap/2}"
-INTO_INP = "fsigp 0 inp vsig_return 1"
-FROM_INN = "fsign inn 0 vsig_return 1"
+INTO_INP = "fsigp 0 inp vsig_return 0"
+FROM_INN = "fsign inn 0 vsig_return 0"
 
 
 def patched_bench(folder, replacements):
@@ -90,7 +90,7 @@ def test_doubled_injection_reads_plus_100(tmp_path):
 
 def test_swapped_sign_reads_minus_200(tmp_path):
     bench = patched_bench(
-        tmp_path, {INTO_INP: "fsigp inp 0 vsig_return 1", FROM_INN: "fsign 0 inn vsig_return 1"}
+        tmp_path, {INTO_INP: "fsigp inp 0 vsig_return 0", FROM_INN: "fsign 0 inn vsig_return 0"}
     )
     stdout = run_ac(tmp_path, bench=bench)
     measured = parse_figure(stdout, "gain_error_pct")
@@ -103,7 +103,7 @@ def test_swapped_sign_reads_minus_200(tmp_path):
 
 def test_same_sign_on_both_inputs_reads_minus_100(tmp_path):
     # A common-mode injection leaves no differential output
-    bench = patched_bench(tmp_path, {FROM_INN: "fsign 0 inn vsig_return 1"})
+    bench = patched_bench(tmp_path, {FROM_INN: "fsign 0 inn vsig_return 0"})
     measured = parse_figure(run_ac(tmp_path, bench=bench), "gain_error_pct")
     print(f"same sign on both inputs: bench {measured:+.3f} %")
     assert measured == pytest.approx(-100, abs=0.2)

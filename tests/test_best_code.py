@@ -79,6 +79,8 @@ def test_search_sees_the_same_circuit(tmp_path, name):
     other = run_on_standin(name, tmp_path / name, corners_p, corners_n)
     print(f"hp and {name}: best_code {parse_figure(reference, 'best_code')} and {parse_figure(other, 'best_code')}")
     assert search_lines(other) == search_lines(reference)
+    every = re.compile(r"^search: .*$", re.M)
+    assert every.findall(other) == every.findall(reference)
     assert parse_figure(other, "best_code") == parse_figure(reference, "best_code") == 7
 
 

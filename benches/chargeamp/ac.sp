@@ -21,17 +21,20 @@ cln outn vss 2p
 
 * Inject Vbias d(dC/2)/dt into inp and its negative into inn
 * The current is the derivative of Vbias across dC/2, copied into the inputs so that nothing loads them.
+* Both copies have no gain until the search is done, so that the signal does not reach the search's analyses.
 vsig sig 0 dc 0 ac {vbias}
 csig sig sig_return {dcap/2}
 vsig_return sig_return 0 0
-fsigp 0 inp vsig_return 1
-fsign inn 0 vsig_return 1
+fsigp 0 inp vsig_return 0
+fsign inn 0 vsig_return 0
 
 .option abstol=1e-15 rshunt=1e15
 
 .include $ROOT/benches/chargeamp/best_code.inc
 
 .control
+alter fsigp gain = 1
+alter fsign gain = 1
 ac lin 1 20k 20k
 
 * Compare the differential output with Vbias dC / Cf at Cf = 25 fF
