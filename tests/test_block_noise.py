@@ -45,7 +45,8 @@ def ideal_gate_deck(text, gate, code):
         raise ValueError("the deck's last control section does not print total_nv")
 
     # Apply the run's own code at the start of the block's section
-    alters = [f"alter ecode{bit} gain = {(code >> bit) & 1}" for bit in range(4)]
+    # The block's section judges its operating point against the search's vg, which is the ideal gate's here
+    alters = [f"alter ecode{bit} gain = {(code >> bit) & 1}" for bit in range(4)] + [f"set search_best_vg = {gate!r}"]
     lines[block[0] + 1:block[0] + 1] = alters
 
     # Drop the code search, which would see the same gate at every code and take most of the run
@@ -142,7 +143,8 @@ def test_deck_edit():
     assert not any("best_code" in line for line in edited)
     assert edited.count(".control") == 2
     block = edited.index("print total_nv")
-    assert edited[block - 5:block - 1] == [f"alter ecode{bit} gain = {value}" for bit, value in enumerate([1, 0, 1, 0])]
+    assert edited[block - 6:block - 2] == [f"alter ecode{bit} gain = {value}" for bit, value in enumerate([1, 0, 1, 0])]
+    assert edited[block - 2] == "set search_best_vg = 0.5646807"
 
 
 @pytest.mark.parametrize(

@@ -11,7 +11,7 @@ RUN = ROOT / "build" / "signoff" / "chargeamp" / "spec" / "loop" / "tt"
 LOOP_START = "foreach loop_code $search_best 0 15"
 SIDES = "foreach loop_side -1 1"
 NEEDED = ("xloop_ota", "xloop_fb", "xloop_tune", "vprobe_p", "vprobe_n", "iprobe_p", "iprobe_n", "ecode0", "ecode3")
-BLOCK = re.compile(r"^(xdut|cmp|cmn|clp|cln|iib|xsearch_|esearch_|vsearch_)|^\.nodeset .*(xdut|v\(inp\))")
+BLOCK = re.compile(r"^(xdut|cmp|cmn|clp|cln|iib|xsearch_|esearch_|vsearch_(?!unit)|bsearch_|csearch_|fsearch_)|^\.nodeset .*(xdut|v\(inp\))")
 
 # Raise the feedback factor with 200 fF across each feedback half
 # A second-order loop barely overshoots at the block's 80 deg, and no load moves the margin into
@@ -127,7 +127,9 @@ def compose_step_deck(run_folder):
     probe = control[control.index(LOOP_START) :].rsplit(".endc", 1)[0]
     probe = probe.replace(LOOP_START, "foreach loop_code 0").replace(SIDES, "foreach loop_side -1")
     deck = "\n".join(lines).replace(".include cells.spice", f".include {cells}")
-    return f"{deck}\n{FEEDBACK}{CHARGE}.control\n{probe}\n{STEP}.endc\n.end\n"
+    # The loop skips a code that the search refused, and no search runs here
+    refused = "let search_refused = vector(16)*0\n"
+    return f"{deck}\n{FEEDBACK}{CHARGE}.control\n{refused}{probe}\n{STEP}.endc\n.end\n"
 
 
 def test_margin_matches_step_response(tmp_path):
