@@ -24,12 +24,12 @@ def pwl_pairs(conductances):
 
 def write_standin(
     folder, half_p, half_n, offset_p=0.0, cm_offset=0.0, supply_current=0.0, cm_current=0.0, level_gain=0.0,
-    false_code=-1, false_vg=0.0, false_current=0.0, tune_follow=0.0,
+    false_code=-1, false_vg=0.0, false_current=0.0, tune_follow=0.0, tune_supply=0.0,
 ):
     """Fill the template with the tables in siemens, the level dependence in 1/V and the DC settings.
 
     The stand-in's vg steps by 0.1 V a code. At false_code it moves by false_vg in volts and the supply draws false_current
-    more in amperes, and vg follows vcm by tune_follow.
+    more in amperes, and vg follows vcm by tune_follow and vdd by tune_supply.
     """
     text = Template(TEMPLATE.read_text()).substitute(
         table_p=pwl_pairs(half_p),
@@ -43,6 +43,7 @@ def write_standin(
         false_vg=f"{false_vg:g}",
         false_current=f"{false_current:g}",
         tune_follow=f"{tune_follow:g}",
+        tune_supply=f"{tune_supply:g}",
     )
     standin = folder / "chargeamp_standin.sp"
     standin.write_text(text)

@@ -167,9 +167,9 @@ def test_a_false_vg_is_refused(tmp_path):
     assert parse_figure(stdout, "best_code") == 4
 
 
-@pytest.mark.parametrize("shift, refused", [(0.049, False), (0.051, True), (-0.049, False), (-0.051, True)])
-def test_vg_just_past_half_a_step(tmp_path, shift, refused):
-    # The stand-in's vg steps by 0.1 V a code
+@pytest.mark.parametrize("shift, refused", [(0.199, False), (0.201, True), (-0.199, False), (-0.201, True)])
+def test_vg_just_past_two_steps(tmp_path, shift, refused):
+    # The stand-in's vg steps by 0.1 V a code, and a code may lie two steps off the line
     stdout = run_on_standin("hp", tmp_path, false_code=7, false_vg=shift)
     print(f"vg of code 7 {shift:+.3f} V off its step: refused {refused_codes(stdout)}")
     assert refused_codes(stdout) == ([7] if refused else [])
@@ -200,7 +200,7 @@ def test_an_operating_point_that_moves_between_analyses_is_refused(tmp_path, fol
     ("hp", "hp: the sweep into inp solved vg", ["corner_hz"]),
 ])
 def test_a_bench_off_the_searchs_point_prints_no_figure(tmp_path, name, message, figures):
-    # The planted bug leaves vcm 2 mV high once the code is chosen, and vg follows it
+    # The planted bug leaves vcm 2 mV high once the code is chosen, and vg and the stand-in's outputs follow it
     # cmfb is not among these: its vcm is a pwl source, whose transient starts from the waveform, not the patched DC
     def printed(stdout):
         after = stdout.split("best_code =", 1)[1]
@@ -227,10 +227,21 @@ def test_loop_skips_a_refused_code(tmp_path):
 @pytest.mark.parametrize("name, figure", [("op", "itotal_ua"), ("hp", "corner_hz")])
 @pytest.mark.parametrize("follow, printed", [(0.45, True), (0.55, False)])
 def test_a_bench_just_past_1_mv_off_the_searchs_point(tmp_path, name, figure, follow, printed):
-    # The planted bug's 2 mV on vcm moves vg by 0.9 mV or 1.1 mV
-    root = patched_root(tmp_path / "patched", "search_leaves_vcm_moved.patch")
-    stdout = run_on_standin(name, tmp_path, root=root, tune_follow=follow)
+    # The planted bug's 2 mV on the supply moves vg alone by 0.9 mV or 1.1 mV
+    root = patched_root(tmp_path / "patched", "search_leaves_vdd_moved.patch")
+    stdout = run_on_standin(name, tmp_path, root=root, tune_supply=follow)
     after = stdout.split("best_code =", 1)[1]
     found = bool(re.search(rf"^\s*{figure}\s*=", after, re.M))
     print(f"{name}: vg {2 * follow:.1f} mV off the search's point, {figure} printed {found}")
     assert found == printed
+
+
+@pytest.mark.parametrize("name, figure", [("op", "itotal_ua"), ("hp", "corner_hz")])
+def test_a_bench_whose_outputs_moved_prints_no_figure(tmp_path, name, figure):
+    # The planted bug's 2 mV on vcm moves the stand-in's outputs and leaves vg where the search read it
+    root = patched_root(tmp_path / "patched", "search_leaves_vcm_moved.patch")
+    stdout = run_on_standin(name, tmp_path, root=root)
+    after = stdout.split("best_code =", 1)[1]
+    found = bool(re.search(rf"^\s*{figure}\s*=", after, re.M))
+    print(f"{name}: outputs 2 mV off the search's point, {figure} printed {found}")
+    assert not found

@@ -47,9 +47,9 @@ end
 let gain_error_pct = 100*(signed - 1)
 
 * Judge only the search's operating point
-let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg) + abs(mean(real(v(search_level_outp))) - $search_best_outp) + abs(mean(real(v(search_level_outn))) - $search_best_outn)
 if moved > 1e-3
-  echo "ac: the analysis solved vg $&moved V off the search's point"
+  echo "ac: the analysis solved vg and the outputs $&moved V off the search's point"
 else
   print gain_error_pct
 end

@@ -25,9 +25,9 @@ cln outn vss 2p
 tran 20n 120u 0 50n
 
 * Judge only a run that starts from the search's operating point
-let moved = abs(v(xdut.vg)[0] - $search_best_vg)
+let moved = abs(v(xdut.vg)[0] - $search_best_vg) + abs(v(outp)[0] - $search_best_outp) + abs(v(outn)[0] - $search_best_outn)
 if moved > 1e-3
-  echo "cmfb: the run starts with vg $&moved V off the search's point"
+  echo "cmfb: the run starts with vg and the outputs $&moved V off the search's point"
   quit
 end
 

@@ -26,13 +26,13 @@ cln outn vss 2p
 alter fsearch_p gain = 1
 ac dec 50 0.1 30k
 alter fsearch_p gain = 0
-let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg) + abs(mean(real(v(search_level_outp))) - $search_best_outp) + abs(mean(real(v(search_level_outn))) - $search_best_outn)
 set hp_moved = "$&moved"
 meas ac ref_p find vm(outn) at=20k
 let gain = abs(v(outn))/ref_p
 meas ac corner_p when gain=0.70710678 rise=last
 if $hp_moved > 1e-3
-  echo "hp: the sweep into inp solved vg $hp_moved V off the search's point; its corner is not printed"
+  echo "hp: the sweep into inp solved vg and the outputs $hp_moved V off the search's point; its corner is not printed"
 else
   let corner_hz = corner_p
   print corner_hz
@@ -42,13 +42,13 @@ end
 alter fsearch_n gain = 1
 ac dec 50 0.1 30k
 alter fsearch_n gain = 0
-let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg) + abs(mean(real(v(search_level_outp))) - $search_best_outp) + abs(mean(real(v(search_level_outn))) - $search_best_outn)
 set hp_moved = "$&moved"
 meas ac ref_n find vm(outp) at=20k
 let gain = abs(v(outp))/ref_n
 meas ac corner_n when gain=0.70710678 rise=last
 if $hp_moved > 1e-3
-  echo "hp: the sweep into inn solved vg $hp_moved V off the search's point; its corner is not printed"
+  echo "hp: the sweep into inn solved vg and the outputs $hp_moved V off the search's point; its corner is not printed"
 else
   let corner_hz = corner_n
   print corner_hz

@@ -76,6 +76,8 @@ foreach loop_code $search_best 0 15
     op
     let gate = v(loop_vg)
     set loop_gate = "$&gate"
+    let latched = abs((v(loop_outp) + v(loop_outn))/2 - v(vcm))
+    set loop_latched = "$&latched"
 
     * Probe the differential loop, then the common-mode loop
     * loop_side is the sign of the n output's injection against the p output's.
@@ -142,6 +144,10 @@ foreach loop_code $search_best 0 15
       * A sweep that solved vg away from the code's op gives no figure.
       if $loop_moved > 1e-3
         echo "loop: code $loop_code solved vg $loop_moved V off its op in a sweep; its figures are not printed"
+      end
+      if $loop_latched > 0.2
+        echo "loop: code $loop_code has its outputs' common mode $loop_latched V from vcm; its figures are not printed"
+        set loop_moved = 1
       end
       if $loop_side < 0 & $loop_moved <= 1e-3
         echo "loop: code $loop_code differential: $loop_crossings crossings, 0.01 Hz gain $loop_start"

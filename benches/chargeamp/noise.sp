@@ -131,9 +131,9 @@ option abstol=1e-15
 .control
 * Settle the block at the best code, at the search's operating point
 op
-let moved = abs(v(xdut.vg) - $search_best_vg)
+let moved = abs(v(xdut.vg) - $search_best_vg) + abs(v(outp) - $search_best_outp) + abs(v(outn) - $search_best_outn)
 if moved > 1e-3
-  echo "noise: the block's operating point has vg $&moved V off the search's point"
+  echo "noise: the block's operating point has vg and the outputs $&moved V off the search's point"
   quit
 end
 
@@ -173,7 +173,7 @@ alter fsigp gain = 1
 ac lin 1 20k 20k
 let transfer = abs(v(outp) - v(outn))/abs(i(vsig_return))
 set noise_transfer_p = "$&transfer"
-let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg) + abs(mean(real(v(search_level_outp))) - $search_best_outp) + abs(mean(real(v(search_level_outn))) - $search_best_outn)
 set noise_moved = "$&moved"
 alter hfbp gain = transfer
 alter fsigp gain = 0
@@ -181,7 +181,7 @@ alter fsign gain = 1
 ac lin 1 20k 20k
 let transfer = abs(v(outp) - v(outn))/abs(i(vsig_return))
 set noise_transfer_n = "$&transfer"
-let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg) + abs(mean(real(v(search_level_outp))) - $search_best_outp) + abs(mean(real(v(search_level_outn))) - $search_best_outn)
 if $noise_moved > moved
   let moved = $noise_moved
 end
@@ -194,7 +194,7 @@ alter hfbn gain = transfer
 ac lin 1 20k 20k
 let conductance_p = -real(i(vhold_inp))
 set noise_conductance_p = "$&conductance_p"
-let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg) + abs(mean(real(v(search_level_outp))) - $search_best_outp) + abs(mean(real(v(search_level_outn))) - $search_best_outn)
 if $noise_moved > moved
   let moved = $noise_moved
 end
@@ -204,7 +204,7 @@ alter vhold_inn acmag = 1
 ac lin 1 20k 20k
 let conductance_n = -real(i(vhold_inn))
 set noise_conductance_n = "$&conductance_n"
-let moved = abs(mean(real(v(search_vg))) - $search_best_vg)
+let moved = abs(mean(real(v(search_vg))) - $search_best_vg) + abs(mean(real(v(search_level_outp))) - $search_best_outp) + abs(mean(real(v(search_level_outn))) - $search_best_outn)
 if $noise_moved > moved
   let moved = $noise_moved
 end
@@ -212,7 +212,7 @@ end
 * Judge the feedback path only at the search's operating point
 * ngspice's noise analyses give no node levels, so they are taken at the point that these analyses read.
 if moved > 1e-3
-  echo "noise: an analysis of the feedback path solved vg $&moved V off the search's point"
+  echo "noise: an analysis of the feedback path solved vg and the outputs $&moved V off the search's point"
   quit
 end
 alter vhold_inn acmag = 0

@@ -26,7 +26,7 @@ cln outn vss 2p
 op
 let vos_mv = 1000*(v(outp) - v(outn))
 let vocm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
-let moved = abs(v(xdut.vg) - $search_best_vg)
+let moved = abs(v(xdut.vg) - $search_best_vg) + abs(v(outp) - $search_best_outp) + abs(v(outn) - $search_best_outn)
 
 * Judge only the search's operating point, near vcm
 * The search has refused every code that is no DC solution, but a latched block has both outputs
@@ -35,7 +35,7 @@ if abs(vocm_mv) > 200
   echo "offset: the outputs' common mode sits $&vocm_mv mV from vcm"
 else
   if moved > 1e-3
-    echo "offset: the operating point has vg $&moved V off the search's point"
+    echo "offset: the operating point has vg and the outputs $&moved V off the search's point"
   else
     print vos_mv vocm_mv
   end

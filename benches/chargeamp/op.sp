@@ -25,7 +25,7 @@ op
 * ibias adds its own 0.5 uA
 let itotal_ua = 1e6*(i(vsupply) + i(vcmin) + 0.5e-6)
 let vocm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
-let moved = abs(v(xdut.vg) - $search_best_vg)
+let moved = abs(v(xdut.vg) - $search_best_vg) + abs(v(outp) - $search_best_outp) + abs(v(outn) - $search_best_outn)
 
 * Judge only the search's operating point, near vcm
 * The search has refused every code that is no DC solution, but a latched block with both outputs
@@ -34,7 +34,7 @@ if abs(vocm_error_mv) > 200
   echo "op: the outputs' common mode sits $&vocm_error_mv mV from vcm"
 else
   if moved > 1e-3
-    echo "op: the operating point has vg $&moved V off the search's point"
+    echo "op: the operating point has vg and the outputs $&moved V off the search's point"
   else
     print itotal_ua vocm_error_mv
   end

@@ -11,10 +11,10 @@ bfn outp inn i = v(outp,inn) * pwl(v(vg,vss), ${table_n}) * exp(${level_gain} * 
 .ends chargeamp_fb
 
 * Decode the code pins into vg
-* At code false_code vg moves by false_vg, and the whole of vg follows vcm by tune_follow.
+* At code false_code vg moves by false_vg, and the whole of vg follows vcm by tune_follow and vdd by tune_supply.
 .subckt chargeamp_tune vdd vss vcm pb code3 code2 code1 code0 vg
 bcode code vss v = (8*v(code3,vss) + 4*v(code2,vss) + 2*v(code1,vss) + v(code0,vss)) / v(vdd,vss)
-bvg vg vss v = 0.1*v(code,vss) + (abs(v(code,vss) - ${false_code}) < 0.5 ? ${false_vg} : 0) + ${tune_follow}*(v(vcm,vss) - 1.3)
+bvg vg vss v = 0.1*v(code,vss) + (abs(v(code,vss) - ${false_code}) < 0.5 ? ${false_vg} : 0) + ${tune_follow}*(v(vcm,vss) - 1.3) + ${tune_supply}*(v(vdd,vss) - 3.3)
 .ends chargeamp_tune
 
 .subckt chargeamp vdd vss inp inn outp outn vcm ibias code3 code2 code1 code0
