@@ -88,13 +88,13 @@ The search refuses a code whose operating point is not one that the block can re
 - vg, an input or an output lies more than 50 mV beyond the rails,
 - the two analyses of the code solved vg more than 1 mV apart,
 - its currents from vdd and vss do not agree, within 10 % of its own current and 1 uA, with those of at least eight other codes, because the tune path's sink draws the same current at every code,
-- its vg lies more than half a step off the equal steps of the ladder. No current flows below the selected tap, so vg is that tap, and the taps fall in equal steps. The step is the one that most of the fifteen steps agree with, and vg must agree with at least eight other codes on the line through it.
+- its vg lies more than two steps off the equal steps of the ladder. No current flows below the selected tap, so vg is that tap, and the taps fall in equal steps. The step is the one that most of the fifteen steps agree with, and vg must agree with at least eight other codes on the line through it. The top taps close up where the sink runs short of drain voltage: with a tolerance of half a step, the draw at ff, 3.6 V and -40 C refused code 15 in 23 of 300 samples and code 14 in 2, although those points were sound and code 15 sat at most 0.47 steps above the line.
 
 A refused code is never kept. Such a run prints no ``code_steps_wrong``, so the row tune_monotonic fails rather than passes, and when every code is refused the search ends the run, so the bench prints none of its figures and each of its rows fails. A latched block, with both outputs at a rail, can pass those guards, so the ``op`` and ``offset`` benches print nothing when the outputs' common mode sits more than 200 mV from vcm.
 
-Every analysis that makes a figure reads its own vg in the same way, and a figure whose analysis solved vg more than 1 mV from the search's point at the chosen code is not printed: the hp sweeps, the ``ac`` point, the ``op`` and ``offset`` operating points, the start of the ``cmfb`` transient, and the ``noise`` bench's operating point and its four AC analyses of the feedback path. ngspice's noise analysis gives no node levels, so the noise analyses themselves are taken at the operating point that those analyses read. The ``loop`` bench measures its assembled cells at the chosen code and at codes 0 and 15, skips a code that the search refused, and prints no figure of a code whose sweeps solved the assembled tune cell's vg more than 1 mV from that code's own ``op``.
+Every analysis that makes a figure reads its own vg and outputs in the same way, and a figure whose analysis lies more than 1 mV in all, over vg and both outputs, from the search's point at the chosen code is not printed: the hp sweeps, the ``ac`` point, the ``op`` and ``offset`` operating points, the start of the ``cmfb`` transient, and the ``noise`` bench's operating point and its four AC analyses of the feedback path. ngspice's noise analysis gives no node levels, so the noise analyses themselves are taken at the operating point that those analyses read. The ``loop`` bench measures its assembled cells at the chosen code and at codes 0 and 15, skips a code that the search refused, and prints no figure of a code whose sweeps solved the assembled tune cell's vg more than 1 mV from that code's own ``op``, or whose outputs' common mode sits more than 200 mV from vcm.
 
-The next table gives the chosen code at each corner, the search's estimate for each side at that code, and the hp bench's corners, from the spec group of ``signoff run signoff/chargeamp.toml`` at commit 8dbbd60. The estimate lies 0.2 % to 2.4 % under the block's corner, so the search's figure stands within 3 % of the corner it decides, and the code below each chosen code reads under 500 Hz on at least one side.
+The next table gives the chosen code at each corner, the search's estimate for each side at that code, and the hp bench's corners, from the spec group of ``signoff run signoff/chargeamp.toml`` at commit 8dbbd60, and the same to the printed digit in the sign-off run of ``.ci/run`` at commit 3de4a0d. The estimate lies 0.2 % to 2.4 % under the block's corner, so the search's figure stands within 3 % of the corner it decides, and the code below each chosen code reads under 500 Hz on at least one side.
 
 .. list-table::
    :header-rows: 1
@@ -130,9 +130,11 @@ The next table gives the chosen code at each corner, the search's estimate for e
      - 670.4 / 650.4
      - 507.5 / 494.1
 
-The search of commit 895d643, on the copy, kept code 8 at ss, where the block now keeps code 7. In the same run no code was refused in any of the 40 mismatch samples at tt or at any corner.
+The search of commit 895d643, on the copy, kept code 8 at ss, where the block now keeps code 7. In the sign-off run of ``.ci/run`` at commit 84b00b2 the planted fault pr_gate_shorted had all 16 codes refused for parted copy halves at every corner, so the hp bench printed no corner and the fault failed hp_window. In both runs no code was refused in any of the 40 mismatch samples at tt or at any corner, and at commit 3de4a0d the 80 corners of those samples lie between 500.8 Hz and 829.0 Hz.
 
-Every code's figures are independent of the codes before it. ``signoff sim signoff/chargeamp.toml loop --corner sf`` at commit 1dc4a5b reads a margin of 70.216 deg at 210.28 kHz for code 15, after the best code and code 0. The same deck edited so that the search runs and the bench measures code 15 alone, and edited again to run the search and the bench's codes in reverse order, read the same to ten digits (runs with the sign-off's ngspice start-up lines). Without the reset, code 15 read 69.82 deg at 200.2 kHz after the sweep and 70.22 deg after the reversed one.
+The ``loop`` bench resets the circuit before each of its codes, so its figures do not depend on the codes before them. ``signoff sim signoff/chargeamp.toml loop --corner sf`` at commit 1dc4a5b reads a margin of 70.216 deg at 210.28 kHz for code 15, after the best code and code 0. The same deck edited so that the search runs and the bench measures code 15 alone, and edited again to run the search and the bench's codes in reverse order, read the same to ten digits (runs with the sign-off's ngspice start-up lines). Without the reset, code 15 read 69.82 deg at 200.2 kHz after the sweep and 70.22 deg after the reversed one, with the same vg of 0.276153 V.
+
+The other benches do not reset the circuit after the search. Commit 1dc4a5b did, and in sample 230 of the ff draw at that commit the hp sweeps at the chosen code 3 solved a point with every signal node near 0.2 mV and the same vg as the search, and read 14142 Hz on both sides, where the search's own analysis of code 3 had the outputs at 1.308 V and 1.305 V. Without the reset the same deck reads 680.5 Hz and 715.4 Hz. That is why each figure is now judged against the search's outputs as well as its vg.
 
 Benches of the block
 --------------------
@@ -147,7 +149,7 @@ Every bench below runs the extracted block with the sensor model (CM = 600 fF fr
    * - ``op``
      - Supply current from vdd, vcm and ibias, and the output common mode
    * - ``hp``
-     - The closed-loop high-pass corner of each half, and the admittance steps of every code (see Best code)
+     - The closed-loop high-pass corner of each half, and the steps of the copy's halves over every code (see Best code)
    * - ``ac``
      - The differential output at 20 kHz against Vbias dC / Cf, with Vbias = 1.5 V, dC = 1 fF and Cf = 25 fF. Each input gets Vbias d(dC/2)/dt, of opposite signs, through F sources, so the sensor's capacitors stay the only load. The figure keeps the sign of the real part, so a swapped polarity reads near -200 %
    * - ``loop``
@@ -158,6 +160,8 @@ Every bench below runs the extracted block with the sensor model (CM = 600 fF fr
      - V(outp) - V(outn) at DC and the output common mode, in 40 mismatch samples at tt
    * - ``noise``
      - The OTA's own en (see The charge amplifier OTA), and at each corner the block's output noise at 20 kHz referred to the sensor
+   * - ``startup_block``
+     - Each output minus vcm 2.8 ms after a supply ramp and a 1.5 V rotor-bias step and 2.8 ms after the step back down, at ss and sf with 3.0 V and -40 C, with the block's own tune path at the search's code
 
 The loop probe cannot sit inside the flattened top cell, so the ``loop`` bench wires chargeamp_ota, chargeamp_fb and chargeamp_tune as the top cell does, with a voltage source and a current source in each output connection, beside the whole block that the code search reads. The assembled tune cell shares the code pins, so the search's code applies to it. The bench adds the top cell's own wiring on the four signal nets as capacitors to vss: 2.87 fF on inp and inn, 12.13 fF on outp and 10.03 fF on outn. Each is the net's capacitance in the extracted top cell minus that in the three extracted subcells, and ``tests/test_loop_wiring.py`` recomputes them from the sign-off run's netlists and fails if one has moved by more than 20 %. The bench adds them in schematic runs too. The common-mode injection at this break sees only the loop through chargeamp_fb, because the OTA's CMFB senses the outputs inside the cell. That loop never reaches unity gain, so the bench prints its peak gain (``loop.cm_peak_db``) instead of a margin, and the CMFB's own loop is judged by its step in the ``cmfb`` bench.
 
@@ -541,7 +545,7 @@ The code just below each chosen code reads at least 2.8 % under 500 Hz on the se
 
 The output level at 20 kHz in the hp bench gives the feedback capacitance seen by the loop: 25.0 fF to 25.4 fF for half p and 25.3 fF to 25.7 fF for half n over the five corners. The ac bench reads the same through the charge gain (Closed loop).
 
-In the same run the planted fault pr_gate_shorted, which ties half p's gates to inp, read 7.2 Hz to 27.7 Hz on both halves at every corner: the search finds no code with both halves at 500 Hz and keeps code 0. The fault fails hp_window, as it must.
+In the same run the planted fault pr_gate_shorted, which ties half p's gates to inp, read 7.2 Hz to 27.7 Hz on both halves at every corner: the search of that commit found no code with both halves at 500 Hz and kept code 0. The fault failed hp_window, as it must (see Best code for the present search).
 
 The next table gives Re(Y) / (2 pi Cf) of half p for every code at tt, ss and ff, from the search lines of the hp bench in the same run. Every code is between 100 Hz and 50 kHz at every corner, so no code sits on the simulator's gmin floor (about 0.6 Hz with gmin = 1e-13 S) or past the loop's crossover.
 
@@ -843,9 +847,9 @@ Known limits
 - The hp bench's closed-loop corners cannot show one low half, because the injected current divides between both halves. The search refuses a code whose copy halves part by more than a factor of 2 instead (see Best code).
 - The code search reads a copy of chargeamp_fb in the bench. Under mismatch the copy draws devices of its own, so the code of each offset sample is chosen on pseudo-resistors that differ from the block's. To bound this, the offset deck was run with the applied code fixed at 0 and at 15 for seeds 1 to 200 at tt, at commit 97b20c4. ``signoff sim signoff/chargeamp.toml offset --samples 200`` wrote the decks, and in each sample's folder ``sed 's/^let k = $search_best$/let k = 0/' run.sp > code0.sp`` and ``SPICE_USERINIT_DIR=../../../spice ngspice -b code0.sp`` ran code 0, and the same with 15 ran code 15. From code 0 to code 15 a sample's offset moved by 0.05 mV in the median, by at most 0.17 mV over seeds 1 to 40 (the sign-off's) and by at most 0.31 mV over all 200. Over seeds 1 to 40, 3 sigma about the mean reads -2.48 mV to +2.04 mV at code 0, -2.58 mV to +2.13 mV at code 15 and -2.56 mV to +2.12 mV at each sample's best code, so the choice of code moves the offset row by about 0.1 mV against its 30 mV. These runs replace an earlier figure, under 0.05 mV in two samples, whose run was not recorded. Only 97 of the 200 seeds moved by under 0.05 mV.
 - The 40 fixed seeds draw a narrow set of input-pair mismatch for this netlist. ``signoff sim signoff/chargeamp.toml offset --samples 200`` at commit 97b20c4 ran seeds 1 to 200 at tt, each at its own best code, outside the sign-off. Its first 40 samples read the same as the sign-off's to the printed digit. The offset's standard deviation over the 200 seeds is 1.39 mV (1.49 mV over seeds 41 to 200), against 0.78 mV over seeds 1 to 40, and 3 sigma about the mean reads -4.03 mV to +4.31 mV, still far inside 30 mV. With the code fixed at 0 (the runs of the item above), the same seeds give 1.35 mV (1.45 mV over seeds 41 to 200).
-- The ``startup`` bench still runs chargeamp_ota with two bench pseudo-resistors whose gate is a fixed source, not the whole block. On the whole block, the code search needs gmin stepping for every code at -40 C, and a run took 770 s to 840 s at ss and tt, 3.0 V and -40 C. With 25 runs for the rows startup and stepdown, and as many again for the fault startup_clamp_removed, that does not fit the CI budget. Those runs, outside CI, used the block bench of commit 0b2d74c with the rotor step at 200 us and a 10 us time step. The block recovered although vg was still 360 mV to 410 mV above its settled level at the step at -40 C: +2.3 mV to +2.6 mV after the step up and +2.0 mV to +2.4 mV after the step down at ss and tt, 3.0 V and -40 C, and +6.1 mV and +4.0 mV to +4.8 mV at ff, 3.6 V and 85 C. The move stands in ``signoff/pending`` as ``bench:startup_on_block``.
+- The ``startup`` bench still runs chargeamp_ota with two bench pseudo-resistors whose gate is a fixed source, not the whole block, and the move stands in ``signoff/pending`` as ``bench:startup_on_block``. One whole-block run was timed outside CI: the sign-off's hp deck at ss (commit 1dc4a5b) with its temperature set to -40 C and its sources replaced by the start-up bench's, each with its DC value for the search (3.0 V, vcm 1.3 V, rotor 2.8 V), then ``tran 1u 5.8m``, run by ngspice with the sign-off's start-up lines on one core. It took 234 s, 220 s of it in the code search, which kept code 1. The outputs read +2.2 mV after the step up and +1.9 mV and +2.0 mV after the step down. The search refused codes 14 and 15 there for vg off the ladder's half-step tolerance of that commit. Rows for the whole block at ss and sf with 3.0 V and -40 C, and the fault startup_clamp_removed on it, would add four such runs to the sign-off, an estimated 8 minutes on 2 cores against the 15 minutes that CI leaves, and were not added in this release. The earlier figures of this item, from a block bench of commit 0b2d74c whose command was not recorded, are withdrawn.
 - The ``loop`` bench adds the top cell's wiring as fixed capacitors, which ``tests/test_loop_wiring.py`` holds to the extraction within 20 %.
-- At sf the operating point at code 15 needs gmin stepping, and each AC sweep of the ``loop`` bench solves its own operating point from the one before. The margin at code 15 therefore depends on what ran before it: 69.8 deg after the search and the other two codes, and 70.2 deg with code 15 alone in the same deck (Closed loop). No guard in the bench can see which operating point an AC sweep used.
-- The sign-off runs every corner with the kit's typical resistors and capacitors. At the kit's capacitor corners the charge gain misses its 5 % (Charge gain at the kit's resistor and capacitor corners).
+- Only the ``loop`` bench resets the circuit before each code. The search does not reset between codes, because a reset costs about 0.6 s on the extracted block, which would double an hp run at ss. The search lines of the sign-off's hp deck at ss (commit 1dc4a5b) read the same to the printed digit with a reset before every code, but that was run at ss only. The other benches' analyses start from the search's last point, because a reset there landed one ff sample on a false point (Best code), so their figures at the chosen code are not shown to be independent of the codes before it. The check of a figure against the search's vg and outputs was tested on stand-ins, and the loop bench's guard against a latched point has no test of its own.
+- The sign-off runs every corner with the kit's typical resistors and capacitors. At the kit's capacitor corners the charge gain misses its 5 % (Charge gain at the kit's resistor and capacitor corners). The hp corner was not run at the kit's resistor and capacitor corners, although the ladder's resistors and the feedback MIM capacitor set it.
 - The pseudo-resistors set most of the block's noise (Noise of the block).
 - The ``noise`` bench measures the block only at the five corners, so the row feedback_noise_mismatch reads no value in the 40 mismatch samples. It stands in ``signoff/pending`` with feedback_noise, which the 16-device stack misses at every corner.

@@ -136,13 +136,13 @@ Cases of the second review, of the build and of later draws
    * - S14
      - Found by the same review: in sample 119 at ss, code 3 converged with vg at -1.079 V and -2.38 mA in the vss source against +12.8 uA at codes 2 and 4, a point that no source of the bench can reach. The copy read 320 kHz, the search kept code 3, and the block read 14541 Hz. The drop guard does not see a false vg.
      - high
-     - The search refuses a code with a node more than 50 mV beyond the rails, a code whose two analyses solved vg more than 1 mV apart, a code whose supply currents do not agree with at least eight other codes, and a code whose vg lies more than half a step off the ladder's equal steps (case G3). Each figure's analysis reads its own vg, and a figure whose vg lies more than 1 mV from the search's point is not printed (case G4).
-     - Sample 119 at ss refuses code 3 on all three counts and keeps code 7, 704.5 Hz and 533.0 Hz (probe on the sign-off's deck of that sample at commit 8dbbd60). ``tests/test_best_code.py``: a false vg, vg half a step off, a supply current past its neighbours and an analysis that moves vg, each just inside and just past its limit, and five benches that print no figure off the search's point.
+     - The search refuses a code with a node more than 50 mV beyond the rails, a code whose two analyses solved vg more than 1 mV apart, a code whose supply currents do not agree with at least eight other codes, and a code whose vg lies more than two steps off the ladder's equal steps (case G3). Each figure's analysis reads its own vg and outputs, and a figure that lies more than 1 mV in all from the search's point is not printed (case G4).
+     - Sample 119 at ss refuses code 3 on all three counts and keeps code 7, 704.5 Hz and 533.0 Hz (probe on the sign-off's deck of that sample at commit 8dbbd60). ``tests/test_best_code.py``: a false vg, vg two steps off, a supply current past its neighbours and an analysis that moves vg, each just inside and just past its limit, and five benches that print no figure off the search's point.
    * - S15
      - Found by the same review: the loop margin at sf, code 15 read 70.22 deg (210 kHz) when that code ran alone and 69.82 deg (200 kHz) after the sweep over the other codes, because each analysis started from the previous solution. vg was the same in both, 0.276153 V.
      - medium
-     - The search resets the circuit once it has chosen the code, so the bench's own analyses start fresh, and the ``loop`` bench resets it before each of its codes.
-     - ``signoff sim signoff/chargeamp.toml loop --corner sf`` at commit 1dc4a5b reads 70.216 deg at 210.28 kHz for code 15 after the sweep, and its deck edited to search and measure code 15 alone, and to run every code in reverse order, reads the same to ten digits (The charge amplifier, section Best code).
+     - The ``loop`` bench resets the circuit before each of its codes. A reset after the search, for every bench, was tried at commit 1dc4a5b and dropped: in sample 230 of the ff draw the hp sweeps then solved a point with every signal node near 0.2 mV at the search's vg and read 14142 Hz. The other benches start from the search's last point, and each figure is judged against the search's vg and outputs.
+     - ``signoff sim signoff/chargeamp.toml loop --corner sf`` at commit 1dc4a5b reads 70.216 deg at 210.28 kHz for code 15 after the sweep, and its deck edited to search and measure code 15 alone, and to run every code in reverse order, reads the same to ten digits (The charge amplifier, section Best code). The other benches' figures are not shown to be independent of the codes before them (The charge amplifier, section Known limits).
    * - S16
      - Found by the same review: the startup and stepdown rows are judged on chargeamp_ota with bench pseudo-resistors, and one whole-block run at 3.0 V and -40 C took 770 s to 840 s (case G2).
      - high
@@ -179,10 +179,10 @@ Findings of the review of the repair plan
    * - G3
      - vg of the block and of a copy of chargeamp_tune differ under mismatch by 5.4 mV to 30.7 mV (one standard deviation), against a code step of 18 mV, so a copy cannot judge the block's vg.
      - medium
-     - The block's vg is judged against its own ladder: no current flows below the selected tap, so the block's vg at each code must lie within half a step of the line that most of its codes agree on. The tap nets themselves are not read, because a layout fault's extraction names only the top cell's labelled nets. The supply currents must agree with most codes.
-     - The 40 tt samples of the sign-off's hp bench refuse no code (sign-off run at commit 8dbbd60). ``tests/test_best_code.py`` refuses a stand-in vg 0.051 V off its 0.1 V step and keeps one 0.049 V off, either way.
+     - The block's vg is judged against its own ladder: no current flows below the selected tap, so the block's vg at each code must lie within two steps of the line that most of its codes agree on. Half a step refused code 15 in 23 of the 300 ff samples, where the top taps close up. The tap nets themselves are not read, because a layout fault's extraction names only the top cell's labelled nets. The supply currents must agree with most codes.
+     - The 40 tt samples of the sign-off's hp bench refuse no code (sign-off run at commit 8dbbd60). ``tests/test_best_code.py`` refuses a stand-in vg 0.201 V off the line of its 0.1 V steps and keeps one 0.199 V off, either way.
    * - G4
      - Each AC analysis solves its own operating point, so a guard on an ``op`` leaves the figures' own points unchecked.
      - medium
-     - The search has no separate ``op``: its first analysis gives the levels, and its second must solve vg within 1 mV of the first. Every analysis that makes a figure reads its own vg through a source of DC 0 and AC 1, and its figure is dropped when that vg lies more than 1 mV from the search's point.
-     - ``tests/test_best_code.py`` applies a deliberate test bug that raises vcm by 1 mV between the search's two analyses (``tests/cases/search_moves_vg.patch``): with vg following vcm by 1.1 every code is refused, and by 0.9 none. A second (``tests/cases/search_leaves_vcm_moved.patch``) leaves vcm 2 mV high after the search, and the ``op``, ``offset``, ``ac``, ``noise`` and ``hp`` benches then print no figure; ``op`` and ``hp`` are held at 0.9 mV (printed) and 1.1 mV (dropped).
+     - The search has no separate ``op``: its first analysis gives the levels, and its second must solve vg within 1 mV of the first. Every analysis that makes a figure reads its own vg and outputs through sources of DC 0 and AC 1, and its figure is dropped when they lie more than 1 mV in all from the search's point.
+     - ``tests/test_best_code.py`` applies a deliberate test bug that raises vcm by 1 mV between the search's two analyses (``tests/cases/search_moves_vg.patch``): with vg following vcm by 1.1 every code is refused, and by 0.9 none. A second (``tests/cases/search_leaves_vcm_moved.patch``) leaves vcm 2 mV high after the search, and the ``op``, ``offset``, ``ac``, ``noise`` and ``hp`` benches then print no figure, also with vg held. A third (``tests/cases/search_leaves_vdd_moved.patch``) moves only vg, and ``op`` and ``hp`` are held at 0.9 mV (printed) and 1.1 mV (dropped).

@@ -45,9 +45,11 @@ def ideal_gate_deck(text, gate, code):
         raise ValueError("the deck's last control section does not print total_nv")
 
     # Apply the run's own code at the start of the block's section
-    # The block's section judges its operating point against the search's vg, which is the ideal gate's here
+    # The block's section judges its points against the search's vg and outputs, which are the ideal gate's
+    # and the block's own operating point here
     alters = [f"alter ecode{bit} gain = {(code >> bit) & 1}" for bit in range(4)] + [f"set search_best_vg = {gate!r}"]
-    lines[block[0] + 1:block[0] + 1] = alters
+    own = ["op", "let level = v(outp)", 'set search_best_outp = "$&level"', "let level = v(outn)", 'set search_best_outn = "$&level"']
+    lines[block[0] + 1:block[0] + 1] = alters + own
 
     # Drop the code search, which would see the same gate at every code and take most of the run
     start, end = searches[0]
@@ -143,8 +145,9 @@ def test_deck_edit():
     assert not any("best_code" in line for line in edited)
     assert edited.count(".control") == 2
     block = edited.index("print total_nv")
-    assert edited[block - 6:block - 2] == [f"alter ecode{bit} gain = {value}" for bit, value in enumerate([1, 0, 1, 0])]
-    assert edited[block - 2] == "set search_best_vg = 0.5646807"
+    assert edited[block - 11:block - 7] == [f"alter ecode{bit} gain = {value}" for bit, value in enumerate([1, 0, 1, 0])]
+    assert edited[block - 7] == "set search_best_vg = 0.5646807"
+    assert edited[block - 5:block - 1] == ["let level = v(outp)", 'set search_best_outp = "$&level"', "let level = v(outn)", 'set search_best_outn = "$&level"']
 
 
 @pytest.mark.parametrize(
