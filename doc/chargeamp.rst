@@ -130,7 +130,7 @@ The next table gives the chosen code at each corner, the search's estimate for e
      - 670.4 / 650.4
      - 507.5 / 494.1
 
-The search of commit 895d643, on the copy, kept code 8 at ss, where the block now keeps code 7. In the sign-off run of ``.ci/run`` at commit 84b00b2 the planted fault pr_gate_shorted had all 16 codes refused for parted copy halves at every corner, so the hp bench printed no corner and the fault failed hp_window. In both runs no code was refused in any of the 40 mismatch samples at tt or at any corner, and at commit 3de4a0d the 80 corners of those samples lie between 500.8 Hz and 829.0 Hz.
+The search of commit 895d643, on the copy, kept code 8 at ss, where the block now keeps code 7. In the sign-off run of ``.ci/run`` at commit 84b00b2 the planted fault pr_gate_shorted had all 16 codes refused for parted copy halves at every corner, so the hp bench printed no corner and the fault failed hp_window. In both runs no code was refused in any of the 40 mismatch samples at tt or at any corner, and at commit 3de4a0d the 80 corners of those samples lie between 500.8 Hz and 829.0 Hz. Beyond the sign-off's samples, ``signoff sim signoff/chargeamp.toml hp --corner ss --samples 300`` and the same at ff, at commit 3de4a0d, put every half of every sample inside the window: 500.46 Hz to 1137.6 Hz at ss and 502.22 Hz to 926.79 Hz at ff. Sample 119 at ss had a false point at code 3 (vg at -1.079 V, -2.38 mA from vss), which the search refused before it kept code 7, and two ff samples had one each at codes 6 and 7.
 
 The ``loop`` bench resets the circuit before each of its codes, so its figures do not depend on the codes before them. ``signoff sim signoff/chargeamp.toml loop --corner sf`` at commit 1dc4a5b reads a margin of 70.216 deg at 210.28 kHz for code 15, after the best code and code 0. The same deck edited so that the search runs and the bench measures code 15 alone, and edited again to run the search and the bench's codes in reverse order, read the same to ten digits (runs with the sign-off's ngspice start-up lines). Without the reset, code 15 read 69.82 deg at 200.2 kHz after the sweep and 70.22 deg after the reversed one, with the same vg of 0.276153 V.
 

@@ -132,7 +132,7 @@ Cases of the second review, of the build and of later draws
      - Found by a review of main at commit 1c0812e: the search's figure is not the block's corner. At ss without mismatch the copy of chargeamp_fb read 592.4 Hz for both halves at code 8, the chosen code, where the block's halves read 664.7 Hz and 644.9 Hz. In samples 60, 125 and 238 at ss the copy read both halves at 500 Hz to 512 Hz at code 7 while one side of the block read 476.6 Hz to 487.6 Hz. The copy reads the real part of the admittance at one frequency over a nominal 25 fF, and the block's corner is the 3 dB point of the whole admittance of a distributed line: the copy's complex admittance over 100 Hz to 30 kHz gives 656.4 Hz at ss, code 8. Under mismatch each single-ended output also carries the output common mode: in sample 60 at code 7, outn read 662 Hz whichever input was driven and outp 476 Hz to 481 Hz, with the common mode 6 % of the differential output below 1 kHz (probes on the sign-off's deck of that sample).
      - high
      - The search decides the window on the block's own response: at each code it reads both sides at 500 Hz against 20 kHz, as the hp bench defines a corner, and keeps the lowest code whose response on both sides is down to 1/sqrt(2) there. The copy's halves stay for the count of tune_monotonic and to refuse a code whose halves part by more than a factor of 2, which the block's response cannot see (case G1).
-     - The nominal hp runs at every corner, where the search's first-order estimate lies 0.2 % to 2.4 % under the block's corner at the chosen code (The charge amplifier, section Best code), and the 300-sample draws at ss and ff (row ``draw:hp_mismatch_ss``). ``tests/test_hp_bench.py`` and ``tests/test_best_code.py`` run the search on the tabled stand-in, whose block reads near the mean of its halves.
+     - The nominal hp runs at every corner, where the search's first-order estimate lies 0.2 % to 2.4 % under the block's corner at the chosen code (The charge amplifier, section Best code), and the 300-sample draws ``signoff sim signoff/chargeamp.toml hp --corner ss --samples 300`` (and ``--corner ff``) at commit 3de4a0d: every half of every sample lies between 500.46 Hz and 1137.6 Hz at ss and between 502.22 Hz and 926.79 Hz at ff, where one ss sample (119, code 3) and two ff samples (codes 6 and 7) had a false point refused. ``tests/test_hp_bench.py`` and ``tests/test_best_code.py`` run the search on the tabled stand-in, whose block reads near the mean of its halves.
    * - S14
      - Found by the same review: in sample 119 at ss, code 3 converged with vg at -1.079 V and -2.38 mA in the vss source against +12.8 uA at codes 2 and 4, a point that no source of the bench can reach. The copy read 320 kHz, the search kept code 3, and the block read 14541 Hz. The drop guard does not see a false vg.
      - high
