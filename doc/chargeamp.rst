@@ -151,7 +151,7 @@ Every bench below runs the extracted block with the sensor model (CM = 600 fF fr
    * - ``hp``
      - The closed-loop high-pass corner of each half, and the steps of the copy's halves over every code (see Best code)
    * - ``ac``
-     - The differential output at 20 kHz against Vbias dC / Cf, with Vbias = 1.5 V, dC = 1 fF and Cf = 25 fF. Each input gets Vbias d(dC/2)/dt, of opposite signs, through F sources, so the sensor's capacitors stay the only load. The figure keeps the sign of the real part, so a swapped polarity reads near -200 %
+     - The fundamental of the differential output in a transient with a 20 kHz sinusoidal dC of 0.1 fF peak, against Vbias dC / Cf, with Vbias = 1.5 V and Cf = 25 fF. Each input gets Vbias d(dC/2)/dt, of opposite signs, through F sources, so the sensor's capacitors stay the only load. The two cycles after 1.5 ms, at 100 steps a cycle, are fitted with an offset, a linear drift and the fundamental. The figure keeps the sign of the in-phase part, so a swapped polarity reads near -200 %
    * - ``loop``
      - The loop gain by Middlebrook's double injection at the break between the OTA's outputs and chargeamp_fb, in the differential and the common-mode loop, at the best code and at codes 0 and 15
    * - ``cmfb``

@@ -3,15 +3,18 @@
 import math
 import re
 
+import numpy
 import pytest
 
-from ngspice_deck import CASES, ROOT, compose, parse_figure, run_ngspice, with_garbled_figure, without_figure
+from ngspice_deck import CASES, ROOT, check_judged, compose, parse_figure, run_ngspice, with_garbled_figure, without_figure
 
 BENCH = ROOT / "benches" / "chargeamp" / "ac.sp"
 STANDIN = CASES / "chargeamp_ideal_standin.sp"
 NOMINAL_CAP = 25e-15
 FREQUENCY = 20e3
 LIMIT_PCT = 5.0
+VBIAS = 1.5
+PEAK_CAP = 0.1e-15
 INJECTION = "csig sig sig_return {dcap/2}"
 INTO_INP = "fsigp 0 inp vsig_return 0"
 FROM_INN = "fsign inn 0 vsig_return 0"
@@ -34,6 +37,11 @@ def run_ac(folder, feedback_cap=NOMINAL_CAP, bench=BENCH):
     return run_ngspice(deck.replace("$ROOT", str(ROOT)), folder)
 
 
+def run_patched(folder, replacements, feedback_cap=NOMINAL_CAP):
+    """Run a patched copy of the bench on the stand-in."""
+    return run_ac(folder, feedback_cap, bench=patched_bench(folder, replacements))
+
+
 def hand_error_pct(stdout, feedback_cap, scale=1.0):
     """Work out the figure of an ideal amplifier whose halves are Cf in parallel with the code's conductance."""
     code = parse_figure(stdout, "best_code")
@@ -47,12 +55,22 @@ def inside_limits(figure):
     return -LIMIT_PCT <= figure <= LIMIT_PCT
 
 
+# At 100 steps a cycle the stand-in's transient reads the gain 0.04 % under the hand figure (0.003 % at
+# 500 steps), so the bench's gain is held within 0.05 % of the hand gain
+HAND_REL = 5e-4
+
+
+def near_hand(measured, expected):
+    """Tell whether two gain errors in percent give gains within HAND_REL of each other."""
+    return abs(measured - expected) <= HAND_REL * abs(100 + expected)
+
+
 def test_nominal_cap_reads_hand_figure(tmp_path):
     stdout = run_ac(tmp_path)
     measured = parse_figure(stdout, "gain_error_pct")
     expected = hand_error_pct(stdout, NOMINAL_CAP)
     print(f"Cf 25 fF: bench {measured:+.4f} %, hand {expected:+.4f} %")
-    assert measured == pytest.approx(expected, abs=0.01)
+    assert near_hand(measured, expected)
     assert abs(measured) < 0.1
 
 
@@ -65,7 +83,7 @@ def test_cap_moves_figure_across_limits(tmp_path, cap_ff, inside):
     measured = parse_figure(stdout, "gain_error_pct")
     expected = hand_error_pct(stdout, cap_ff * 1e-15)
     print(f"Cf {cap_ff} fF: bench {measured:+.4f} %, hand {expected:+.4f} %, inside +-5 %: {inside_limits(measured)}")
-    assert measured == pytest.approx(expected, abs=0.01)
+    assert near_hand(measured, expected)
     assert inside_limits(expected) == inside
     assert inside_limits(measured) == inside
 
@@ -73,41 +91,75 @@ def test_cap_moves_figure_across_limits(tmp_path, cap_ff, inside):
 def test_twenty_ff_reads_plus_25(tmp_path):
     measured = parse_figure(run_ac(tmp_path, 20e-15), "gain_error_pct")
     print(f"Cf 20 fF: bench {measured:+.3f} %")
-    assert measured == pytest.approx(25, abs=0.1)
+    assert measured == pytest.approx(25, abs=0.2)
 
 
 def test_doubled_injection_reads_plus_100(tmp_path):
     # Inject Vbias d(dC)/dt into each side, as the first review's sensor did
-    bench = patched_bench(tmp_path, {INJECTION: "csig sig sig_return {dcap}"})
-    stdout = run_ac(tmp_path, bench=bench)
+    stdout = run_patched(tmp_path, {INJECTION: "csig sig sig_return {dcap}"})
     measured = parse_figure(stdout, "gain_error_pct")
     expected = hand_error_pct(stdout, NOMINAL_CAP, scale=2)
     print(f"doubled injection: bench {measured:+.3f} %, hand {expected:+.3f} %")
-    assert measured == pytest.approx(expected, abs=0.02)
+    assert near_hand(measured, expected)
     assert measured == pytest.approx(100, abs=0.2)
     assert not inside_limits(measured)
 
 
 def test_swapped_sign_reads_minus_200(tmp_path):
-    bench = patched_bench(
-        tmp_path, {INTO_INP: "fsigp inp 0 vsig_return 0", FROM_INN: "fsign 0 inn vsig_return 0"}
-    )
-    stdout = run_ac(tmp_path, bench=bench)
+    stdout = run_patched(tmp_path, {INTO_INP: "fsigp inp 0 vsig_return 0", FROM_INN: "fsign 0 inn vsig_return 0"})
     measured = parse_figure(stdout, "gain_error_pct")
     expected = hand_error_pct(stdout, NOMINAL_CAP, scale=-1)
     print(f"swapped sign: bench {measured:+.3f} %, hand {expected:+.3f} %")
-    assert measured == pytest.approx(expected, abs=0.02)
+    assert near_hand(measured, expected)
     assert measured == pytest.approx(-200, abs=0.2)
     assert not inside_limits(measured)
 
 
 def test_same_sign_on_both_inputs_reads_minus_100(tmp_path):
     # A common-mode injection leaves no differential output
-    bench = patched_bench(tmp_path, {FROM_INN: "fsign 0 inn vsig_return 0"})
-    measured = parse_figure(run_ac(tmp_path, bench=bench), "gain_error_pct")
+    measured = parse_figure(run_patched(tmp_path, {FROM_INN: "fsign 0 inn vsig_return 0"}), "gain_error_pct")
     print(f"same sign on both inputs: bench {measured:+.3f} %")
     assert measured == pytest.approx(-100, abs=0.2)
     assert not inside_limits(measured)
+
+
+def fitted_amplitude(folder):
+    """Fit an offset, a drift and the 20 kHz fundamental to the window that the bench wrote."""
+    columns = numpy.loadtxt(folder / "window.txt")
+    assert columns.shape == (200, 4)
+    time, differential = columns[:, 0], columns[:, 1] - columns[:, 3]
+    phase = 2 * math.pi * FREQUENCY * time
+    basis = numpy.column_stack([numpy.ones_like(time), time - time.mean(), numpy.sin(phase), numpy.cos(phase)])
+    fit, *_ = numpy.linalg.lstsq(basis, differential, rcond=None)
+    plain = 2 * numpy.mean(differential * numpy.sin(phase))
+    return math.copysign(math.hypot(fit[2], fit[3]), fit[2]), plain
+
+
+@pytest.mark.parametrize("ramp_pa", [0.0, 0.1])
+def test_fit_matches_least_squares(tmp_path, ramp_pa):
+    # A current step into inp just before the window ramps outn across it, which the fit must take out
+    stdout = run_patched(tmp_path, {
+        INTO_INP: f"{INTO_INP}\niramp 0 inp pwl(0 0 1.45m 0 1.4501m {ramp_pa}p)",
+        "print gain_error_pct": "print gain_error_pct\nsetscale window_time\nwrdata window.txt window_outp window_outn",
+    })
+    measured = parse_figure(stdout, "gain_error_pct")
+    amplitude, plain = fitted_amplitude(tmp_path)
+    ideal = VBIAS * PEAK_CAP / NOMINAL_CAP
+    fitted = 100 * (amplitude / ideal - 1)
+    without_drift = 100 * (plain / ideal - 1)
+    print(f"{ramp_pa} pA ramp: bench {measured:+.5f} %, least squares {fitted:+.5f} %, without the drift {without_drift:+.4f} %")
+    assert measured == pytest.approx(fitted, abs=1e-4)
+    assert near_hand(measured, hand_error_pct(stdout, NOMINAL_CAP))
+    if ramp_pa:
+        assert abs(without_drift - fitted) > 0.5
+
+
+@pytest.mark.parametrize("step_mv, judged", [(0.45, True), (0.55, False)])
+def test_window_off_the_searchs_point(tmp_path, step_mv, judged):
+    # vcm steps after the search's analyses, which see its value at t = 0, and both outputs follow it
+    stdout = run_patched(tmp_path, {"vcm vcm 0 1.3": f"vcm vcm 0 pwl(0 1.3 0.5m 1.3 0.51m {1.3 + step_mv / 1000})"})
+    print(f"vcm up {step_mv} mV at 0.5 ms: judged {judged}")
+    check_judged(stdout, "gain_error_pct", judged, "ac: the output window sits")
 
 
 @pytest.fixture(scope="module")

@@ -195,7 +195,7 @@ def test_an_operating_point_that_moves_between_analyses_is_refused(tmp_path, fol
 @pytest.mark.parametrize("name, message, figures", [
     ("op", "op: the operating point has vg", ["itotal_ua", "vocm_error_mv"]),
     ("offset", "offset: the operating point has vg", ["vos_mv", "vocm_mv"]),
-    ("ac", "ac: the analysis solved vg", ["gain_error_pct"]),
+    ("ac", "ac: the run starts with vg", ["gain_error_pct"]),
     ("noise", "noise: the block's operating point has vg", ["block_itotal_ua", "en_fb_nv", "total_nv", "bmin_ut"]),
     ("hp", "hp: the sweep into inp solved vg", ["corner_hz"]),
 ])
