@@ -28,7 +28,7 @@ vsig_return sig_return 0 0
 fsigp 0 inp vsig_return 0
 fsign inn 0 vsig_return 0
 
-* Resolve the signal current, 9.4 pA peak, well below the default abstol
+* Set abstol far below the signal current, 9.4 pA peak, which is only nine times the default
 .option abstol=1e-15 rshunt=1e15
 
 .include $ROOT/benches/chargeamp/best_code.inc
