@@ -63,7 +63,11 @@ The replica is 57 fingers of 20/2, far wider than the pseudo-resistor, because t
 Feedback capacitance
 --------------------
 
-A stack of 16 devices of 0.42/20 um behaves as a distributed RC line at 20 kHz: the inner nets' capacitance to the n-well, which is the output, lets part of the output's signal through the lower part of the stack. On the schematic at code 5 and tt the stack added about 3.6 fF to the feedback capacitance at 20 kHz, and its real admittance at 20 kHz is about nine times that at 1 kHz: 7.69e-10 S against 8.63e-11 S for each half on the schematic (``signoff sim signoff/chargeamp.toml noise --schematic --corner tt`` at commit d1ae447), and 8.02e-10 S against 8.90e-11 S on the extracted block (the tt run of the ``noise`` bench in ``.ci/run`` at the same commit). The 1 kHz figure is what the search of that commit read at code 5, times 2 pi Cf. With the wiring of chargeamp_fb (about 1.8 fF from each input to its output) and the loop's own error, the first MIM capacitor of 3.4 x 3.4 um gave 29 fF in the loop. The MIM capacitor is therefore 2.97 x 2.97 um (19.5 fF in the kit's model), and the loop sees 25.0 fF to 25.7 fF at 20 kHz on the extracted block (Figures).
+A stack of 16 devices of 0.42/20 um behaves as a distributed RC line at 20 kHz: the inner nets' capacitance to the n-well, which is the output, lets part of the output's signal through the lower part of the stack. Its real admittance at 20 kHz is about nine times that at 1 kHz: 7.69e-10 S against 8.63e-11 S for each half on the schematic (``signoff sim signoff/chargeamp.toml noise --schematic --corner tt`` at commit d1ae447), and 8.02e-10 S against 8.90e-11 S on the extracted block (the tt run of the ``noise`` bench in ``.ci/run`` at the same commit). The 1 kHz figure is what the search of that commit read at code 5, times 2 pi Cf. The stack and the wiring of chargeamp_fb also add to the capacitance that the loop sees beside the MIM capacitor.
+
+That capacitance cannot be read from an AC analysis at the DC operating point. There each of the 32 pseudo-resistor devices has only microvolts across it, and the kit's model gives an ill-conditioned small-signal answer: at ff and code 2, with a 2.97 x 2.97 um MIM capacitor, the AC analysis read the charge gain 1.55 % high where a 20 kHz transient read 5.95 % high (``signoff sim signoff/chargeamp.toml ac --corner ff`` with the ``ac`` bench of commit 3e01cf2 and with that of commit 30ab9f6). The transient takes every device through both signs of its drain-source voltage, as the sensor's signal does, so the ``ac`` bench reads the gain in a transient.
+
+The MIM capacitor is 3.05 x 3.05 um (20.5 fF in the kit's model), and the loop sees 24.66 fF to 25.25 fF at 20 kHz in that transient, at the best code of each corner (25 fF over the charge gain in Closed loop). Each 0.01 um on the capacitor's side moves the gain by about 0.55 %.
 
 Best code
 ---------
@@ -92,9 +96,9 @@ The search refuses a code whose operating point is not one that the block can re
 
 A refused code is never kept. Such a run prints no ``code_steps_wrong``, so the row tune_monotonic fails rather than passes, and when every code is refused the search ends the run, so the bench prints none of its figures and each of its rows fails. A latched block, with both outputs at a rail, can pass those guards, so the ``op`` and ``offset`` benches print nothing when the outputs' common mode sits more than 200 mV from vcm.
 
-Every analysis that makes a figure reads its own vg and outputs in the same way, and a figure whose analysis lies more than 1 mV in all, over vg and both outputs, from the search's point at the chosen code is not printed: the hp sweeps, the ``ac`` point, the ``op`` and ``offset`` operating points, the start of the ``cmfb`` transient, and the ``noise`` bench's operating point and its four AC analyses of the feedback path. ngspice's noise analysis gives no node levels, so the noise analyses themselves are taken at the operating point that those analyses read. The ``loop`` bench measures its assembled cells at the chosen code and at codes 0 and 15, skips a code that the search refused, and prints no figure of a code whose sweeps solved the assembled tune cell's vg more than 1 mV from that code's own ``op``, or whose outputs' common mode sits more than 200 mV from vcm.
+Every analysis that makes a figure reads its own vg and outputs in the same way, and a figure whose analysis lies more than 1 mV in all, over vg and both outputs, from the search's point at the chosen code is not printed: the hp sweeps, the start and the read window of the ``ac`` transient, the ``op`` and ``offset`` operating points, the start of the ``cmfb`` transient, and the ``noise`` bench's operating point and its four AC analyses of the feedback path. ngspice's noise analysis gives no node levels, so the noise analyses themselves are taken at the operating point that those analyses read. The ``loop`` bench measures its assembled cells at the chosen code and at codes 0 and 15, skips a code that the search refused, and prints no figure of a code whose sweeps solved the assembled tune cell's vg more than 1 mV from that code's own ``op``, or whose outputs' common mode sits more than 200 mV from vcm.
 
-The next table gives the chosen code at each corner, the search's estimate for each side at that code, and the hp bench's corners, from the spec group of ``signoff run signoff/chargeamp.toml`` at commit 8dbbd60, and the same to the printed digit in the sign-off run of ``.ci/run`` at commit 3de4a0d. The estimate lies 0.2 % to 2.4 % under the block's corner, so the search's figure stands within 3 % of the corner it decides, and the code below each chosen code reads under 500 Hz on at least one side.
+The next table gives the chosen code at each corner, the search's estimate for each side at that code, and the hp bench's corners, from the sign-off run of ``.ci/run`` at commit ef3a28f. The estimate lies 0.1 % to 3.5 % under the block's corner, least where the corner is nearest 500 Hz, at which the estimate is exact, and the code below each chosen code reads under 500 Hz on at least one side.
 
 .. list-table::
    :header-rows: 1
@@ -106,31 +110,31 @@ The next table gives the chosen code at each corner, the search's estimate for e
      - Code below, search p / n (Hz)
    * - tt
      - 5
-     - 616.1 / 602.7
-     - 631.1 / 612.2
-     - 472.3 / 459.1
+     - 592.2 / 578.9
+     - 603.4 / 585.6
+     - 455.0 / 441.8
    * - ss
-     - 7
-     - 520.9 / 509.2
-     - 528.1 / 511.8
-     - 442.2 / 430.3
+     - 8
+     - 611.8 / 599.8
+     - 634.0 / 615.6
+     - 502.0 / 490.2
    * - ff
      - 2
-     - 540.5 / 526.6
-     - 543.3 / 527.6
-     - 381.5 / 367.0
+     - 519.0 / 505.1
+     - 520.3 / 505.4
+     - 367.9 / 353.2
    * - sf
-     - 3
-     - 527.5 / 514.7
-     - 533.8 / 517.4
-     - 413.8 / 400.7
+     - 4
+     - 688.3 / 674.9
+     - 704.7 / 684.6
+     - 507.7 / 495.0
    * - fs
      - 7
-     - 657.5 / 643.6
-     - 670.4 / 650.4
-     - 507.5 / 494.1
+     - 631.6 / 617.8
+     - 641.6 / 622.9
+     - 488.3 / 474.8
 
-The search of commit 895d643, on the copy, kept code 8 at ss, where the block now keeps code 7. In the sign-off run of ``.ci/run`` at commit 84b00b2 the planted fault pr_gate_shorted had all 16 codes refused for parted copy halves at every corner, so the hp bench printed no corner and the fault failed hp_window. In both runs no code was refused in any of the 40 mismatch samples at tt or at any corner, and at commit 3de4a0d the 80 corners of those samples lie between 500.8 Hz and 829.0 Hz. Beyond the sign-off's samples, ``signoff sim signoff/chargeamp.toml hp --corner ss --samples 300`` and the same at ff, at commit 3de4a0d, put every half of every sample inside the window: 500.46 Hz to 1137.6 Hz at ss and 502.22 Hz to 926.79 Hz at ff. Sample 119 at ss had a false point at code 3 (vg at -1.079 V, -2.38 mA from vss), which the search refused before it kept code 7, and two ff samples had one each at codes 6 and 7.
+In the same run the planted fault pr_gate_shorted had all 16 codes refused for parted copy halves at every corner, so the hp bench printed no corner and the fault failed hp_window. No code was refused in any of the 40 mismatch samples at tt or at any corner. Beyond the sign-off's samples, ``signoff sim signoff/chargeamp.toml hp --corner ss --samples 300`` and the same at ff, at commit ef3a28f, put every half of every sample inside the window: 500.88 Hz to 927.1 Hz at ss and 500.22 Hz to 1191.2 Hz at ff. Sample 179 at ss had a false point at code 3 (1.36 V across the pseudo-resistors, vg off the ladder's steps), which the search refused before it kept code 8.
 
 The ``loop`` bench resets the circuit before each of its codes, so its figures do not depend on the codes before them. ``signoff sim signoff/chargeamp.toml loop --corner sf`` at commit 1dc4a5b reads a margin of 70.216 deg at 210.28 kHz for code 15, after the best code and code 0. The same deck edited so that the search runs and the bench measures code 15 alone, and edited again to run the search and the bench's codes in reverse order, read the same to ten digits (runs with the sign-off's ngspice start-up lines). Without the reset, code 15 read 69.82 deg at 200.2 kHz after the sweep and 70.22 deg after the reversed one, with the same vg of 0.276153 V.
 
@@ -489,65 +493,59 @@ The gate line vg couples to the outputs far more than to the inputs. The next fi
 Figures
 -------
 
-The figures below come from ``signoff run signoff/chargeamp.toml`` on a clone at commit 895d643, on the extracted block. Every figure of the ``op``, ``hp``, ``ac``, ``loop``, ``cmfb`` and ``offset`` benches reads the same to the printed digit as in the two-core run of ``.ci/run`` at commit d1ae447. The sign-off runs the five corners of the specification, which set the process, the supply and the temperature. None of them sets the kit's resistor or capacitor corner, so every run uses the kit's typical resistors and capacitors, as signoff notes in its report. The current is op.itotal_ua, from vdd, vcm and ibias together, and the output common mode is op.vocm_error_mv, both at the best code. The search reads the same value for half p and half n at every corner to the printed digit, because the copy of chargeamp_fb is symmetric.
+The figures below come from the sign-off run of ``.ci/run`` at commit ef3a28f, on the extracted block. The sign-off runs the five corners of the specification, which set the process, the supply and the temperature. None of them sets the kit's resistor or capacitor corner, so every run uses the kit's typical resistors and capacitors, as signoff notes in its report. The current is op.itotal_ua, from vdd, vcm and ibias together, and the output common mode is op.vocm_error_mv, both at the best code. The copy of chargeamp_fb is symmetric, so the search reads the same value for its half p and half n at every corner to the printed digit.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Best code
-     - Re(Y) / (2 pi Cf) at the best code (Hz)
+     - Copy, Re(Y) / (2 pi 25 fF) at 500 Hz (Hz)
      - hp corner, half p (Hz)
      - hp corner, half n (Hz)
      - Current (uA)
      - Output common mode (mV)
    * - tt, 3.3 V, 27 C
      - 5
-     - 567
-     - 631.1
-     - 612.2
+     - 591
+     - 603.4
+     - 585.6
      - 13.56
      - +4.5
    * - ss, 3.0 V, 85 C
      - 8
-     - 592
-     - 664.7
-     - 644.9
+     - 612
+     - 634.0
+     - 615.6
      - 13.43
      - +2.6
    * - ff, 3.6 V, -40 C
-     - 3
-     - 796
-     - 819.0
-     - 797.1
-     - 13.76
+     - 2
+     - 511
+     - 520.3
+     - 505.4
+     - 13.77
      - +6.5
    * - sf, 3.3 V, 27 C
      - 4
-     - 677
-     - 736.6
-     - 715.2
+     - 708
+     - 704.7
+     - 684.6
      - 13.50
      - +4.4
    * - fs, 3.3 V, 27 C
      - 7
-     - 610
-     - 670.4
-     - 650.4
+     - 641
+     - 641.6
+     - 622.9
      - 13.59
      - +4.6
 
-supply_current (at most 15 uA), hp_corner (at most 2 kHz), hp_window (at least 500 Hz) and tune_monotonic (no code step that does not rise) are met at every corner. The closest to a limit is hp_window at tt, where half n reads 612.2 Hz. The closed-loop corner reads 6 % to 12 % above the search's value at the best code, except at ff, where it is 0 % to 3 % above. The two halves' closed-loop corners differ by about 3 % at every corner, half n lower, although the couplings of the two inputs are equal within 0.04 fF and the search reads both halves alike. The extracted OTA is the likely source, and this was not traced further.
+supply_current (at most 15 uA), hp_corner (at most 2 kHz), hp_window (at least 500 Hz) and tune_monotonic (no code step that does not rise) are met at every corner. The closest to a limit is hp_window at ff, where half n reads 505.4 Hz. The closed-loop corner lies within 3.6 % of the copy's value at the best code. The two halves' closed-loop corners differ by about 3 % at every corner, half n lower, although the couplings of the two inputs are equal within 0.04 fF and the search reads both halves alike. The extracted OTA is the likely source, and this was not traced further.
 
-In the 40 mismatch samples at tt, each at its own best code, the closed-loop corners of both halves lie between 543.9 Hz and 863.6 Hz, so hp_window_mismatch and hp_corner_mismatch are met.
+In the 40 mismatch samples at tt, each at its own best code, the closed-loop corners of both halves lie between 502.4 Hz and 814.8 Hz, so hp_window_mismatch and hp_corner_mismatch are met.
 
-The code just below each chosen code reads at least 2.8 % under 500 Hz on the search (code 2 at ff, 486 Hz). The replica's width was set to 57 fingers for this: with 55 fingers, code 2 at ff read 500 Hz on the search, and the closed-loop corner, 9 % lower with the larger MIM capacitor of that commit, would have missed the window.
-
-The output level at 20 kHz in the hp bench gives the feedback capacitance seen by the loop: 25.0 fF to 25.4 fF for half p and 25.3 fF to 25.7 fF for half n over the five corners. The ac bench reads the same through the charge gain (Closed loop).
-
-In the same run the planted fault pr_gate_shorted, which ties half p's gates to inp, read 7.2 Hz to 27.7 Hz on both halves at every corner: the search of that commit found no code with both halves at 500 Hz and kept code 0. The fault failed hp_window, as it must (see Best code for the present search).
-
-The next table gives Re(Y) / (2 pi Cf) of half p for every code at tt, ss and ff, from the search lines of the hp bench in the same run. Every code is between 100 Hz and 50 kHz at every corner, so no code sits on the simulator's gmin floor (about 0.6 Hz with gmin = 1e-13 S) or past the loop's crossover.
+The next table gives the copy's Re(Y) / (2 pi 25 fF) of half p at 500 Hz for every code at tt, ss and ff, from the search lines of the hp bench in the same run. Over the five corners every code reads between 85 Hz and 41.1 kHz, inside the 20 Hz to 50 kHz that keeps a code off the simulator's gmin floor (about 0.6 Hz with gmin = 1e-13 S) and short of the loop's crossover.
 
 .. list-table::
    :header-rows: 1
@@ -557,69 +555,69 @@ The next table gives Re(Y) / (2 pi Cf) of half p for every code at tt, ss and ff
      - ss (Hz)
      - ff (Hz)
    * - 0
-     - 154
-     - 132
-     - 209
+     - 113
+     - 96
+     - 186
    * - 1
-     - 190
-     - 157
+     - 149
+     - 114
      - 308
    * - 2
-     - 236
-     - 184
-     - 486
+     - 204
+     - 137
+     - 511
    * - 3
-     - 304
-     - 215
-     - 796
+     - 289
+     - 169
+     - 836
    * - 4
-     - 408
-     - 253
-     - 1290
+     - 413
+     - 213
+     - 1335
    * - 5
-     - 567
-     - 303
-     - 2037
+     - 591
+     - 273
+     - 2081
    * - 6
-     - 801
-     - 370
-     - 3122
+     - 840
+     - 355
+     - 3162
    * - 7
-     - 1134
-     - 464
-     - 4649
+     - 1182
+     - 466
+     - 4685
    * - 8
-     - 1591
-     - 592
-     - 6728
+     - 1642
+     - 612
+     - 6760
    * - 9
-     - 2204
-     - 768
-     - 9463
+     - 2254
+     - 802
+     - 9492
    * - 10
-     - 3007
-     - 1000
-     - 12936
+     - 3054
+     - 1045
+     - 12962
    * - 11
-     - 4039
-     - 1303
-     - 17189
+     - 4083
+     - 1354
+     - 17213
    * - 12
-     - 5342
-     - 1687
-     - 22216
+     - 5382
+     - 1741
+     - 22238
    * - 13
-     - 6954
-     - 2169
-     - 27959
+     - 6992
+     - 2223
+     - 27980
    * - 14
-     - 8910
-     - 2764
-     - 34311
+     - 8944
+     - 2817
+     - 34330
    * - 15
-     - 11233
-     - 3489
-     - 41125
+     - 11265
+     - 3540
+     - 41144
 
 Outside the sign-off, ``signoff sim signoff/chargeamp.toml hp --schematic`` at commit 4c1218a was also run at the two temperature crossings. At ss, 3.0 V and -40 C, where the replica's source-gate voltage is largest, the search keeps code 2 (828 Hz in the loop), and tap15 sits at 0.151 V at code 15. That leaves the sink about seven times UT of drain voltage, and the search's value still rises from code 14 to code 15, though by only 15 %, against about 40 % a step near the window. At ff, 3.6 V and 85 C it keeps code 8 (582 Hz), with code 0 at 90 Hz. The crossing study itself, with every bench, is not run yet (``study:crossings``).
 
@@ -642,63 +640,63 @@ The next table comes from the ``ac``, ``loop`` and ``cmfb`` benches of the same 
      - Common-mode overshoot (%)
    * - tt, 3.3 V, 27 C
      - 5
-     - -0.55
-     - 81.1
-     - 81.9
-     - 72.9
-     - 184
-     - -35.0
-     - 17.2
+     - +0.26
+     - 80.7
+     - 81.5
+     - 73.1
+     - 192
+     - -34.7
+     - 17.3
    * - ss, 3.0 V, 85 C
      - 8
-     - -2.04
-     - 79.8
-     - 80.9
+     - -0.63
+     - 79.5
+     - 80.5
      - 75.8
-     - 156
-     - -34.9
-     - 19.1
+     - 162
+     - -34.6
+     - 19.2
    * - ff, 3.6 V, -40 C
-     - 3
-     - -1.06
-     - 83.5
-     - 84.3
-     - 70.1
-     - 234
-     - -34.4
+     - 2
+     - +1.38
+     - 83.6
+     - 84.0
+     - 70.5
+     - 243
+     - -34.1
      - 11.8
    * - sf, 3.3 V, 27 C
      - 4
-     - -1.76
-     - 80.8
-     - 81.7
-     - 69.8
-     - 183
-     - -34.9
+     - -1.00
+     - 80.5
+     - 81.3
+     - 70.4
+     - 191
+     - -34.0
      - 18.5
    * - fs, 3.3 V, 27 C
      - 7
-     - -0.66
-     - 81.1
-     - 82.0
+     - +0.07
+     - 80.8
+     - 81.7
      - 75.7
-     - 185
-     - -35.5
-     - 16.8
+     - 193
+     - -35.2
+     - 16.9
 
-charge_gain (within 5 %) is met at the five corners of the specification, closest at ss with -2.04 %, and the error follows the feedback capacitance that the hp bench reads. Those corners use the kit's typical resistors and capacitors, and the gain misses at the kit's capacitor corners (see Charge gain at the kit's resistor and capacitor corners). phase_margin (at least 55 deg) is met at all three codes at every corner. Code 15 gives the lowest margins: 69.8 deg at sf, where the loop crosses at 200 kHz, and 70.1 deg at ff, where its corner sits at 41 kHz and the loop crosses at 289 kHz. At sf the operating point at code 15 needs gmin stepping, and the margin depends on the operating points solved before it: the same deck with code 15 alone reads 70.2 deg and 210 kHz, as the sign-off of commit 97b20c4 read after the other codes. The loop unity gain at the best code is 156 kHz at ss, under the plan's floor of 200 kHz (ten times f0). That floor is a stretch row of the ``ota_ac`` bench, which misses it at ss and sf with ideal feedback too. The stretch row cm_overshoot (at most 20 %) is met at every corner, with 19.1 % at ss. In the same run the planted fault cf_trimmed, which shrinks both MIM capacitors to 2.53 x 2.53 um so that the loop sees about 20 fF, read +24.1 % to +26.5 % and failed charge_gain.
+charge_gain (within 5 %) is met at the five corners of the specification, from -1.00 % at sf to +1.38 % at ff. Those corners use the kit's typical resistors and capacitors, and the gain misses at the kit's capacitor corners (see Charge gain at the kit's resistor and capacitor corners). phase_margin (at least 55 deg) is met at all three codes at every corner. Code 15 gives the lowest margins: 70.4 deg at sf, where the loop crosses at 217 kHz, and 70.5 deg at ff, where the loop crosses at 297 kHz. The loop unity gain at the best code is 162 kHz at ss, under the plan's floor of 200 kHz (ten times f0). That floor is a stretch row of the ``ota_ac`` bench, which misses it at ss and sf with ideal feedback too. The stretch row cm_overshoot (at most 20 %) is met at every corner, with 19.2 % at ss. In the same run the planted fault cf_trimmed, which shrinks both MIM capacitors to 2.63 x 2.63 um so that the loop sees about 19.4 fF, read +28.4 % to +30.0 % and failed charge_gain.
 
 Charge gain at the kit's resistor and capacitor corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The charge gain rests on the MIM capacitors of chargeamp_fb, so it follows the kit's capacitor corner, which the sign-off does not run. The next table comes from the sign-off's own tt deck of the ``ac`` bench, run again with the kit's corner files in place of the typical ones, at commit 97b20c4. ``signoff sim signoff/chargeamp.toml ac --corner tt`` wrote the deck, the same as that of ``signoff run`` at this commit, into ``build/signoff/chargeamp.sim.ac/spec/ac/tt``. Each row changes only the deck's include lines, as the kit's own sections hh, ll, hl and lh of ``sky130.lib.spice`` do. For the row with both high, run in that folder:
+The charge gain rests on the MIM capacitors of chargeamp_fb, so it follows the kit's capacitor corner, which the sign-off does not run. The next table comes from the sign-off's own tt deck of the ``ac`` bench, run again with the kit's corner files in place of the typical ones, at commit ef3a28f. ``signoff sim signoff/chargeamp.toml ac --corner tt`` wrote the deck, the same as that of ``signoff run`` at this commit, into ``build/signoff/chargeamp.sim.ac/spec/ac/tt``. Each row changes only the deck's include lines, as the kit's own sections hh, ll, hl and lh of ``sky130.lib.spice`` do. For the row with both high, run in that folder:
 
 .. code-block:: sh
 
    sed -e s/res_nom/res_high/ -e s/cap_nom/cap_high/ -e s/res_typical__cap_typical/res_high__cap_high/ run.sp > hh.sp
    SPICE_USERINIT_DIR=../../../spice ngspice -b hh.sp
 
-The row ll writes low in place of high, and the rows hl and lh name the kit's files res_high__cap_low and res_low__cap_high in the same way. The kit has no section that moves only the resistors or only the capacitors, so those rows change only the file ``parameters_res_*.spice`` or ``parameters_cap_*.spice`` and keep the typical rescap files. The typical row reads -0.5509718 %, the same as the tt figure of ``signoff run signoff/chargeamp.toml`` at this commit.
+The row ll writes low in place of high, and the rows hl and lh name the kit's files res_high__cap_low and res_low__cap_high in the same way. The kit has no section that moves only the resistors or only the capacitors, so those rows change only the file ``parameters_res_*.spice`` or ``parameters_cap_*.spice`` and keep the typical rescap files. The typical row reads +0.2617450 %, the same as the tt figure of the sign-off at this commit.
 
 .. list-table::
    :header-rows: 1
@@ -712,49 +710,49 @@ The row ll writes low in place of high, and the rows hl and lh name the kit's fi
      - typical
      - tt
      - 5
-     - -0.55
+     - +0.26
    * - high
      - high
      - hh
      - 5
-     - -14.05
+     - -13.97
    * - low
      - low
      - ll
-     - 6
-     - +13.67
+     - 5
+     - +17.45
    * - high
      - low
      - hl
-     - 5
-     - +11.95
+     - 4
+     - +16.54
    * - low
      - high
      - lh
      - 6
-     - -13.05
+     - -12.89
    * - typical
      - high
      - none
      - 5
-     - -12.95
+     - -12.78
    * - typical
      - low
      - none
-     - 5
-     - +13.85
+     - 4
+     - +17.92
    * - high
      - typical
      - none
-     - 5
-     - -1.99
+     - 4
+     - +0.94
    * - low
      - typical
      - none
      - 6
-     - -0.68
+     - +0.13
 
-charge_gain (within 5 %) misses by more than twice its limit wherever the capacitors move, and the resistors alone move the gain by under 2 %. Only the ``ac`` bench at tt was run this way. The other benches, and the other four corners, were not run at the kit's resistor and capacitor corners. The crossing study (``study:crossings``) is to mend this or list it as a miss, and nothing in this release changes the design for it.
+charge_gain (within 5 %) misses by more than twice its limit wherever the capacitors move, and the resistors alone move the gain by under 1 %. Only the ``ac`` bench at tt was run this way. The other benches, and the other four corners, were not run at the kit's resistor and capacitor corners. The crossing study (``study:crossings``) is to mend this or list it as a miss, and nothing in this release changes the design for it.
 
 Noise of the block
 ~~~~~~~~~~~~~~~~~~
@@ -778,63 +776,63 @@ The next table comes from the ``noise`` bench of the same run. The totals and th
      - 5
      - 17.37
      - 8.02
-     - 68.0
-     - 48.2
-     - 55.9
-     - 73.7
-     - 0.390
+     - 65.2
+     - 46.2
+     - 53.7
+     - 70.7
+     - 0.374
      - 3.09
    * - ss, 3.0 V, 85 C
      - 8
      - 20.21
      - 8.46
-     - 75.2
-     - 53.9
-     - 63.0
-     - 81.9
-     - 0.433
+     - 72.2
+     - 51.8
+     - 60.5
+     - 78.6
+     - 0.416
      - 3.00
    * - ff, 3.6 V, -40 C
-     - 3
+     - 2
      - 14.20
-     - 9.58
-     - 65.2
-     - 46.4
-     - 51.9
-     - 69.2
-     - 0.366
+     - 6.85
+     - 54.2
+     - 37.5
+     - 43.9
+     - 58.9
+     - 0.311
      - 3.28
    * - sf, 3.3 V, 27 C
      - 4
      - 17.38
      - 9.12
-     - 71.7
-     - 51.4
-     - 58.6
-     - 77.0
-     - 0.407
+     - 68.8
+     - 49.3
+     - 56.2
+     - 73.9
+     - 0.391
      - 3.08
    * - fs, 3.3 V, 27 C
      - 7
      - 17.35
      - 8.46
-     - 69.8
-     - 49.6
-     - 57.2
-     - 75.3
-     - 0.399
+     - 66.9
+     - 47.6
+     - 54.9
+     - 72.3
+     - 0.382
      - 3.09
 
-The binding row feedback_noise (at most 30 nV/rtHz) is missed at every corner, with 65.2 nV/rtHz to 75.2 nV/rtHz, and stands in ``signoff/pending``. The stretch rows total_noise (at most 25 nV/rtHz) and bmin (at most 0.1 uT) are missed at every corner by about three times, and nef (at most 3.0) is met only at ss. The pseudo-resistors give most of the noise. At tt the OTA's part is about 28 nV/rtHz (the root of the difference of squares), en times about 1.6 for the input capacitance and wiring, and the pseudo-resistors give 68.0 nV/rtHz.
+The binding row feedback_noise (at most 30 nV/rtHz) is missed at every corner, with 54.2 nV/rtHz to 72.2 nV/rtHz, and stands in ``signoff/pending``. The stretch rows total_noise (at most 25 nV/rtHz) and bmin (at most 0.1 uT) are missed at every corner by about three times, and nef (at most 3.0) is met only at ss. The pseudo-resistors give most of the noise. At tt the OTA's part is about 27 nV/rtHz (the root of the difference of squares), en times about 1.6 for the input capacitance and wiring, and the pseudo-resistors give 65.2 nV/rtHz.
 
-Part of this is set by the specification. Two pseudo-resistors of conductance G with the full thermal noise 4kTG, at the hp_window's 500 Hz (G = 2 pi 500 Hz x 25 fF), give sqrt(2 x 4kTG) / (2 pi f0 CM) = 21.4 nV/rtHz at 27 C, which leaves 12.9 nV/rtHz of the 25 nV/rtHz for the OTA. The stack of 16 devices gives about three times that floor. Its inner nets make it a distributed RC line, whose real admittance rises with frequency: at tt it is 8.02e-10 S at 20 kHz against 8.90e-11 S at 1 kHz (the search of commit d1ae447 at code 5), for each half. The kit's model gives the stack about half of 4kT Re(Y11) in power (48.2 nV/rtHz against 68.0 nV/rtHz at tt), as the Tool notes (section The kit's thermal noise at zero drain-source voltage) found for one stack, so a bench that took the share from ``.noise`` would read about 30 % low. A pseudo-resistor with less capacitance on its inner nets would lower the share, and the feedback path is to be redesigned for it.
+Part of this is set by the specification. Two pseudo-resistors of conductance G with the full thermal noise 4kTG, at the hp_window's 500 Hz (G = 2 pi 500 Hz x 25 fF), give sqrt(2 x 4kTG) / (2 pi f0 CM) = 21.4 nV/rtHz at 27 C, which leaves 12.9 nV/rtHz of the 25 nV/rtHz for the OTA. The stack of 16 devices gives about three times that floor. Its inner nets make it a distributed RC line, whose real admittance rises with frequency: at tt it is 8.02e-10 S at 20 kHz against 8.90e-11 S at 1 kHz (the search of commit d1ae447 at code 5), for each half. The kit's model gives the stack about half of 4kT Re(Y11) in power (46.2 nV/rtHz against 65.2 nV/rtHz at tt), as the Tool notes (section The kit's thermal noise at zero drain-source voltage) found for one stack, so a bench that took the share from ``.noise`` would read about 30 % low. A pseudo-resistor with less capacitance on its inner nets would lower the share, and the feedback path is to be redesigned for it.
 
 tests/test_block_noise.py reruns the tt deck of the sign-off with vg held by an ideal source at the level that the tune path gave. It must read the same total noise within 1 %, so no switch of the tune path reaches the figure with the kit's negative noise. A second run with the source 20 mV higher must move the total by more than 5 %, which shows that the source took hold: on the deck of commit 97b20c4 the two runs read 55.93 nV/rtHz, as the sign-off did, and 50.37 nV/rtHz, with the model's share in the total as that commit took it. Both tests passed in the two-core run of ``.ci/run`` at commit d1ae447.
 
 Offset
 ~~~~~~
 
-The ``offset`` bench of the same run reads V(outp) - V(outn) in the 40 mismatch samples at tt, each at its own best code. The mean is -0.22 mV and the standard deviation 0.78 mV, so the row offset (3 sigma about the mean within 30 mV) reads -2.57 mV to +2.12 mV. The samples kept codes 4 to 7, most of them code 5. At DC the pseudo-resistors close the loop at unity gain, so the output offset is the OTA's input offset. The output common mode of the samples lies between -7.4 mV and +16.6 mV from vcm.
+The ``offset`` bench of the same run reads V(outp) - V(outn) in the 40 mismatch samples at tt, each at its own best code. The mean is -0.13 mV and the standard deviation 1.40 mV, so the row offset (3 sigma about the mean within 30 mV) reads -4.32 mV to +4.07 mV. The samples kept codes 4 to 7, most of them code 5. At DC the pseudo-resistors close the loop at unity gain, so the output offset is the OTA's input offset. The output common mode of the samples lies between -9.4 mV and +25.3 mV from vcm.
 
 Area
 ~~~~
@@ -846,7 +844,7 @@ Known limits
 
 - The hp bench's closed-loop corners cannot show one low half, because the injected current divides between both halves. The search refuses a code whose copy halves part by more than a factor of 2 instead (see Best code).
 - The code search reads a copy of chargeamp_fb in the bench. Under mismatch the copy draws devices of its own, so the code of each offset sample is chosen on pseudo-resistors that differ from the block's. To bound this, the offset deck was run with the applied code fixed at 0 and at 15 for seeds 1 to 200 at tt, at commit 97b20c4. ``signoff sim signoff/chargeamp.toml offset --samples 200`` wrote the decks, and in each sample's folder ``sed 's/^let k = $search_best$/let k = 0/' run.sp > code0.sp`` and ``SPICE_USERINIT_DIR=../../../spice ngspice -b code0.sp`` ran code 0, and the same with 15 ran code 15. From code 0 to code 15 a sample's offset moved by 0.05 mV in the median, by at most 0.17 mV over seeds 1 to 40 (the sign-off's) and by at most 0.31 mV over all 200. Over seeds 1 to 40, 3 sigma about the mean reads -2.48 mV to +2.04 mV at code 0, -2.58 mV to +2.13 mV at code 15 and -2.56 mV to +2.12 mV at each sample's best code, so the choice of code moves the offset row by about 0.1 mV against its 30 mV. These runs replace an earlier figure, under 0.05 mV in two samples, whose run was not recorded. Only 97 of the 200 seeds moved by under 0.05 mV.
-- The 40 fixed seeds draw a narrow set of input-pair mismatch for this netlist. ``signoff sim signoff/chargeamp.toml offset --samples 200`` at commit 97b20c4 ran seeds 1 to 200 at tt, each at its own best code, outside the sign-off. Its first 40 samples read the same as the sign-off's to the printed digit. The offset's standard deviation over the 200 seeds is 1.39 mV (1.49 mV over seeds 41 to 200), against 0.78 mV over seeds 1 to 40, and 3 sigma about the mean reads -4.03 mV to +4.31 mV, still far inside 30 mV. With the code fixed at 0 (the runs of the item above), the same seeds give 1.35 mV (1.45 mV over seeds 41 to 200).
+- The 40 samples are not the same draw at every commit. At commit ef3a28f the extraction lists the feedback MIM capacitors at another place among the devices, and the offset's standard deviation over the sign-off's 40 samples went from 0.78 mV (``signoff sim signoff/chargeamp.toml offset`` at commit 3e01cf2) to 1.40 mV (Offset), although no device of the OTA changed. The likely cause is that each sample draws the devices' mismatch in the order of the extracted netlist, and this was not traced further. ``signoff sim signoff/chargeamp.toml offset --samples 200`` at commit 97b20c4 ran seeds 1 to 200 at tt, each at its own best code, outside the sign-off. Its first 40 samples read the same as the sign-off's of that commit to the printed digit. The offset's standard deviation over the 200 seeds is 1.39 mV (1.49 mV over seeds 41 to 200), against 0.78 mV over seeds 1 to 40, and 3 sigma about the mean reads -4.03 mV to +4.31 mV, still far inside 30 mV. With the code fixed at 0 (the runs of the item above), the same seeds give 1.35 mV (1.45 mV over seeds 41 to 200).
 - The ``startup`` bench still runs chargeamp_ota with two bench pseudo-resistors whose gate is a fixed source, not the whole block, and the move stands in ``signoff/pending`` as ``bench:startup_on_block``. One whole-block run was timed outside CI: the sign-off's hp deck at ss (commit 1dc4a5b) with its temperature set to -40 C and its sources replaced by the start-up bench's, each with its DC value for the search (3.0 V, vcm 1.3 V, rotor 2.8 V), then ``tran 1u 5.8m``, run by ngspice with the sign-off's start-up lines on one core. It took 234 s, 220 s of it in the code search, which kept code 1. The outputs read +2.2 mV after the step up and +1.9 mV and +2.0 mV after the step down. The search refused codes 14 and 15 there for vg off the ladder's half-step tolerance of that commit. Rows for the whole block at ss and sf with 3.0 V and -40 C, and the fault startup_clamp_removed on it, would add four such runs to the sign-off, an estimated 8 minutes on 2 cores against the 15 minutes that CI leaves, and were not added in this release. The earlier figures of this item, from a block bench of commit 0b2d74c whose command was not recorded, are withdrawn.
 - The ``loop`` bench adds the top cell's wiring as fixed capacitors, which ``tests/test_loop_wiring.py`` holds to the extraction within 20 %.
 - Only the ``loop`` bench resets the circuit before each code. The search does not reset between codes, because a reset costs about 0.6 s on the extracted block, which would double an hp run at ss. The search lines of the sign-off's hp deck at ss (commit 1dc4a5b) read the same to the printed digit with a reset before every code, but that was run at ss only. The other benches' analyses start from the search's last point, because a reset there landed one ff sample on a false point (Best code), so their figures at the chosen code are not shown to be independent of the codes before it. The check of a figure against the search's vg and outputs was tested on stand-ins, and the loop bench's guard against a latched point has no test of its own.

@@ -1,7 +1,7 @@
 Design review of the charge amplifier
 =====================================
 
-The design review of the plan worked through three kinds of failure before any cell was drawn: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification again and raised two more cases, building the OTA showed a third, a Monte Carlo draw beyond the sign-off's samples showed a fourth, and building the tune path showed three more, and the block's noise bench a ninth. A review of the block benches, their tests and the documents raised three more, and a review of the plan's repair of the code search four more (G1 to G4), which the cases S13 to S17 of the repair cover. This page keeps one row for each finding: the failing case, its severity, what was changed, and the test or run that covers it. Where that test or run does not exist yet, the row names the entry of ``signoff/pending`` that holds it.
+The design review of the plan worked through three kinds of failure before any cell was drawn: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification again and raised two more cases, building the OTA showed a third, a Monte Carlo draw beyond the sign-off's samples showed a fourth, and building the tune path showed three more, and the block's noise bench a ninth. A review of the block benches, their tests and the documents raised three more, and a review of the plan's repair of the code search four more (G1 to G4), which the cases S13 to S17 of the repair cover. A transient of the charge gain showed case S18. This page keeps one row for each finding: the failing case, its severity, what was changed, and the test or run that covers it. Where that test or run does not exist yet, the row names the entry of ``signoff/pending`` that holds it.
 
 Findings of the first review
 ----------------------------
@@ -24,7 +24,7 @@ Findings of the first review
      - The sensor injected Vbias d(dC)/dt into each side, so the gain read +100 % with an ideal OTA.
      - high
      - Each side gets Vbias d(dC/2)/dt.
-     - The ``ac`` bench, judged as charge_gain at the five corners of the specification on the extracted block, with the kit's typical resistors and capacitors. It read -0.55 % to -2.04 % in the sign-off run of ``.ci/run`` at commit b04fa02. At the kit's capacitor corners the gain misses, with -12.95 % to -14.05 % when the capacitors are high and +11.95 % to +13.85 % when they are low, in the sign-off's tt ``ac`` deck run again with the kit's corner files at commit 97b20c4 (The charge amplifier, section Charge gain at the kit's resistor and capacitor corners). The crossing study is to mend or list it (``study:crossings``). ``tests/test_ac_bench.py`` reads near 0 % on an ideal stand-in, near +100 % with the injection doubled and near -200 % with both signs swapped. The planted fault ``cf_trimmed`` reads +24.1 % to +26.5 % and fails charge_gain.
+     - The ``ac`` bench, judged as charge_gain at the five corners of the specification on the extracted block, with the kit's typical resistors and capacitors, in a 20 kHz transient (case S18). It read -1.00 % to +1.38 % in the sign-off run of ``.ci/run`` at commit ef3a28f. At the kit's capacitor corners the gain misses, with -12.78 % to -13.97 % when the capacitors are high and +16.54 % to +17.92 % when they are low, in the sign-off's tt ``ac`` deck of the same commit run again with the kit's corner files (The charge amplifier, section Charge gain at the kit's resistor and capacitor corners). The crossing study is to mend or list it (``study:crossings``). ``tests/test_ac_bench.py`` reads near 0 % on an ideal stand-in, near +100 % with the injection doubled and near -200 % with both signs swapped. The planted fault ``cf_trimmed`` reads +28.4 % to +30.0 % and fails charge_gain.
    * - R3
      - With one pseudo-resistor gate shorted, the mean corner of the two halves stayed inside 500 Hz to 2 kHz, so no row caught the fault.
      - high
@@ -101,8 +101,8 @@ Cases of the second review, of the build and of later draws
    * - S7
      - Found while building the tune path: the 16-device pseudo-resistor stack behaves as a distributed RC line at 20 kHz. With the first 3.4 x 3.4 um MIM capacitor the feedback capacitance seen at 20 kHz was 29.1 fF on the schematic at tt, the charge gain 14 % low, and the closed-loop corner 11 % under the search's Re(Y) / (2 pi Cf), so a code just over 500 Hz on the search fell under 500 Hz in the loop.
      - high
-     - The MIM capacitor is 2.97 x 2.97 um, so that the feedback capacitance at 20 kHz is 25.0 fF to 25.7 fF on the extracted block, and the replica is 57 fingers wide, so that the code under each corner's chosen code reads at least 2.8 % under 500 Hz.
-     - The ``hp`` bench at every corner, where the closed-loop corner now reads above the search's value. ``tests/test_tune_figures.py`` holds the closed-loop corner to the search's value within 20 % at tt. The ``ac`` bench judges the charge gain (case R2).
+     - The MIM capacitor was made smaller, and is now sized on the transient charge gain (case S18). The replica is 57 fingers wide, so that the code under each corner's chosen code read at least 2.8 % under 500 Hz on the search of commit 895d643.
+     - The ``hp`` bench at every corner, where the closed-loop corner lies within 3.6 % of the search's copy value. ``tests/test_tune_figures.py`` holds the closed-loop corner to the search's value within 20 % at tt. The ``ac`` bench judges the charge gain (case R2).
    * - S8
      - Found while building the tune path: the block's operating point failed to converge at some codes (ss, codes 1 and 2), and ngspice's transient fallback ended in a latched state, which the search read as a corner of 4.8 MHz.
      - high
@@ -153,6 +153,11 @@ Cases of the second review, of the build and of later draws
      - low
      - Each claim now names its command and commit, or is gone. The latch holds at four of the five corners (case S1).
      - The runs named in case S1 and in The charge amplifier, sections Layout and Known limits.
+   * - S18
+     - The AC gain at the pseudo-resistors' microvolt DC point read about 4 % low, and a 20 kHz transient missed 5 % at ss, ff and sf.
+     - medium
+     - The ``ac`` bench runs a transient, with the MIM at 3.05 um.
+     - Case R2.
 
 Findings of the review of the repair plan
 -----------------------------------------
