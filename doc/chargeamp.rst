@@ -43,7 +43,7 @@ Ports
      - Bias current, 0.5 uA sunk by the block
    * - code[3:0]
      - input
-     - Pseudo-resistor tune code, static levels at vss or vdd. A higher code gives a higher corner.
+     - Pseudo-resistor tune code, static levels at vss or vdd. A higher code gives a higher corner. Choose it again whenever the temperature or the supply moves (see Tune path).
 
 Tune path
 ---------
@@ -55,6 +55,8 @@ For a corner between 500 Hz and 2 kHz the pseudo-resistors need a source-gate vo
 3. Fifteen res_xhigh_po resistors of 220 um hang below the replica and carry the same current, about 18 mV for each segment at tt.
 4. A tree of 30 NMOS switches, four levels deep, connects tap k to the sink for code k. No current flows below the selected tap, so the far end of the ladder (tap15) sits at the selected tap's voltage.
 5. A 140 um res_xhigh_po resistor and a 20 x 20 um MIM capacitor to vcm filter tap15 onto vg, the gate line of all 32 pseudo-resistor devices.
+
+The tune path tracks the process, but not the temperature or the supply. A code chosen at one temperature and supply and then held can leave the 500 Hz to 2 kHz window and the charge gain's 5 % when either moves, so you must choose the code again, as the sign-off's search does at each corner. No bench of the project holds a code while the temperature or the supply moves. That belongs to the crossing study (``study:crossings`` in ``signoff/pending``).
 
 The pseudo-resistor conductance at a source-drain voltage near zero is its saturation current divided by UT, so each code step multiplies it by exp(step / (n UT)). With n of about 1.95 for the 0.42/20 device near the window, the 18 mV step gives a factor of about 1.43. The switches carry only the replica current and sit between the ladder and the sink, so their noise does not reach the gate line except through the ladder and the filter.
 
@@ -165,7 +167,7 @@ Every bench below runs the extracted block with the sensor model (CM = 600 fF fr
    * - ``noise``
      - The OTA's own en (see The charge amplifier OTA), and at each corner the block's output noise at 20 kHz referred to the sensor
    * - ``startup_block``
-     - Each output minus vcm 2.8 ms after a supply ramp and a 1.5 V rotor-bias step and 2.8 ms after the step back down, at ss and sf with 3.0 V and -40 C, with the block's own tune path at the search's code
+     - Not built yet (``bench:startup_on_block`` in ``signoff/pending``). Each output minus vcm 2.8 ms after a supply ramp and a 1.5 V rotor-bias step and 2.8 ms after the step back down, at ss and sf with 3.0 V and -40 C, with the block's own tune path at the search's code. Like the ``startup`` rows it is to judge the outputs only, while the inputs return to vcm much later (see The charge amplifier OTA, section Start-up)
 
 The loop probe cannot sit inside the flattened top cell, so the ``loop`` bench wires chargeamp_ota, chargeamp_fb and chargeamp_tune as the top cell does, with a voltage source and a current source in each output connection, beside the whole block that the code search reads. The assembled tune cell shares the code pins, so the search's code applies to it. The bench adds the top cell's own wiring on the four signal nets as capacitors to vss: 2.87 fF on inp and inn, 12.13 fF on outp and 10.03 fF on outn. Each is the net's capacitance in the extracted top cell minus that in the three extracted subcells, and ``tests/test_loop_wiring.py`` recomputes them from the sign-off run's netlists and fails if one has moved by more than 20 %. The bench adds them in schematic runs too. The common-mode injection at this break sees only the loop through chargeamp_fb, because the OTA's CMFB senses the outputs inside the cell. That loop never reaches unity gain, so the bench prints its peak gain (``loop.cm_peak_db``) instead of a margin, and the CMFB's own loop is judged by its step in the ``cmfb`` bench.
 

@@ -1,7 +1,7 @@
 Design review of the charge amplifier
 =====================================
 
-The design review of the plan worked through three kinds of failure before any cell was drawn: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification again and raised two more cases, building the OTA showed a third, a Monte Carlo draw beyond the sign-off's samples showed a fourth, and building the tune path showed three more, and the block's noise bench a ninth. A review of the block benches, their tests and the documents raised three more, and a review of the plan's repair of the code search four more (G1 to G4), which the cases S13 to S17 of the repair cover. A transient of the charge gain showed case S18. This page keeps one row for each finding: the failing case, its severity, what was changed, and the test or run that covers it. Where that test or run does not exist yet, the row names the entry of ``signoff/pending`` that holds it.
+The design review of the plan worked through three kinds of failure before any cell was drawn: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification again and raised two more cases, building the OTA showed a third, a Monte Carlo draw beyond the sign-off's samples showed a fourth, and building the tune path showed three more, and the block's noise bench a ninth. A review of the block benches, their tests and the documents raised three more, and a review of the plan's repair of the code search four more (G1 to G4), which the cases S13 to S17 of the repair cover. A transient of the charge gain showed case S18, and a reading of the documents case S19. This page keeps one row for each finding: the failing case, its severity, what was changed, and the test or run that covers it. Where that test or run does not exist yet, the row names the entry of ``signoff/pending`` that holds it.
 
 Findings of the first review
 ----------------------------
@@ -158,6 +158,11 @@ Cases of the second review, of the build and of later draws
      - medium
      - The ``ac`` bench runs a transient, with the MIM at 3.05 um.
      - Case R2.
+   * - S19
+     - The documents implied that one code holds the corner over temperature and supply, and that the block works once its outputs settle.
+     - medium
+     - Both now say the code is chosen again and the inputs settle late.
+     - Not built (``study:crossings``, ``bench:startup_on_block``).
 
 Findings of the review of the repair plan
 -----------------------------------------

@@ -2,7 +2,7 @@
 
 skilta takes a noise budget down to transistor widths on SKY130. It is written for designers of readout chains for capacitive MEMS sensors, and it is proven on the first stage of an off-resonance Lorentz-force magnetometer readout: a fully differential charge amplifier with tunable PMOS pseudo-resistor feedback and common-mode feedback, on the 3.3 V devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5).
 
-The charge amplifier is built from four cells: the OTA `chargeamp_ota`, the feedback network `chargeamp_fb`, the tune path `chargeamp_tune` and the top cell `chargeamp`. All four are drawn and pass DRC, LVS and extraction. The OTA's noise (also under mismatch and with the input common mode moved) and its start-up, and the block's supply current, high-pass corner, charge gain, phase margin and offset at the best tune code, are judged on the extracted netlists at the five corners of the specification or over 40 mismatch samples. The charge gain is read in a 20 kHz transient, because an AC analysis at the pseudo-resistors' DC operating point, where each device has only microvolts across it, reads it several percent low (see the guide, The charge amplifier, section Feedback capacitance). Those corners set the process, the supply and the temperature, and every run uses the kit's typical resistors and capacitors. At the kit's capacitor corners the charge gain misses its limit of 5 %, and the crossing study is to mend or list this (see the guide, The charge amplifier, section Charge gain at the kit's resistor and capacitor corners). Some rows are stretch rows, which signoff prints and which gate nothing: the OTA's common-mode step (ota_cm_overshoot), the block's output common mode (output_cm and output_cm_mismatch), the block's own noise (total_noise, bmin and nef) and its common-mode step (cm_overshoot). The pseudo-resistors' noise, whose share the benches take from 4kT Re(Y) of each feedback half because the kit's model misreports it, misses its binding rows feedback_noise and feedback_noise_mismatch, and the full-scale rows charge_gain_fullscale and thd_fullscale have no bench yet. Those rows stand in `signoff/pending`. Of the tool's four commands, `skilta lut` and `skilta derive` are built. `skilta lut` characterises the two devices into gm/ID, intrinsic gain, slope factor, thermal-noise factor and flicker tables for each corner, and `skilta derive` works the first stage's budget chain from the design inputs in `specs/chargeamp.toml` down to the tail current, the bandwidth floor and the feedback resistor, with the input pair's figures from those tables. `skilta size` and `skilta verify` follow, with the code register and its co-simulation, and after the charge amplifier come the PGA, the mixer, the gm-C low-pass and a three-channel tile.
+The charge amplifier is built from four cells: the OTA `chargeamp_ota`, the feedback network `chargeamp_fb`, the tune path `chargeamp_tune` and the top cell `chargeamp`. All four are drawn and pass DRC, LVS and extraction. The OTA's noise (also under mismatch and with the input common mode moved) and its start-up, and the block's supply current, high-pass corner, charge gain, phase margin and offset at the best tune code, are judged on the extracted netlists at the five corners of the specification or over 40 mismatch samples. The charge gain is read in a 20 kHz transient, because an AC analysis at the pseudo-resistors' DC operating point, where each device has only microvolts across it, reads it several percent low (see the guide, The charge amplifier, section Feedback capacitance). Those corners set the process, the supply and the temperature, and every run uses the kit's typical resistors and capacitors. At the kit's capacitor corners the charge gain misses its limit of 5 %, and the crossing study is to mend or list this (see the guide, The charge amplifier, section Charge gain at the kit's resistor and capacitor corners). Some rows are stretch rows, which signoff prints and which gate nothing: the OTA's common-mode step (ota_cm_overshoot), the block's output common mode (output_cm and output_cm_mismatch), the block's own noise (total_noise, bmin and nef) and its common-mode step (cm_overshoot). The pseudo-resistors' noise, whose share the benches take from 4kT Re(Y) of each feedback half because the kit's model misreports it, misses its binding rows feedback_noise and feedback_noise_mismatch, and the full-scale rows charge_gain_fullscale and thd_fullscale have no bench yet. The block misses charge_gain_fullscale at ff for as long as no run has shown it met. Those rows stand in `signoff/pending`. Of the tool's four commands, `skilta lut` and `skilta derive` are built. `skilta lut` characterises the two devices into gm/ID, intrinsic gain, slope factor, thermal-noise factor and flicker tables for each corner, and `skilta derive` works the first stage's budget chain from the design inputs in `specs/chargeamp.toml` down to the tail current, the bandwidth floor and the feedback resistor, with the input pair's figures from those tables. `skilta size` and `skilta verify` follow, with the code register and its co-simulation, and after the charge amplifier come the PGA, the mixer, the gm-C low-pass and a three-channel tile.
 
 ## Set-up
 
